@@ -1,0 +1,25 @@
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS := $(basename $(notdir $(wildcard cells/*.cell)))
+SCHEMATICS := $(CELLS:%=xschem/%.sch)
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+
+.PHONY: all netlists schematics clean
+.DELETE_ON_ERROR:
+
+all: netlists
+
+schematics: $(SCHEMATICS)
+netlists: $(NETLISTS)
+
+xschem/%.sch: cells/%.cell tools/mksch.py
+	python3 tools/mksch.py $< $@
+
+# xschem exits 1 with no netlist when HOME has no .xschem folder
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
+	  -o $(abspath $(@D)) --netlist_filename $(@F) $<
+	@grep -q '^\.subckt $*' $@ || { echo "no subcircuit in $@"; rm -f $@; exit 1; }
+
+clean:
+	rm -rf build

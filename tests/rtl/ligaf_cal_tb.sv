@@ -1,0 +1,269 @@
+`timescale 1ns / 1ps
+
+module ligaf_cal_tb;
+
+  localparam real CLOCK_HALF_NS = 15258.789;
+  localparam real CLOCK_NS      = 2.0 * CLOCK_HALF_NS;
+  localparam real TIMEOUT_NS    = 120.0e6;
+
+  logic       clk = 1'b0;
+  logic       rst_n = 1'b1;
+  logic       cal_en = 1'b0;
+  logic [1:0] fsel = 2'd1;
+  logic       osc_out = 1'b0;
+  logic [7:0] code;
+  logic [1:0] rng;
+  logic       osc_en;
+  logic       osc_run;
+  logic       cal_done;
+  logic       cal_err;
+
+  ligaf_cal dut (.*);
+
+  always #(CLOCK_HALF_NS) clk = ~clk;
+
+  int passes = 0;
+  int failures = 0;
+  int reset_unknowns = 0;
+
+  task automatic check(input bit condition, input string what);
+    if (condition) begin
+      passes++;
+    end else begin
+      failures++;
+      $display("FAIL at %0.3f ms: %s", $realtime / 1.0e6, what);
+    end
+  endtask
+
+  // BEHAVIOURAL OSCILLATOR
+  // The period follows T = K / code + delay, and the first pulse comes one
+  // period after the ramp is released, a fixed delay after osc_run rises.
+  real osc_k_ns       = 1.0e8;
+  real osc_delay_ns   = 2000.0;
+  real osc_release_ns = 1000.0;
+  real osc_pulse_ns   = 10000.0;
+  bit  osc_stuck      = 1'b0;
+  int  osc_release_count = 0;
+
+  task automatic oscillate(input int run);
+    realtime start;
+    realtime next;
+    int      pulses;
+
+    start  = $realtime;
+    pulses = 0;
+    check(osc_k_ns / code + osc_delay_ns > 2.0 * osc_pulse_ns, "bench oscillator period longer than two pulses");
+    #(osc_release_ns);
+    while (osc_run && run == osc_release_count && !osc_stuck) begin
+      pulses++;
+      next = start + (osc_release_ns + pulses * (osc_k_ns / code + osc_delay_ns));
+      #(next - $realtime);
+      if (osc_run && run == osc_release_count) begin
+        osc_out = 1'b1;
+        #(osc_pulse_ns);
+        osc_out = 1'b0;
+      end
+    end
+  endtask
+
+  always @(posedge osc_run) begin
+    osc_release_count++;
+    fork
+      oscillate(osc_release_count);
+    join_none
+  end
+
+  // SEQUENCE MONITOR
+  realtime cal_en_rise;
+  realtime code_change;
+
+  always @(posedge cal_en) cal_en_rise = $realtime;
+  always @(code) code_change = $realtime;
+
+  always @(posedge osc_run) begin
+    check(osc_en, "osc_run rose with osc_en low");
+    check($realtime - cal_en_rise >= 12.0e6, "race started within 12 ms of cal_en");
+    check($realtime - code_change >= 2.0e6, "race started within 2 ms of a code change");
+  end
+
+  // REFERENCE
+  function automatic int edges_of(input logic [1:0] pins);
+    case (pins)
+      2'd0:    return dut.EDGES_50;
+      2'd1:    return dut.EDGES_150;
+      default: return dut.EDGES_300;
+    endcase
+  endfunction
+
+  function automatic int window_of(input logic [1:0] pins);
+    case (pins)
+      2'd0:    return dut.WINDOW_50;
+      2'd1:    return dut.WINDOW_150;
+      default: return dut.WINDOW_300;
+    endcase
+  endfunction
+
+  function automatic int typical_of(input logic [1:0] pins);
+    case (pins)
+      2'd0:    return dut.TYPICAL_50;
+      2'd1:    return dut.TYPICAL_150;
+      default: return dut.TYPICAL_300;
+    endcase
+  endfunction
+
+  // The M-th edge must land before the N-th clock edge after release for a
+  // trial to be too fast, so the search ends on the largest code whose period
+  // reaches the boundary period below.
+  function automatic real boundary_ns(input logic [1:0] pins, input real release_ns, input real delay_ns);
+    return (window_of(pins) * CLOCK_NS - release_ns) / edges_of(pins) - delay_ns;
+  endfunction
+
+  function automatic int expected_code(input logic [1:0] pins);
+    real boundary;
+    int  result;
+
+    boundary = boundary_ns(pins, osc_release_ns, osc_delay_ns);
+    result = $rtoi(osc_k_ns / boundary);
+    return result > 255 ? 255 : result;
+  endfunction
+
+  function automatic real k_for_code(input logic [1:0] pins, input real target);
+    return target * boundary_ns(pins, osc_release_ns, osc_delay_ns);
+  endfunction
+
+  // STIMULUS
+  task automatic count_unknowns(input string when);
+    logic [13:0] outputs;
+    int          unknown;
+
+    outputs = {code, rng, osc_en, osc_run, cal_done, cal_err};
+    unknown = 0;
+    for (int i = 0; i < $bits(outputs); i++)
+      if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) unknown++;
+    if (unknown != 0) $display("FAIL: %0d unknown output bits %s", unknown, when);
+    reset_unknowns += unknown;
+  endtask
+
+  task automatic start_search(input logic [1:0] pins);
+    cal_en = 1'b0;
+    repeat (4) @(posedge clk);
+    fsel = pins;
+    #7000;
+    cal_en = 1'b1;
+    repeat (4) @(posedge clk);
+    check(osc_en && !cal_done && !cal_err, "search started by cal_en");
+  endtask
+
+  task automatic finish_search(output realtime duration);
+    realtime start;
+
+    start = $realtime;
+    while (!(cal_done || cal_err) && $realtime - start < TIMEOUT_NS) @(posedge clk);
+    duration = $realtime - cal_en_rise;
+    repeat (2) @(posedge clk);
+  endtask
+
+  task automatic run_search(input logic [1:0] pins, input string name);
+    realtime duration;
+    int      expected;
+
+    expected = expected_code(pins);
+    start_search(pins);
+    finish_search(duration);
+
+    $display("result fsel=%0d k_ns=%.12e delay_ns=%.6f release_ns=%.6f clock_ns=%.6f code=%0d expected=%0d",
+             pins, osc_k_ns, osc_delay_ns, osc_release_ns, CLOCK_NS, code, expected);
+    check(cal_done && !cal_err, {name, ": cal_done without cal_err"});
+    check(code == expected, $sformatf("%s: code %0d, expected %0d", name, code, expected));
+    check(rng == (pins == 2'd3 ? 2'd2 : pins), {name, ": rng follows fsel"});
+    check(!osc_en && !osc_run, {name, ": oscillator off at the end"});
+    check(duration < 71.0e6, $sformatf("%s: search took %0.2f ms", name, duration / 1.0e6));
+  endtask
+
+  task automatic run_stuck(input logic [1:0] pins, input string name);
+    realtime duration;
+
+    start_search(pins);
+    finish_search(duration);
+    check(cal_err && !cal_done, {name, ": cal_err without cal_done"});
+    check(code == typical_of(pins), {name, ": typical code kept"});
+    check(!osc_en && !osc_run, {name, ": oscillator off after the error"});
+    check(duration < 20.0e6, {name, ": error raised after the first step"});
+  endtask
+
+  real targets[6] = '{9.5, 62.5, 100.5, 141.5, 178.5, 255.5};
+  real releases[6] = '{300.0, 1000.0, 4700.0, 12000.0, 25000.0, 600.0};
+
+  initial begin
+    #100 rst_n = 1'b0;
+
+    // RESET
+    #1000 count_unknowns("during reset");
+    check(code == typical_of(2'd1) && rng == 2'd1, "typical code during reset");
+    repeat (3) @(posedge clk);
+    #100 rst_n = 1'b1;
+    repeat (5) @(posedge clk);
+    count_unknowns("after reset");
+    check(code == typical_of(fsel) && !osc_en && !osc_run && !cal_done && !cal_err, "idle after reset");
+
+    // SEARCH AT EVERY SETTING
+    for (int pins = 0; pins < 3; pins++)
+      for (int i = 0; i < 6; i++) begin
+        osc_release_ns = releases[i];
+        osc_k_ns = k_for_code(pins[1:0], targets[i]);
+        run_search(pins[1:0], $sformatf("fsel %0d target %0.1f", pins, targets[i]));
+      end
+
+    // FSEL 3 AS 300 HZ
+    osc_release_ns = 1000.0;
+    osc_k_ns = k_for_code(2'd2, 120.5);
+    run_search(2'd3, "fsel 3");
+
+    // SHORT PULSES
+    osc_pulse_ns = 3000.0;
+    for (int pins = 0; pins < 3; pins++) begin
+      osc_k_ns = k_for_code(pins[1:0], 99.5);
+      run_search(pins[1:0], $sformatf("3 us pulses at fsel %0d", pins));
+    end
+    osc_pulse_ns = 10000.0;
+
+    // FSEL CHANGE AFTER A SEARCH
+    fsel = 2'd0;
+    repeat (4) @(posedge clk);
+    check(code == typical_of(2'd0) && rng == 2'd0 && !cal_done, "typical code after an fsel change");
+
+    // STUCK AND SLOW OSCILLATOR
+    osc_stuck = 1'b1;
+    run_stuck(2'd1, "stuck oscillator");
+    osc_stuck = 1'b0;
+    osc_k_ns = 128.0 * (window_of(2'd0) * CLOCK_NS + 1.0e5);
+    run_stuck(2'd0, "slow oscillator");
+
+    // RESTART BY CAL_EN
+    osc_k_ns = k_for_code(2'd0, 80.5);
+    start_search(2'd0);
+    #30.0e6;
+    check(osc_en && !cal_done, "search under way before the restart");
+    osc_k_ns = k_for_code(2'd2, 160.5);
+    run_search(2'd2, "restart by cal_en");
+
+    // RESET DURING A SEARCH
+    osc_k_ns = k_for_code(2'd1, 70.5);
+    start_search(2'd1);
+    #40.0e6;
+    check(osc_en, "search under way before the reset");
+    rst_n = 1'b0;
+    #1000 count_unknowns("after a reset during a search");
+    check(code == typical_of(2'd1) && !osc_en && !osc_run && !cal_done && !cal_err, "reset during a search");
+    repeat (3) @(posedge clk);
+    rst_n = 1'b1;
+    osc_k_ns = k_for_code(2'd1, 210.5);
+    run_search(2'd1, "search after a reset");
+
+    $display("failures = %0d", failures);
+    $display("reset_unknowns = %0d", reset_unknowns);
+    $display("%0d passed, %0d failed", passes, failures + (reset_unknowns != 0));
+    $finish;
+  end
+
+endmodule
