@@ -6,10 +6,18 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 .PHONY: all netlists schematics clean
 .DELETE_ON_ERROR:
 
-all: netlists
+all: netlists logic
 
 schematics: $(SCHEMATICS)
 netlists: $(NETLISTS)
+
+.PHONY: logic
+logic: rtl/ligaf_cal.sv rtl/ligaf_cal_cosim.sv
+	@mkdir -p build
+	iverilog -g2012 -s ligaf_cal_cosim -o build/ligaf_cal.vvp $^
+
+cells/ligaf_dac.cell: tools/mkdac.py
+	python3 tools/mkdac.py $@
 
 xschem/%.sch: cells/%.cell tools/mksch.py
 	python3 tools/mksch.py $< $@

@@ -7,6 +7,7 @@ module ligaf_cal (
     input  logic [1:0] fsel,
     input  logic       osc_out,
     output logic [7:0] code,
+    output logic [7:0] trial,
     output logic [1:0] rng,
     output logic       osc_en,
     output logic       osc_run,
@@ -14,31 +15,29 @@ module ligaf_cal (
     output logic       cal_err
 );
 
-  // SETTING CONSTANTS
-  // Typical codes, edge counts and windows are set from a typical-corner
-  // transistor run; keep model/search.py in step with them.
-  localparam logic [7:0] TYPICAL_50  = 8'd100;
-  localparam logic [7:0] TYPICAL_150 = 8'd100;
-  localparam logic [7:0] TYPICAL_300 = 8'd100;
-
+  // SETTINGS
+  // model/search.py reads these lines, so keep each one as NAME = VALUE;
+  localparam logic [7:0] TYPICAL_CODE_50  = 8'd100;
+  localparam logic [7:0] TYPICAL_CODE_150 = 8'd100;
+  localparam logic [7:0] TYPICAL_CODE_300 = 8'd100;
+  localparam int TARGET_CYCLES_50  = 179;
+  localparam int TARGET_CYCLES_150 = 179;
+  localparam int TARGET_CYCLES_300 = 179;
   localparam int EDGES_50  = 3;
   localparam int EDGES_150 = 9;
   localparam int EDGES_300 = 18;
 
-  localparam int WINDOW_50  = 179;
-  localparam int WINDOW_150 = 179;
-  localparam int WINDOW_300 = 179;
-
-  // SEQUENCE TIMING, IN CLOCK CYCLES
+  // SEQUENCE, IN CLOCK CYCLES
   localparam int WAIT_CYCLES   = 328;  // 10 ms
   localparam int SETTLE_CYCLES = 66;   // 2 ms
-  localparam int SYNC_LATENCY  = 2;    // osc_div capture to edge count
+  localparam int SYNC_STAGES   = 2;
 
   localparam int MAX_EDGES  = EDGES_50 > EDGES_150 ? (EDGES_50 > EDGES_300 ? EDGES_50 : EDGES_300)
                                                    : (EDGES_150 > EDGES_300 ? EDGES_150 : EDGES_300);
-  localparam int MAX_WINDOW = WINDOW_50 > WINDOW_150 ? (WINDOW_50 > WINDOW_300 ? WINDOW_50 : WINDOW_300)
-                                                     : (WINDOW_150 > WINDOW_300 ? WINDOW_150 : WINDOW_300);
-  localparam int MAX_COUNT  = WAIT_CYCLES > MAX_WINDOW + SYNC_LATENCY ? WAIT_CYCLES : MAX_WINDOW + SYNC_LATENCY;
+  localparam int MAX_TARGET = TARGET_CYCLES_50 > TARGET_CYCLES_150
+                              ? (TARGET_CYCLES_50 > TARGET_CYCLES_300 ? TARGET_CYCLES_50 : TARGET_CYCLES_300)
+                              : (TARGET_CYCLES_150 > TARGET_CYCLES_300 ? TARGET_CYCLES_150 : TARGET_CYCLES_300);
+  localparam int MAX_COUNT  = WAIT_CYCLES > MAX_TARGET + SYNC_STAGES ? WAIT_CYCLES : MAX_TARGET + SYNC_STAGES;
   localparam int TIMER_BITS = $clog2(MAX_COUNT + 1);
   localparam int EDGE_BITS  = $clog2(MAX_EDGES + 1);
 
@@ -55,9 +54,9 @@ module ligaf_cal (
 
   function automatic logic [7:0] typical_of(input logic [1:0] setting);
     case (setting)
-      2'd0:    return TYPICAL_50;
-      2'd1:    return TYPICAL_150;
-      default: return TYPICAL_300;
+      2'd0:    return TYPICAL_CODE_50;
+      2'd1:    return TYPICAL_CODE_150;
+      default: return TYPICAL_CODE_300;
     endcase
   endfunction
 
@@ -69,11 +68,11 @@ module ligaf_cal (
     endcase
   endfunction
 
-  function automatic logic [TIMER_BITS-1:0] window_of(input logic [1:0] setting);
+  function automatic logic [TIMER_BITS-1:0] target_of(input logic [1:0] setting);
     case (setting)
-      2'd0:    return TIMER_BITS'(WINDOW_50);
-      2'd1:    return TIMER_BITS'(WINDOW_150);
-      default: return TIMER_BITS'(WINDOW_300);
+      2'd0:    return TIMER_BITS'(TARGET_CYCLES_50);
+      2'd1:    return TIMER_BITS'(TARGET_CYCLES_150);
+      default: return TIMER_BITS'(TARGET_CYCLES_300);
     endcase
   endfunction
 
@@ -88,43 +87,50 @@ module ligaf_cal (
   assign rst_sync_n = reset_sync[1];
 
   // INPUT SYNCHRONISERS
-  logic [2:0] cal_en_sync;  // two stages, then the previous value
+  // fsel is taken only after two equal samples, because a change of both pins
+  // could otherwise pass through a third setting. cal_en has one stage more to
+  // match, and fsel may then change together with cal_en's rising edge.
+  logic [3:0] cal_en_sync;
   logic [1:0] fsel_meta;
-  logic [1:0] fsel_sync;
+  logic [1:0] fsel_sample;
+  logic [1:0] fsel_stable;
   logic       cal_start;
 
   always_ff @(posedge clk or negedge rst_sync_n)
     if (!rst_sync_n) begin
-      cal_en_sync <= 3'b000;
+      cal_en_sync <= 4'b0000;
       fsel_meta   <= 2'd1;
-      fsel_sync   <= 2'd1;
+      fsel_sample <= 2'd1;
+      fsel_stable <= 2'd1;
     end else begin
-      cal_en_sync <= {cal_en_sync[1:0], cal_en};
+      cal_en_sync <= {cal_en_sync[2:0], cal_en};
       fsel_meta   <= fsel;
-      fsel_sync   <= setting_of(fsel_meta);
+      fsel_sample <= fsel_meta;
+      if (fsel_sample == fsel_meta) fsel_stable <= setting_of(fsel_sample);
     end
 
-  assign cal_start = cal_en_sync[1] & ~cal_en_sync[2];
+  assign cal_start = cal_en_sync[2] & ~cal_en_sync[3];
 
   // OSCILLATOR DIVIDER
-  // This flop is clocked by osc_out and cleared by osc_run, so a pulse much
-  // shorter than a clock period still leaves a level for the synchroniser.
-  logic osc_div;
+  // The divider is clocked by osc_out itself and cleared while the ramp is
+  // held. A pulse much shorter than a clock period then still leaves a level.
+  logic                 osc_div;
+  logic [SYNC_STAGES:0] div_sync;  // last stage holds the previous sample
+  logic                 div_edge;
 
   always_ff @(posedge osc_out or negedge osc_run)
     if (!osc_run) osc_div <= 1'b0;
     else          osc_div <= ~osc_div;
 
-  logic [2:0] div_sync;  // two stages, then the previous value
-  logic       div_edge;
-
   always_ff @(posedge clk or negedge rst_sync_n)
-    if (!rst_sync_n) div_sync <= 3'b000;
-    else             div_sync <= {div_sync[1:0], osc_div};
+    if (!rst_sync_n) div_sync <= '0;
+    else             div_sync <= {div_sync[SYNC_STAGES-1:0], osc_div};
 
-  assign div_edge = div_sync[1] ^ div_sync[2];
+  assign div_edge = div_sync[SYNC_STAGES] ^ div_sync[SYNC_STAGES-1];
 
   // SEARCH
+  // The race window stays open SYNC_STAGES cycles past the target to count an
+  // edge that reached the divider before the target cycle.
   state_t                state;
   logic [1:0]            setting;
   logic [7:0]            trial_bit;
@@ -134,19 +140,20 @@ module ligaf_cal (
   logic [EDGE_BITS-1:0]  edges_next;
   logic                  race_lost;
   logic                  race_held;
-  logic [7:0]            code_decided;
+  logic [7:0]            trial_decided;
 
-  assign edges_next   = edges + EDGE_BITS'(div_edge);
-  assign race_lost    = edges_next >= edges_of(setting);
-  assign race_held    = timer == window_of(setting) + TIMER_BITS'(SYNC_LATENCY - 1);
-  assign code_decided = race_lost ? (code & ~trial_bit) : code;
-  assign rng          = setting;
+  assign edges_next    = edges + EDGE_BITS'(div_edge);
+  assign race_lost     = edges_next >= edges_of(setting);
+  assign race_held     = timer == target_of(setting) + TIMER_BITS'(SYNC_STAGES - 1);
+  assign trial_decided = race_lost ? (trial & ~trial_bit) : trial;
+  assign rng           = setting;
 
   always_ff @(posedge clk or negedge rst_sync_n)
     if (!rst_sync_n) begin
       state     <= IDLE;
       setting   <= 2'd1;
-      code      <= TYPICAL_150;
+      code      <= TYPICAL_CODE_150;
+      trial     <= TYPICAL_CODE_150;
       trial_bit <= 8'd0;
       timer     <= '0;
       edges     <= '0;
@@ -154,31 +161,33 @@ module ligaf_cal (
       osc_run   <= 1'b0;
       cal_done  <= 1'b0;
       cal_err   <= 1'b0;
-    end else if (cal_start) begin
-      state    <= WAIT;
-      setting  <= fsel_sync;
-      code     <= typical_of(fsel_sync);
-      timer    <= '0;
-      osc_en   <= 1'b1;
+    end else if (cal_start) begin  // also restarts a search under way
+      state     <= WAIT;
+      setting   <= fsel_stable;
+      code      <= typical_of(fsel_stable);
+      trial     <= 8'h80;
+      trial_bit <= 8'h80;
+      timer     <= '0;
+      edges     <= '0;
+      osc_en    <= 1'b1;
+      osc_run   <= 1'b0;
+      cal_done  <= 1'b0;
+      cal_err   <= 1'b0;
+    end else if (fsel_stable != setting) begin  // abandons a search under way
+      state    <= IDLE;
+      setting  <= fsel_stable;
+      code     <= typical_of(fsel_stable);
+      trial    <= typical_of(fsel_stable);
+      osc_en   <= 1'b0;
       osc_run  <= 1'b0;
       cal_done <= 1'b0;
       cal_err  <= 1'b0;
     end else begin
       case (state)
-        IDLE:
-          if (fsel_sync != setting) begin
-            setting  <= fsel_sync;
-            code     <= typical_of(fsel_sync);
-            cal_done <= 1'b0;
-            cal_err  <= 1'b0;
-          end
-
         WAIT:
           if (timer == TIMER_BITS'(WAIT_CYCLES - 1)) begin
-            state     <= SETTLE;
-            code      <= 8'h80;
-            trial_bit <= 8'h80;
-            timer     <= '0;
+            state <= SETTLE;
+            timer <= '0;
           end else begin
             timer <= timer + 1'b1;
           end
@@ -201,23 +210,26 @@ module ligaf_cal (
             osc_run <= 1'b0;
             timer   <= '0;
 
-            if (trial_bit == 8'h80 && edges_next == '0) begin
-              state    <= IDLE;
-              code     <= typical_of(setting);
-              osc_en   <= 1'b0;
-              cal_err  <= 1'b1;
+            if (trial_bit[7] && edges_next == '0) begin
+              state   <= IDLE;
+              trial   <= code;
+              osc_en  <= 1'b0;
+              cal_err <= 1'b1;
             end else if (trial_bit[0]) begin
               state    <= IDLE;
-              code     <= code_decided;
+              code     <= trial_decided;
+              trial    <= trial_decided;
               osc_en   <= 1'b0;
               cal_done <= 1'b1;
             end else begin
               state     <= SETTLE;
-              code      <= code_decided | (trial_bit >> 1);
+              trial     <= trial_decided | (trial_bit >> 1);
               trial_bit <= trial_bit >> 1;
             end
           end
         end
+
+        default: ;
       endcase
     end
 

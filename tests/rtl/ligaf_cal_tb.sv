@@ -12,6 +12,7 @@ module ligaf_cal_tb;
   logic [1:0] fsel = 2'd1;
   logic       osc_out = 1'b0;
   logic [7:0] code;
+  logic [7:0] trial;
   logic [1:0] rng;
   logic       osc_en;
   logic       osc_run;
@@ -35,8 +36,33 @@ module ligaf_cal_tb;
     end
   endtask
 
+  // SETTING CONSTANTS
+  function automatic int edges_of(input logic [1:0] pins);
+    case (pins)
+      2'd0:    return dut.EDGES_50;
+      2'd1:    return dut.EDGES_150;
+      default: return dut.EDGES_300;
+    endcase
+  endfunction
+
+  function automatic int target_of(input logic [1:0] pins);
+    case (pins)
+      2'd0:    return dut.TARGET_CYCLES_50;
+      2'd1:    return dut.TARGET_CYCLES_150;
+      default: return dut.TARGET_CYCLES_300;
+    endcase
+  endfunction
+
+  function automatic int typical_of(input logic [1:0] pins);
+    case (pins)
+      2'd0:    return dut.TYPICAL_CODE_50;
+      2'd1:    return dut.TYPICAL_CODE_150;
+      default: return dut.TYPICAL_CODE_300;
+    endcase
+  endfunction
+
   // BEHAVIOURAL OSCILLATOR
-  // The period follows T = K / code + delay, and the first pulse comes one
+  // The period follows T = K / trial + delay, and the first pulse comes one
   // period after the ramp is released, a fixed delay after osc_run rises.
   real osc_k_ns       = 1.0e8;
   real osc_delay_ns   = 2000.0;
@@ -48,15 +74,17 @@ module ligaf_cal_tb;
   task automatic oscillate(input int run);
     realtime start;
     realtime next;
+    real     period;
     int      pulses;
 
     start  = $realtime;
+    period = osc_k_ns / trial + osc_delay_ns;
     pulses = 0;
-    check(osc_k_ns / code + osc_delay_ns > 2.0 * osc_pulse_ns, "bench oscillator period longer than two pulses");
+    check(period > 2.0 * osc_pulse_ns, "bench oscillator period longer than two pulses");
     #(osc_release_ns);
     while (osc_run && run == osc_release_count && !osc_stuck) begin
       pulses++;
-      next = start + (osc_release_ns + pulses * (osc_k_ns / code + osc_delay_ns));
+      next = start + osc_release_ns + pulses * period;
       #(next - $realtime);
       if (osc_run && run == osc_release_count) begin
         osc_out = 1'b1;
@@ -74,69 +102,59 @@ module ligaf_cal_tb;
   end
 
   // SEQUENCE MONITOR
-  realtime cal_en_rise;
-  realtime code_change;
+  // The filter's code must stay typical for the whole search, and a trial
+  // code may change only while the ramp is held.
+  realtime    cal_en_rise;
+  realtime    trial_change;
+  int         code_moves = 0;
+  int         trial_moves = 0;
+  logic [7:0] trial_last;
+  logic       osc_run_last = 1'b0;
 
   always @(posedge cal_en) cal_en_rise = $realtime;
-  always @(code) code_change = $realtime;
+  always @(trial) trial_change = $realtime;
+
+  always @(negedge clk) begin
+    if (osc_en && code !== typical_of(rng)) begin
+      if (code_moves == 0) $display("FAIL at %0.3f ms: code %0d moved during a search", $realtime / 1.0e6, code);
+      code_moves++;
+    end
+    if (osc_run && osc_run_last && trial !== trial_last) trial_moves++;
+    trial_last   = trial;
+    osc_run_last = osc_run;
+  end
 
   always @(posedge osc_run) begin
     check(osc_en, "osc_run rose with osc_en low");
     check($realtime - cal_en_rise >= 12.0e6, "race started within 12 ms of cal_en");
-    check($realtime - code_change >= 2.0e6, "race started within 2 ms of a code change");
+    check($realtime - trial_change >= 2.0e6, "race started within 2 ms of a trial change");
   end
 
   // REFERENCE
-  function automatic int edges_of(input logic [1:0] pins);
-    case (pins)
-      2'd0:    return dut.EDGES_50;
-      2'd1:    return dut.EDGES_150;
-      default: return dut.EDGES_300;
-    endcase
-  endfunction
-
-  function automatic int window_of(input logic [1:0] pins);
-    case (pins)
-      2'd0:    return dut.WINDOW_50;
-      2'd1:    return dut.WINDOW_150;
-      default: return dut.WINDOW_300;
-    endcase
-  endfunction
-
-  function automatic int typical_of(input logic [1:0] pins);
-    case (pins)
-      2'd0:    return dut.TYPICAL_50;
-      2'd1:    return dut.TYPICAL_150;
-      default: return dut.TYPICAL_300;
-    endcase
-  endfunction
-
-  // The M-th edge must land before the N-th clock edge after release for a
-  // trial to be too fast, so the search ends on the largest code whose period
-  // reaches the boundary period below.
-  function automatic real boundary_ns(input logic [1:0] pins, input real release_ns, input real delay_ns);
-    return (window_of(pins) * CLOCK_NS - release_ns) / edges_of(pins) - delay_ns;
+  // A trial is too fast when its M-th edge reaches the logic before target
+  // cycle N, so the search ends on the largest trial whose period reaches the
+  // boundary period below.
+  function automatic real boundary_ns(input logic [1:0] pins);
+    return (target_of(pins) * CLOCK_NS - osc_release_ns) / edges_of(pins) - osc_delay_ns;
   endfunction
 
   function automatic int expected_code(input logic [1:0] pins);
-    real boundary;
-    int  result;
+    int result;
 
-    boundary = boundary_ns(pins, osc_release_ns, osc_delay_ns);
-    result = $rtoi(osc_k_ns / boundary);
+    result = $rtoi(osc_k_ns / boundary_ns(pins));
     return result > 255 ? 255 : result;
   endfunction
 
   function automatic real k_for_code(input logic [1:0] pins, input real target);
-    return target * boundary_ns(pins, osc_release_ns, osc_delay_ns);
+    return target * boundary_ns(pins);
   endfunction
 
   // STIMULUS
   task automatic count_unknowns(input string when);
-    logic [13:0] outputs;
+    logic [21:0] outputs;
     int          unknown;
 
-    outputs = {code, rng, osc_en, osc_run, cal_done, cal_err};
+    outputs = {code, trial, rng, osc_en, osc_run, cal_done, cal_err};
     unknown = 0;
     for (int i = 0; i < $bits(outputs); i++)
       if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) unknown++;
@@ -146,12 +164,14 @@ module ligaf_cal_tb;
 
   task automatic start_search(input logic [1:0] pins);
     cal_en = 1'b0;
-    repeat (4) @(posedge clk);
+    repeat (6) @(posedge clk);
     fsel = pins;
     #7000;
     cal_en = 1'b1;
-    repeat (4) @(posedge clk);
-    check(osc_en && !cal_done && !cal_err, "search started by cal_en");
+    repeat (6) @(posedge clk);
+    #1000;
+    check(osc_en && !osc_run && !cal_done && !cal_err, "search started by cal_en");
+    check(code == typical_of(pins) && rng == (pins == 2'd3 ? 2'd2 : pins), "typical code at the start of a search");
   endtask
 
   task automatic finish_search(output realtime duration);
@@ -163,16 +183,14 @@ module ligaf_cal_tb;
     repeat (2) @(posedge clk);
   endtask
 
-  task automatic run_search(input logic [1:0] pins, input string name);
+  task automatic check_search(input logic [1:0] pins, input string name);
     realtime duration;
     int      expected;
 
     expected = expected_code(pins);
-    start_search(pins);
     finish_search(duration);
 
-    $display("result fsel=%0d k_ns=%.12e delay_ns=%.6f release_ns=%.6f clock_ns=%.6f code=%0d expected=%0d",
-             pins, osc_k_ns, osc_delay_ns, osc_release_ns, CLOCK_NS, code, expected);
+    $display("%s: fsel=%0d code=%0d expected=%0d time=%0.2f ms", name, pins, code, expected, duration / 1.0e6);
     check(cal_done && !cal_err, {name, ": cal_done without cal_err"});
     check(code == expected, $sformatf("%s: code %0d, expected %0d", name, code, expected));
     check(rng == (pins == 2'd3 ? 2'd2 : pins), {name, ": rng follows fsel"});
@@ -180,18 +198,24 @@ module ligaf_cal_tb;
     check(duration < 71.0e6, $sformatf("%s: search took %0.2f ms", name, duration / 1.0e6));
   endtask
 
+  task automatic run_search(input logic [1:0] pins, input string name);
+    start_search(pins);
+    check_search(pins, name);
+  endtask
+
   task automatic run_stuck(input logic [1:0] pins, input string name);
     realtime duration;
 
     start_search(pins);
     finish_search(duration);
+    $display("%s: fsel=%0d code=%0d cal_err=%0d time=%0.2f ms", name, pins, code, cal_err, duration / 1.0e6);
     check(cal_err && !cal_done, {name, ": cal_err without cal_done"});
     check(code == typical_of(pins), {name, ": typical code kept"});
     check(!osc_en && !osc_run, {name, ": oscillator off after the error"});
     check(duration < 20.0e6, {name, ": error raised after the first step"});
   endtask
 
-  real targets[6] = '{9.5, 62.5, 100.5, 141.5, 178.5, 255.5};
+  real targets[6] = '{30.5, 62.5, 100.5, 141.5, 178.5, 255.5};
   real releases[6] = '{300.0, 1000.0, 4700.0, 12000.0, 25000.0, 600.0};
 
   initial begin
@@ -202,8 +226,8 @@ module ligaf_cal_tb;
     check(code == typical_of(2'd1) && rng == 2'd1, "typical code during reset");
     repeat (3) @(posedge clk);
     #100 rst_n = 1'b1;
-    repeat (5) @(posedge clk);
-    count_unknowns("after reset");
+    repeat (6) @(posedge clk);
+    #1000 count_unknowns("after reset");
     check(code == typical_of(fsel) && !osc_en && !osc_run && !cal_done && !cal_err, "idle after reset");
 
     // SEARCH AT EVERY SETTING
@@ -213,9 +237,9 @@ module ligaf_cal_tb;
         osc_k_ns = k_for_code(pins[1:0], targets[i]);
         run_search(pins[1:0], $sformatf("fsel %0d target %0.1f", pins, targets[i]));
       end
+    osc_release_ns = 1000.0;
 
     // FSEL 3 AS 300 HZ
-    osc_release_ns = 1000.0;
     osc_k_ns = k_for_code(2'd2, 120.5);
     run_search(2'd3, "fsel 3");
 
@@ -228,15 +252,38 @@ module ligaf_cal_tb;
     osc_pulse_ns = 10000.0;
 
     // FSEL CHANGE AFTER A SEARCH
+    check(code != typical_of(2'd2), "calibrated code differs from typical before the fsel change");
     fsel = 2'd0;
-    repeat (4) @(posedge clk);
-    check(code == typical_of(2'd0) && rng == 2'd0 && !cal_done, "typical code after an fsel change");
+    repeat (5) @(posedge clk);
+    #1000;
+    check(code == typical_of(2'd0) && trial == code && rng == 2'd0 && !cal_done, "typical code after an fsel change");
+
+    // FSEL CHANGED WITH CAL_EN
+    osc_k_ns = k_for_code(2'd1, 133.5);
+    cal_en = 1'b0;
+    repeat (6) @(posedge clk);
+    #7000;
+    fsel = 2'd1;
+    cal_en = 1'b1;
+    check_search(2'd1, "fsel changed with cal_en");
+
+    // FSEL CHANGED DURING A SEARCH
+    osc_k_ns = k_for_code(2'd2, 87.5);
+    start_search(2'd2);
+    #30.0e6;
+    fsel = 2'd0;
+    repeat (5) @(posedge clk);
+    #1000;
+    check(code == typical_of(2'd0) && trial == code && rng == 2'd0, "typical code after fsel changed during a search");
+    check(!osc_en && !osc_run && !cal_done && !cal_err, "search abandoned when fsel changed");
+    #80.0e6;
+    check(code == typical_of(2'd0) && !osc_en && !cal_done && !cal_err, "no result after an abandoned search");
 
     // STUCK AND SLOW OSCILLATOR
     osc_stuck = 1'b1;
     run_stuck(2'd1, "stuck oscillator");
     osc_stuck = 1'b0;
-    osc_k_ns = 128.0 * (window_of(2'd0) * CLOCK_NS + 1.0e5);
+    osc_k_ns = 128.0 * (target_of(2'd0) * CLOCK_NS + 1.0e5);
     run_stuck(2'd0, "slow oscillator");
 
     // RESTART BY CAL_EN
@@ -244,8 +291,10 @@ module ligaf_cal_tb;
     start_search(2'd0);
     #30.0e6;
     check(osc_en && !cal_done, "search under way before the restart");
-    osc_k_ns = k_for_code(2'd2, 160.5);
-    run_search(2'd2, "restart by cal_en");
+    osc_k_ns = k_for_code(2'd0, 160.5);
+    start_search(2'd0);
+    check(trial == 8'h80, "first trial code after the restart");
+    check_search(2'd0, "restart by cal_en");
 
     // RESET DURING A SEARCH
     osc_k_ns = k_for_code(2'd1, 70.5);
@@ -259,6 +308,9 @@ module ligaf_cal_tb;
     rst_n = 1'b1;
     osc_k_ns = k_for_code(2'd1, 210.5);
     run_search(2'd1, "search after a reset");
+
+    check(code_moves == 0, $sformatf("code moved during a search on %0d clock edges", code_moves));
+    check(trial_moves == 0, $sformatf("trial moved during a race %0d times", trial_moves));
 
     $display("failures = %0d", failures);
     $display("reset_unknowns = %0d", reset_unknowns);

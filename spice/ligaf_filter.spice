@@ -1,0 +1,11 @@
+* LIGAF filter: Q=2.94 section, then Q=0.705 section, each with its CM feedback
+
+.subckt ligaf_filter inp inn is1 is2 vcm outp outn avdd vss
+* FIRST SECTION
+xs1 inp inn is1 cmc1 midp midn avdd vss ligaf_s1
+xcm1 midp midn vcm is1 cmc1 avdd vss ligaf_cmfb
+
+* SECOND SECTION
+xs2 midp midn is2 cmc2 outp outn avdd vss ligaf_s2
+xcm2 outp outn vcm is2 cmc2 avdd vss ligaf_cmfb
+.ends ligaf_filter
