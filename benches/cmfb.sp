@@ -5,7 +5,7 @@ LIGAF common-mode loops of both sections, broken by the Tian method at each sett
 * every setting and at the lowest, typical and highest codes a calibration can
 * choose (62, 100, 178), so the phase margin covers any calibrated code.
 
-.param code=100 rng0=1 rng1=0 v1=0 i1=0 v2=0 i2=0 vicm=0.45
+.param code=100 rng0=1 rng1=0 v1=0 i1=0 v2=0 i2=0
 .param code0={floor(code/1)-2*floor(code/2)}
 .param code1={floor(code/2)-2*floor(code/4)}
 .param code2={floor(code/4)-2*floor(code/8)}
@@ -58,9 +58,9 @@ xcm2 outp outn vcm is2 x2 avdd 0 ligaf_cmfb
 vi2 x2 y2 dc 0 ac {v2}
 ii2 0 x2 dc 0 ac {i2}
 
-* INPUT AND LOAD
-vinp inpd 0 {vicm}
-vinn innd 0 {vicm}
+* INPUT AND LOAD, THE DRIVER ON VCM
+edriver inpd 0 vcm 0 1
+vinn innd inpd 0
 rinp inpd inp 1meg
 rinn innd inn 1meg
 coutp outp 0 1p

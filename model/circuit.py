@@ -4,12 +4,14 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 SETTINGS = {50: (0, 0), 150: (0, 1), 300: (1, 0)}   # fsel: (rng1, rng0)
-INPUT_CM = 0.45          # differential input's common mode, V
 SOURCE_OHMS = 1e6        # input source impedance
 LOAD_FARADS = 1e-12      # gate load, a side
 LOGIC_OHMS = 10e3        # logic driver and wire
 LOGIC_FARADS = 20e-15
 EDGE_SECONDS = 100e-9
+
+
+LEVELS = ["ligaf_filter.spice", "ligaf.spice"]
 
 
 class BenchError(RuntimeError):
@@ -56,8 +58,8 @@ def top_level(fsel, code, trial=None, osc_en=0, osc_run=0, iref="1n",
     """Netlist lines of the ligaf top with its sources and loads.
 
     code, trial, osc_en and osc_run are parameters (alterparam code=...).
-    inputs gives the two input sources' values after "dc"; by default both sit
-    at the common mode with opposite unit ac drives.
+    inputs gives the two input sources' values; by default both sit at the
+    common mode with opposite half-unit ac drives and sines of peak amp at fin.
     """
     rng1, rng0 = SETTINGS[setting(fsel)]
     trial = code if trial is None else trial
@@ -72,17 +74,20 @@ def top_level(fsel, code, trial=None, osc_en=0, osc_run=0, iref="1n",
     for pin in pins + ["rng0", "rng1"]:
         lines += logic_input(pin, f"{{dvdd*{pin}}}")
     lines += logic_input("osc_en", "{dvdd*en}") + logic_input("osc_run", "{dvdd*run}")
-    plus, minus = inputs or (f"dc {INPUT_CM} ac 0.5", f"dc {INPUT_CM} ac -0.5")
+    plus, minus = inputs or ("dc 0 ac 0.5 sin(0 {amp} {fin})", "dc 0 ac -0.5 sin(0 {-amp} {fin})")
     lines += ["", "* INPUT AND LOAD",
-              f"vinp inp_drive 0 {plus}",
-              f"vinn inn_drive 0 {minus}",
+              "* The driving stage sits on the filter's vcm, as the datasheet asks.",
+              ".param amp=0 fin=50",
+              "edriver driver_cm 0 vcm 0 1",
+              f"vinp inp_drive driver_cm {plus}",
+              f"vinn inn_drive driver_cm {minus}",
               f"rinp inp_drive inp {SOURCE_OHMS:g}",
               f"rinn inn_drive inn {SOURCE_OHMS:g}",
               f"coutp outp 0 {LOAD_FARADS:g}",
               f"coutn outn 0 {LOAD_FARADS:g}",
               "cosc osc_out 0 20f",
               "", "* DEVICE UNDER TEST",
-              "xligaf avdd dvdd 0 iref inp inn outp outn " + " ".join(pins)
+              "xligaf avdd dvdd 0 iref inp inn outp outn vcm " + " ".join(pins)
               + " rng0 rng1 osc_en osc_run osc_out ligaf"]
     return lines
 
@@ -91,8 +96,8 @@ def deck(title, env, body, control):
     """A whole deck that simulates through signoff's header and netlist."""
     lines = [title,
              f".include {env['header']}",
-             f".include {env['netlist']}",
-             ""] + body + ["", ".control", "set num_threads=1"] + control + [".endc", ".end"]
+             f".include {env['netlist']}"]
+    lines += [f".include {ROOT / 'spice' / name}" for name in LEVELS] + [""] + body + ["", ".control", "set num_threads=1"] + control + [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 

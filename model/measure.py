@@ -152,7 +152,8 @@ def noise_uvrms(freq, onoise_density, gain, f_lo, f_hi):
     if not f_lo < f_hi:
         raise ValueError(f"f_lo {f_lo:g} Hz must lie below f_hi {f_hi:g} Hz")
 
-    # ngspice prints sweep ends a few ulp off, so 1 Hz may come back as 0.9999999999
+    # A sweep end can differ from its nominal value by rounding, so a part in
+    # 1e9 is allowed at either end.
     slack = 1e-9
     if f_lo < freq[0] * (1 - slack) or f_hi > freq[-1] * (1 + slack):
         raise ValueError(f"the sweep {freq[0]:g} to {freq[-1]:g} Hz does not cover {f_lo:g} to {f_hi:g} Hz")

@@ -65,6 +65,7 @@ class Session:
     Every reset re-seeds the random generator before the deck is expanded
     again, so a mismatch sample drawn by agauss stays the same across
     alterparam and reset. A bare "reset" command would draw a new sample.
+    A value set by alter() takes effect at the next reset().
     """
 
     def __init__(self, deck_path, workdir, seed=1):
@@ -82,7 +83,7 @@ class Session:
             bufsize=1,
         )
         try:
-            self.command("set num_threads=1\nset numdgt=12")
+            self.command("set num_threads=1\nset numdgt=12\nset noaskquit")
             self.command(f"setseed {self.seed}")
             self.command(f"source {Path(deck_path).resolve()}")
         except NgspiceError:
@@ -97,11 +98,14 @@ class Session:
         self.close()
 
     def close(self):
-        if self.process.poll() is None:
-            try:
-                self.process.stdin.close()
-            except OSError:
-                pass
+        # Quit rather than just closing stdin, because after a failed source
+        # ngspice 45 spins for minutes on end of input before it exits.
+        try:
+            if self.process.poll() is None:
+                self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+        except OSError:
+            pass
         self.process.wait()
         self.process.stdout.close()
 
@@ -112,8 +116,8 @@ class Session:
         marker = f"session-reply-{self._replies}"
         echo = f"echo {marker}"
 
-        # ngspice answers each line in turn and the echo comes last, so the
-        # marker closes the reply. Its stderr is merged in the same order.
+        # ngspice answers each line in turn, so the echoed marker closes the
+        # reply. Its stderr shares the pipe, so an error line lands before it.
         try:
             self.process.stdin.write("".join(line + "\n" for line in sent) + echo + "\n")
             self.process.stdin.flush()
@@ -154,15 +158,16 @@ class Session:
         return found["session_value"]
 
     def measure(self, text):
-        """Run a meas command and return its result."""
+        """Run a meas command and return its result, which ngspice keeps to 7 digits."""
         words = text.split()
         if len(words) < 3 or words[0].lower() not in ("meas", "measure"):
             raise ValueError(f"not a meas command: {text}")
         name = words[2].lower()
         reply = self.command(text)
-        if name not in figures(reply):
+        found = figures(reply)
+        if name not in found:
             raise NgspiceError(f"meas printed no {name}: {reply}")
-        return self.value(name)
+        return found[name]
 
     def vectors(self, *expressions):
         """Real vectors of the current plot, with its scale under its own name."""

@@ -1,6 +1,6 @@
 * LIGAF analog top: bias, DAC, filter, replica oscillator, comparator, level shifter
 
-.subckt ligaf avdd dvdd vss iref inp inn outp outn
+.subckt ligaf avdd dvdd vss iref inp inn outp outn vcm
 + code0 code1 code2 code3 code4 code5 code6 code7
 + trial0 trial1 trial2 trial3 trial4 trial5 trial6 trial7
 + rng0 rng1 osc_en osc_run osc_out

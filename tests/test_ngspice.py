@@ -50,6 +50,7 @@ def test_alter_moves_the_cutoff(session):
     session.command("ac dec 50 1 1e6")
     before = session.measure("meas ac f3db when vdb(out)=-3")
     assert before == pytest.approx(RC_CUTOFF, rel=2e-3)
+    assert before == session.value("f3db")
 
     session.alter("rval", "2k")
     session.reset()
@@ -70,6 +71,20 @@ def test_vectors_feed_the_measurements(session):
     assert response["frequency"][0] == pytest.approx(1.0)
     assert response["frequency"].size == 601
     assert measure.cutoff(response["frequency"], response["mag(v(out))"]) == pytest.approx(RC_CUTOFF, rel=1e-3)
+
+
+def test_noise_of_the_resistor(session):
+    session.command("noise v(out) v1 dec 20 1 1e4")
+    session.command("setplot noise1")
+    spectrum = session.vectors("onoise_spectrum")
+    found = measure.noise_uvrms(spectrum["frequency"], spectrum["onoise_spectrum"], 1.0, 1, 1e4)
+
+    # 4kTR through the RC pole, integrated in closed form
+    pole = 1 / (2 * math.pi * 1e3 * 1e-6)
+    band = math.atan(1e4 / pole) - math.atan(1 / pole)
+    expected = 1e6 * math.sqrt(4 * 1.380649e-23 * 300.15 * 1e3 * pole * band)
+    assert found == pytest.approx(expected, rel=5e-3)
+    assert found == pytest.approx(1e6 * session.value("noise2.onoise_total"), rel=5e-3)
 
 
 def test_value_reads_full_precision(session):
@@ -208,5 +223,7 @@ def test_run_batch_raises_on_errors(tmp_path):
         run_batch(batch_deck(tmp_path, "meas ac flow when vdb(out)=-300"), tmp_path)
     with pytest.raises(NgspiceError, match="exited 1"):
         run_batch(tmp_path / "nosuch.sp", tmp_path)
+    with pytest.raises(NgspiceError, match="exited 3"):
+        run_batch(batch_deck(tmp_path, "quit 3"), tmp_path)
     with pytest.raises(NgspiceError, match="twice"):
         run_batch(batch_deck(tmp_path, 'echo "f3db = 1"'), tmp_path)

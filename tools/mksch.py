@@ -10,6 +10,7 @@ SYMBOLS = {
     "cap_mim_m3_1": ("sky130_fd_pr/cap_mim_m3_1.sym", {"c0": (0, -30), "c1": (0, 30)}),
     "diode_pw2nd_05v5": ("sky130_fd_pr/diode.sym", {"d0": (0, 30), "d1": (0, -30)}),
     "diode_pd2nw_05v5": ("sky130_fd_pr/diode.sym", {"d0": (0, 30), "d1": (0, -30)}),
+    "diode_pw2dn": ("sky130_fd_pr/diode.sym", {"d0": (0, 30), "d1": (0, -30)}),
     "capa": ("capa.sym", {"p": (0, -30), "m": (0, 30)}),
 }
 PORT_SYMBOL = {"in": "ipin.sym", "out": "opin.sym", "inout": "iopin.sym"}
@@ -53,7 +54,12 @@ def attributes(name, model, params):
     if model == "capa":
         return f"name={name} m=1 value={params['value']}"
     if model.startswith("diode"):
-        return f"name={name} model={model} area={params['area']} perim={params['perim']} spiceprefix=X"
+        # Listings give um2 and um. The kit's diode models take square metres
+        # and metres: the scale option does not reach a diode's area.
+        area = float(params["area"]) * 1e-12
+        perim = float(params["perim"]) * 1e-6
+        kit_name = "model__parasitic__diode_pw2dn" if model == "diode_pw2dn" else model
+        return f"name={name} model={kit_name} area={area:.4g} perim={perim:.4g} spiceprefix=X"
     if model == "cap_mim_m3_1":
         return f"name={name} model={model} W={params['W']} L={params['L']} MF=1 spiceprefix=X"
     values = dict(FET_DEFAULTS, **params)

@@ -230,15 +230,15 @@ C {lab_pin.sym} 500 1800 0 0 {name=l37G sig_type=std_logic lab=g2}
 C {lab_pin.sym} 540 1830 0 1 {name=l37S sig_type=std_logic lab=vth}
 C {lab_pin.sym} 540 1800 0 1 {name=l37B sig_type=std_logic lab=vth}
 T {parallel unit} 580 1840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 1040 1800 0 0 {name=D1 model=diode_pw2nd_05v5 area=450 perim=90 spiceprefix=X}
+C {sky130_fd_pr/diode.sym} 1040 1800 0 0 {name=D1 model=diode_pw2nd_05v5 area=4.5e-10 perim=9e-05 spiceprefix=X}
 C {lab_pin.sym} 1040 1830 0 0 {name=l38d0 sig_type=std_logic lab=bot}
 C {lab_pin.sym} 1040 1770 0 1 {name=l38d1 sig_type=std_logic lab=avdd}
 T {well of the first narrow device} 1100 1840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 1560 1800 0 0 {name=D2 model=diode_pw2nd_05v5 area=900 perim=130 spiceprefix=X}
+C {sky130_fd_pr/diode.sym} 1560 1800 0 0 {name=D2 model=diode_pw2nd_05v5 area=9e-10 perim=0.00013 spiceprefix=X}
 C {lab_pin.sym} 1560 1830 0 0 {name=l39d0 sig_type=std_logic lab=m1}
 C {lab_pin.sym} 1560 1770 0 1 {name=l39d1 sig_type=std_logic lab=avdd}
 T {shared well of the first wide and second narrow devices} 1620 1840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 0 2000 0 0 {name=D3 model=diode_pw2nd_05v5 area=550 perim=100 spiceprefix=X}
+C {sky130_fd_pr/diode.sym} 0 2000 0 0 {name=D3 model=diode_pw2nd_05v5 area=5.5e-10 perim=0.0001 spiceprefix=X}
 C {lab_pin.sym} 0 2030 0 0 {name=l40d0 sig_type=std_logic lab=vth}
 C {lab_pin.sym} 0 1970 0 1 {name=l40d1 sig_type=std_logic lab=avdd}
 T {well of the second wide device} 60 2040 0 0 0.2 0.2 {}

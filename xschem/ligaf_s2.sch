@@ -91,11 +91,11 @@ C {lab_pin.sym} -20 600 0 0 {name=l12G sig_type=std_logic lab=xn}
 C {lab_pin.sym} 20 630 0 1 {name=l12S sig_type=std_logic lab=outn}
 C {lab_pin.sym} 20 600 0 1 {name=l12B sig_type=std_logic lab=outn}
 T {gm2 and 1/gm2} 60 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 520 600 0 0 {name=D1 model=diode_pw2nd_05v5 area=50 perim=30 spiceprefix=X}
+C {sky130_fd_pr/diode.sym} 520 600 0 0 {name=D1 model=model__parasitic__diode_pw2dn area=5e-11 perim=3e-05 spiceprefix=X}
 C {lab_pin.sym} 520 630 0 0 {name=l13d0 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 520 570 0 1 {name=l13d1 sig_type=std_logic lab=avdd}
 T {isolated p-well to deep n-well, about 10 x 5 um} 580 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 1040 600 0 0 {name=D2 model=diode_pw2nd_05v5 area=50 perim=30 spiceprefix=X}
+C {sky130_fd_pr/diode.sym} 1040 600 0 0 {name=D2 model=model__parasitic__diode_pw2dn area=5e-11 perim=3e-05 spiceprefix=X}
 C {lab_pin.sym} 1040 630 0 0 {name=l14d0 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1040 570 0 1 {name=l14d1 sig_type=std_logic lab=avdd}
 T {isolated p-well to deep n-well} 1100 640 0 0 0.2 0.2 {}

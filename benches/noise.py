@@ -1,0 +1,41 @@
+#!/usr/bin/env python3
+"""Output noise of the calibrated filter over the row's band, divided by its passband gain."""
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from model import calibrate, circuit, measure  # noqa: E402
+from model.ngspice import NgspiceError  # noqa: E402
+
+
+def main():
+    env = circuit.environment()
+    fsel = circuit.setting(env["fsel"])
+    dvdd = float(env["dvdd"])
+    f_lo = float(os.environ["SIGNOFF_F_LO"])
+    f_hi = float(os.environ["SIGNOFF_F_HI"])
+
+    with calibrate.open_session(env, fsel, "noise") as session:
+        result = calibrate.calibrate(session, fsel, dvdd)
+        freq, gain = calibrate.filter_response(session, result.code, fsel)
+        passband = float(gain[0])
+
+        # the differential output against the plus input's source; the
+        # density is output-referred, so the source's own gain does not enter
+        session.command(f"noise v(outp,outn) vinp dec 20 {f_lo:g} {f_hi:g}")
+        session.command("setplot noise1")
+        wave = session.vectors("onoise_spectrum")
+        noise = measure.noise_uvrms(wave["frequency"], wave["onoise_spectrum"], passband, f_lo, f_hi)
+        print(f"code = {result.code}")
+        print(f"passband_gain = {passband:.4f}")
+        print(f"noise_uvrms = {noise:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (circuit.BenchError, NgspiceError, ValueError, KeyError) as error:
+        print(f"noise failed: {error}", file=sys.stderr)
+        sys.exit(1)

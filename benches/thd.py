@@ -1,0 +1,47 @@
+#!/usr/bin/env python3
+"""THD of the calibrated filter for a differential sine, from a transient."""
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from model import calibrate, circuit, measure  # noqa: E402
+from model.ngspice import NgspiceError  # noqa: E402
+
+PERIODS = 7        # the first three settle, the last four are measured
+STEPS_PER_PERIOD = 400
+
+
+def main():
+    env = circuit.environment()
+    fsel = circuit.setting(env["fsel"])
+    dvdd = float(env["dvdd"])
+    peak = float(os.environ["SIGNOFF_VIN_MVPK"]) * 1e-3
+    fin = float(os.environ["SIGNOFF_FIN_HZ"])
+
+    with calibrate.open_session(env, fsel, "thd") as session:
+        result = calibrate.calibrate(session, fsel, dvdd)
+        session.alter("code", result.code)
+        session.alter("trial", result.code)
+        session.alter("en", 0)
+        session.alter("run", 0)
+
+        # each input carries half the differential peak, in opposite phase
+        session.alter("amp", f"{peak / 2:g}")
+        session.alter("fin", f"{fin:g}")
+        session.reset()
+        step = 1 / fin / STEPS_PER_PERIOD
+        session.command(f"tran {step:g} {PERIODS / fin:g} 0 {step:g}")
+        wave = session.vectors("v(outp)-v(outn)")
+        thd = measure.thd_pct(wave["time"], wave["v(outp)-v(outn)"], fin, periods=4)
+        print(f"code = {result.code}")
+        print(f"thd_pct = {thd:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (circuit.BenchError, NgspiceError, ValueError, KeyError) as error:
+        print(f"thd failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,101 @@
+"""Race search on the transistor oscillator, then the filter at the code it found.
+
+One ngspice session holds the whole IP for one corner and mismatch sample, so
+the search's oscillator periods and the filter's response come from the same
+draw. The code and the trial code enter as parameters.
+"""
+import numpy as np
+
+from model import circuit, measure, search
+from model.ngspice import Session
+
+RELEASE_S = 10e-6        # osc_run rises here; the operating point is the settled reset
+OSC_OVER_FC = 11         # rough f_osc / fc, only to size the transient
+STEADY_COUNT = 3         # periods averaged for the steady one
+
+
+def osc_run_source():
+    """osc_run held low through the operating point, released at RELEASE_S."""
+    return [f"vosc_run osc_run_drive 0 pulse(0 {{dvdd*run}} {RELEASE_S:g} "
+            f"{circuit.EDGE_SECONDS:g} {circuit.EDGE_SECONDS:g} 1 2)",
+            f"rosc_run osc_run_drive osc_run {circuit.LOGIC_OHMS:g}",
+            f"cosc_run osc_run 0 {circuit.LOGIC_FARADS:g}"]
+
+
+def bench_lines(fsel, code, iref="{iref}"):
+    lines = [".param iref=1n"] + circuit.top_level(fsel, code, osc_en=1, osc_run=1, iref=iref)
+    # osc_run gets a release edge instead of a level
+    drop = {f"vosc_run osc_run_drive 0 {{dvdd*run}}", f"rosc_run osc_run_drive osc_run {circuit.LOGIC_OHMS:g}",
+            f"cosc_run osc_run 0 {circuit.LOGIC_FARADS:g}"}
+    kept = [line for line in lines if line not in drop]
+    if len(kept) != len(lines) - 3:
+        raise circuit.BenchError("osc_run lines not found in the bench circuit")
+    return kept + osc_run_source()
+
+
+def open_session(env, fsel, name="calibrated"):
+    code = search.read_constants().typical_code[search.setting_of(fsel)]
+    body = bench_lines(fsel, code)
+    text = circuit.deck(f"LIGAF {name} at {env['corner']}", env, body, [])
+    path = circuit.write(env, f"{name}.sp", text)
+    seed = env["seed"] or 1
+    return Session(path, env["dir"], seed=seed)
+
+
+def oscillator_periods(session, fsel, trial, dvdd):
+    """Steady and first period of the oscillator at a trial code, or None if it never fires."""
+    estimate = 100 / trial / (OSC_OVER_FC * fsel)
+    stop = RELEASE_S + (STEADY_COUNT + 2) * estimate * 2
+    session.alter("trial", trial)
+    session.alter("en", 1)
+    session.alter("run", 1)
+    session.reset()
+    session.command(f"tran {estimate / 400:g} {stop:g} 0 {estimate / 400:g}")
+    wave = session.vectors("v(osc_out)")
+    t, v = wave["time"], wave["v(osc_out)"]
+    edges = measure.crossings(t, v, dvdd / 2)
+    edges = edges[edges > RELEASE_S]
+    if edges.size == 0:
+        return None
+    if edges.size < STEADY_COUNT + 1:
+        raise circuit.BenchError(f"trial {trial}: {edges.size} oscillator edges in {stop:g} s")
+    steady = float((edges[-1] - edges[-1 - STEADY_COUNT]) / STEADY_COUNT)
+    first = float(edges[0] - RELEASE_S)
+    return steady, first
+
+
+def filter_response(session, code, fsel):
+    """Differential gain of the filter at a code, oscillator off."""
+    session.alter("code", code)
+    session.alter("trial", code)
+    session.alter("en", 0)
+    session.alter("run", 0)
+    session.reset()
+    session.command(f"ac dec 50 {fsel / 100:g} {fsel * 30:g}")
+    wave = session.vectors("mag(v(outp)-v(outn))")
+    return wave["frequency"], wave["mag(v(outp)-v(outn))"]
+
+
+def calibrate(session, fsel, dvdd, log=print):
+    """Run the race search on the transistors; return the search result."""
+    def period(trial):
+        found = oscillator_periods(session, fsel, trial, dvdd)
+        if found is None:
+            log(f"trial {trial}: no edge")
+        else:
+            log(f"trial {trial}: steady {found[0] * 1e6:.2f} us, first {found[1] * 1e6:.2f} us")
+        return found
+    return search.search(period, fsel)
+
+
+def cutoff_and_ripple(freq, gain):
+    fc = measure.cutoff(freq, gain)
+    return fc, measure.ripple_db(freq, gain, fc)
+
+
+def read_wrdata(path):
+    """Frequency and gain columns of a wrdata table of one real vector."""
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 2 or data.shape[0] < 3:
+        raise ValueError(f"{path} holds {data.shape} values, expected frequency and gain columns")
+    return data[:, 0], data[:, 1]
