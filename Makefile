@@ -3,10 +3,22 @@ CELLS := $(basename $(notdir $(wildcard cells/*.cell)))
 SCHEMATICS := $(CELLS:%=xschem/%.sch)
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists schematics clean
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all build netlists schematics demo test clean
 .DELETE_ON_ERROR:
 
-all: netlists logic
+all: build demo
+
+build: netlists logic
+
+# whole circuit and logic at tt: calibrate from power-up, then the filter's cutoff
+demo: build
+	signoff sim signoff/ligaf.toml whole_cal --corner tt
+
+test: build
+	python3 -m pytest -q tests
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 schematics: $(SCHEMATICS)
 netlists: $(NETLISTS)

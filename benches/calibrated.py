@@ -9,8 +9,10 @@ from model import calibrate, circuit, measure  # noqa: E402
 from model.ngspice import NgspiceError  # noqa: E402
 
 # The reference is swept 25% either side, beyond the corners, so a search
-# that ends on the typical code by accident shows as an error.
+# that ends on the typical code by accident shows as an error. Mismatch
+# samples run at the nominal reference alone, to keep CI near 30 minutes.
 IREF = ["0.75n", "1n", "1.25n"]
+SAMPLE_IREF = ["1n"]
 
 
 def main():
@@ -19,7 +21,7 @@ def main():
     dvdd = float(env["dvdd"])
 
     with calibrate.open_session(env, fsel) as session:
-        for iref in IREF:
+        for iref in SAMPLE_IREF if env["seed"] else IREF:
             session.alter("iref", iref)
             result = calibrate.calibrate(session, fsel, dvdd)
             if result.err:

@@ -26,7 +26,8 @@ def environment():
     if missing:
         raise BenchError("not run by signoff: " + ", ".join(missing) + " unset")
     env = {name[len("SIGNOFF_"):].lower(): os.environ[name] for name in names}
-    env["seed"] = os.environ.get("SIGNOFF_SEED", "")
+    seed = os.environ.get("SIGNOFF_SEED", "")
+    env["seed"] = seed if seed.isdigit() else ""
     env["fsel"] = os.environ.get("SIGNOFF_FSEL", "")
     return env
 

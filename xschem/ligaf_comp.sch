@@ -41,7 +41,7 @@ C {lab_pin.sym} 20 170 0 1 {name=l4D sig_type=std_logic lab=tail}
 C {lab_pin.sym} -20 200 0 0 {name=l4G sig_type=std_logic lab=nb}
 C {lab_pin.sym} 20 230 0 1 {name=l4S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 200 0 1 {name=l4B sig_type=std_logic lab=vss}
-T {tail unit, twelve give 120 nA} 60 240 0 0 0.2 0.2 {}
+T {tail unit, sixteen give 160 nA} 60 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 200 0 0 {name=MT2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=4 L=4 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 540 170 0 1 {name=l5D sig_type=std_logic lab=tail}
 C {lab_pin.sym} 500 200 0 0 {name=l5G sig_type=std_logic lab=nb}
@@ -108,97 +108,97 @@ C {lab_pin.sym} 1540 600 0 0 {name=l15G sig_type=std_logic lab=nb}
 C {lab_pin.sym} 1580 630 0 1 {name=l15S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1580 600 0 1 {name=l15B sig_type=std_logic lab=vss}
 T {tail unit} 1620 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 800 0 0 {name=M1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=20 L=5 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 770 0 1 {name=l16D sig_type=std_logic lab=fa}
-C {lab_pin.sym} -20 800 0 0 {name=l16G sig_type=std_logic lab=inp}
-C {lab_pin.sym} 20 830 0 1 {name=l16S sig_type=std_logic lab=tail}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 800 0 0 {name=MT13 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=4 L=4 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 770 0 1 {name=l16D sig_type=std_logic lab=tail}
+C {lab_pin.sym} -20 800 0 0 {name=l16G sig_type=std_logic lab=nb}
+C {lab_pin.sym} 20 830 0 1 {name=l16S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 800 0 1 {name=l16B sig_type=std_logic lab=vss}
-T {100 um2} 60 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 800 0 0 {name=M2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=20 L=5 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 540 770 0 1 {name=l17D sig_type=std_logic lab=fb}
-C {lab_pin.sym} 500 800 0 0 {name=l17G sig_type=std_logic lab=inn}
-C {lab_pin.sym} 540 830 0 1 {name=l17S sig_type=std_logic lab=tail}
+T {tail unit} 60 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 800 0 0 {name=MT14 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=4 L=4 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 540 770 0 1 {name=l17D sig_type=std_logic lab=tail}
+C {lab_pin.sym} 500 800 0 0 {name=l17G sig_type=std_logic lab=nb}
+C {lab_pin.sym} 540 830 0 1 {name=l17S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 540 800 0 1 {name=l17B sig_type=std_logic lab=vss}
-T {100 um2} 580 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 800 0 0 {name=MFA1 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=100 L=0.5 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1060 830 0 1 {name=l18D sig_type=std_logic lab=fa}
-C {lab_pin.sym} 1020 800 0 0 {name=l18G sig_type=std_logic lab=ib}
-C {lab_pin.sym} 1060 770 0 1 {name=l18S sig_type=std_logic lab=avdd}
-C {lab_pin.sym} 1060 800 0 1 {name=l18B sig_type=std_logic lab=avdd}
-T {fold source unit, six give 150 nA a side at tt, more than the whole tail at every corner} 1100 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1560 800 0 0 {name=MFA2 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=100 L=0.5 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1580 830 0 1 {name=l19D sig_type=std_logic lab=fa}
-C {lab_pin.sym} 1540 800 0 0 {name=l19G sig_type=std_logic lab=ib}
-C {lab_pin.sym} 1580 770 0 1 {name=l19S sig_type=std_logic lab=avdd}
-C {lab_pin.sym} 1580 800 0 1 {name=l19B sig_type=std_logic lab=avdd}
-T {fold source unit} 1620 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1000 0 0 {name=MFA3 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=100 L=0.5 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 1030 0 1 {name=l20D sig_type=std_logic lab=fa}
-C {lab_pin.sym} -20 1000 0 0 {name=l20G sig_type=std_logic lab=ib}
-C {lab_pin.sym} 20 970 0 1 {name=l20S sig_type=std_logic lab=avdd}
-C {lab_pin.sym} 20 1000 0 1 {name=l20B sig_type=std_logic lab=avdd}
-T {fold source unit} 60 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 520 1000 0 0 {name=MFA4 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=100 L=0.5 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 540 1030 0 1 {name=l21D sig_type=std_logic lab=fa}
-C {lab_pin.sym} 500 1000 0 0 {name=l21G sig_type=std_logic lab=ib}
-C {lab_pin.sym} 540 970 0 1 {name=l21S sig_type=std_logic lab=avdd}
-C {lab_pin.sym} 540 1000 0 1 {name=l21B sig_type=std_logic lab=avdd}
-T {fold source unit} 580 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 1000 0 0 {name=MFA5 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=100 L=0.5 model=pfet_01v8 spiceprefix=X}
+T {tail unit} 580 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 800 0 0 {name=MT15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=4 L=4 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1060 770 0 1 {name=l18D sig_type=std_logic lab=tail}
+C {lab_pin.sym} 1020 800 0 0 {name=l18G sig_type=std_logic lab=nb}
+C {lab_pin.sym} 1060 830 0 1 {name=l18S sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1060 800 0 1 {name=l18B sig_type=std_logic lab=vss}
+T {tail unit} 1100 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1560 800 0 0 {name=MT16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=4 L=4 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1580 770 0 1 {name=l19D sig_type=std_logic lab=tail}
+C {lab_pin.sym} 1540 800 0 0 {name=l19G sig_type=std_logic lab=nb}
+C {lab_pin.sym} 1580 830 0 1 {name=l19S sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1580 800 0 1 {name=l19B sig_type=std_logic lab=vss}
+T {tail unit} 1620 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1000 0 0 {name=M1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=20 L=5 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 970 0 1 {name=l20D sig_type=std_logic lab=fa}
+C {lab_pin.sym} -20 1000 0 0 {name=l20G sig_type=std_logic lab=inp}
+C {lab_pin.sym} 20 1030 0 1 {name=l20S sig_type=std_logic lab=tail}
+C {lab_pin.sym} 20 1000 0 1 {name=l20B sig_type=std_logic lab=vss}
+T {100 um2} 60 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 1000 0 0 {name=M2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=20 L=5 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 540 970 0 1 {name=l21D sig_type=std_logic lab=fb}
+C {lab_pin.sym} 500 1000 0 0 {name=l21G sig_type=std_logic lab=inn}
+C {lab_pin.sym} 540 1030 0 1 {name=l21S sig_type=std_logic lab=tail}
+C {lab_pin.sym} 540 1000 0 1 {name=l21B sig_type=std_logic lab=vss}
+T {100 um2} 580 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 1000 0 0 {name=MFA1 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=100 L=0.5 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1060 1030 0 1 {name=l22D sig_type=std_logic lab=fa}
 C {lab_pin.sym} 1020 1000 0 0 {name=l22G sig_type=std_logic lab=ib}
 C {lab_pin.sym} 1060 970 0 1 {name=l22S sig_type=std_logic lab=avdd}
 C {lab_pin.sym} 1060 1000 0 1 {name=l22B sig_type=std_logic lab=avdd}
-T {fold source unit} 1100 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1560 1000 0 0 {name=MFA6 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=100 L=0.5 model=pfet_01v8 spiceprefix=X}
+T {fold source unit, four give about 210 nA a side, more than the tail at every corner} 1100 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1560 1000 0 0 {name=MFA2 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=100 L=0.5 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1580 1030 0 1 {name=l23D sig_type=std_logic lab=fa}
 C {lab_pin.sym} 1540 1000 0 0 {name=l23G sig_type=std_logic lab=ib}
 C {lab_pin.sym} 1580 970 0 1 {name=l23S sig_type=std_logic lab=avdd}
 C {lab_pin.sym} 1580 1000 0 1 {name=l23B sig_type=std_logic lab=avdd}
 T {fold source unit} 1620 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=MFB1 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=100 L=0.5 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 1230 0 1 {name=l24D sig_type=std_logic lab=fb}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=MFA3 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=100 L=0.5 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1230 0 1 {name=l24D sig_type=std_logic lab=fa}
 C {lab_pin.sym} -20 1200 0 0 {name=l24G sig_type=std_logic lab=ib}
 C {lab_pin.sym} 20 1170 0 1 {name=l24S sig_type=std_logic lab=avdd}
 C {lab_pin.sym} 20 1200 0 1 {name=l24B sig_type=std_logic lab=avdd}
-T {fold source unit, six give 150 nA a side at tt, more than the whole tail at every corner} 60 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 520 1200 0 0 {name=MFB2 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=100 L=0.5 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 540 1230 0 1 {name=l25D sig_type=std_logic lab=fb}
+T {fold source unit} 60 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 520 1200 0 0 {name=MFA4 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=100 L=0.5 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 540 1230 0 1 {name=l25D sig_type=std_logic lab=fa}
 C {lab_pin.sym} 500 1200 0 0 {name=l25G sig_type=std_logic lab=ib}
 C {lab_pin.sym} 540 1170 0 1 {name=l25S sig_type=std_logic lab=avdd}
 C {lab_pin.sym} 540 1200 0 1 {name=l25B sig_type=std_logic lab=avdd}
 T {fold source unit} 580 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 1200 0 0 {name=MFB3 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=100 L=0.5 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 1200 0 0 {name=MFB1 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=100 L=0.5 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1060 1230 0 1 {name=l26D sig_type=std_logic lab=fb}
 C {lab_pin.sym} 1020 1200 0 0 {name=l26G sig_type=std_logic lab=ib}
 C {lab_pin.sym} 1060 1170 0 1 {name=l26S sig_type=std_logic lab=avdd}
 C {lab_pin.sym} 1060 1200 0 1 {name=l26B sig_type=std_logic lab=avdd}
 T {fold source unit} 1100 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1560 1200 0 0 {name=MFB4 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=100 L=0.5 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1560 1200 0 0 {name=MFB2 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=100 L=0.5 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1580 1230 0 1 {name=l27D sig_type=std_logic lab=fb}
 C {lab_pin.sym} 1540 1200 0 0 {name=l27G sig_type=std_logic lab=ib}
 C {lab_pin.sym} 1580 1170 0 1 {name=l27S sig_type=std_logic lab=avdd}
 C {lab_pin.sym} 1580 1200 0 1 {name=l27B sig_type=std_logic lab=avdd}
 T {fold source unit} 1620 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1400 0 0 {name=MFB5 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=100 L=0.5 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1400 0 0 {name=MFB3 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=100 L=0.5 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1430 0 1 {name=l28D sig_type=std_logic lab=fb}
 C {lab_pin.sym} -20 1400 0 0 {name=l28G sig_type=std_logic lab=ib}
 C {lab_pin.sym} 20 1370 0 1 {name=l28S sig_type=std_logic lab=avdd}
 C {lab_pin.sym} 20 1400 0 1 {name=l28B sig_type=std_logic lab=avdd}
 T {fold source unit} 60 1440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 520 1400 0 0 {name=MFB6 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=100 L=0.5 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 520 1400 0 0 {name=MFB4 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=100 L=0.5 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 540 1430 0 1 {name=l29D sig_type=std_logic lab=fb}
 C {lab_pin.sym} 500 1400 0 0 {name=l29G sig_type=std_logic lab=ib}
 C {lab_pin.sym} 540 1370 0 1 {name=l29S sig_type=std_logic lab=avdd}
 C {lab_pin.sym} 540 1400 0 1 {name=l29B sig_type=std_logic lab=avdd}
 T {fold source unit} 580 1440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 1400 0 0 {name=MCA nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=40 L=0.5 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 1400 0 0 {name=MCA nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=20 L=0.25 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1060 1430 0 1 {name=l30D sig_type=std_logic lab=ma}
 C {lab_pin.sym} 1020 1400 0 0 {name=l30G sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1060 1370 0 1 {name=l30S sig_type=std_logic lab=fa}
 C {lab_pin.sym} 1060 1400 0 1 {name=l30B sig_type=std_logic lab=avdd}
-T {cascode, gate on vss, keeps fa 0.1 V under avdd at ss} 1100 1440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1560 1400 0 0 {name=MCB nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=40 L=0.5 model=pfet_01v8 spiceprefix=X}
+T {cascode, gate on vss, short so fa stays 0.1 V under avdd at ss} 1100 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1560 1400 0 0 {name=MCB nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=20 L=0.25 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1580 1430 0 1 {name=l31D sig_type=std_logic lab=z}
 C {lab_pin.sym} 1540 1400 0 0 {name=l31G sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1580 1370 0 1 {name=l31S sig_type=std_logic lab=fb}
@@ -215,180 +215,100 @@ C {lab_pin.sym} 540 1570 0 1 {name=l33D sig_type=std_logic lab=z}
 C {lab_pin.sym} 500 1600 0 0 {name=l33G sig_type=std_logic lab=ma}
 C {lab_pin.sym} 540 1630 0 1 {name=l33S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 540 1600 0 1 {name=l33B sig_type=std_logic lab=vss}
-T {mirror output, same drain voltage as MMA at balance} 580 1640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 1600 0 0 {name=MZS1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=5 L=2 model=pfet_01v8 spiceprefix=X}
+T {mirror output, z rises when inp rises above inn} 580 1640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 1600 0 0 {name=MZS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=40 L=2 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1060 1630 0 1 {name=l34D sig_type=std_logic lab=vg}
 C {lab_pin.sym} 1020 1600 0 0 {name=l34G sig_type=std_logic lab=ib}
 C {lab_pin.sym} 1060 1570 0 1 {name=l34S sig_type=std_logic lab=avdd}
 C {lab_pin.sym} 1060 1600 0 1 {name=l34B sig_type=std_logic lab=avdd}
-T {replica current unit, four give 1 nA} 1100 1640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1560 1600 0 0 {name=MZS2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=5 L=2 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1580 1630 0 1 {name=l35D sig_type=std_logic lab=vg}
-C {lab_pin.sym} 1540 1600 0 0 {name=l35G sig_type=std_logic lab=ib}
-C {lab_pin.sym} 1580 1570 0 1 {name=l35S sig_type=std_logic lab=avdd}
-C {lab_pin.sym} 1580 1600 0 1 {name=l35B sig_type=std_logic lab=avdd}
-T {replica current unit} 1620 1640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1800 0 0 {name=MZS3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=5 L=2 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 1830 0 1 {name=l36D sig_type=std_logic lab=vg}
-C {lab_pin.sym} -20 1800 0 0 {name=l36G sig_type=std_logic lab=ib}
-C {lab_pin.sym} 20 1770 0 1 {name=l36S sig_type=std_logic lab=avdd}
-C {lab_pin.sym} 20 1800 0 1 {name=l36B sig_type=std_logic lab=avdd}
-T {replica current unit} 60 1840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 520 1800 0 0 {name=MZS4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=5 L=2 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 540 1830 0 1 {name=l37D sig_type=std_logic lab=vg}
-C {lab_pin.sym} 500 1800 0 0 {name=l37G sig_type=std_logic lab=ib}
-C {lab_pin.sym} 540 1770 0 1 {name=l37S sig_type=std_logic lab=avdd}
-C {lab_pin.sym} 540 1800 0 1 {name=l37B sig_type=std_logic lab=avdd}
-T {replica current unit} 580 1840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 1800 0 0 {name=MRU nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=1 L=0.5 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1060 1770 0 1 {name=l38D sig_type=std_logic lab=vg}
-C {lab_pin.sym} 1020 1800 0 0 {name=l38G sig_type=std_logic lab=vg}
-C {lab_pin.sym} 1060 1830 0 1 {name=l38S sig_type=std_logic lab=r1}
+T {4 nA replica current} 1100 1640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1560 1600 0 0 {name=MRU nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=0.42 L=0.5 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1580 1570 0 1 {name=l35D sig_type=std_logic lab=vg}
+C {lab_pin.sym} 1540 1600 0 0 {name=l35G sig_type=std_logic lab=vg}
+C {lab_pin.sym} 1580 1630 0 1 {name=l35S sig_type=std_logic lab=r1}
+C {lab_pin.sym} 1580 1600 0 1 {name=l35B sig_type=std_logic lab=vss}
+T {replica of MZU and MWU} 1620 1640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1800 0 0 {name=MRD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=0.42 L=0.5 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 1770 0 1 {name=l36D sig_type=std_logic lab=r1}
+C {lab_pin.sym} -20 1800 0 0 {name=l36G sig_type=std_logic lab=r1}
+C {lab_pin.sym} 20 1830 0 1 {name=l36S sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 1800 0 1 {name=l36B sig_type=std_logic lab=vss}
+T {replica of MZD and MWD} 60 1840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 1800 0 0 {name=MZU nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=0.42 L=0.5 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 540 1770 0 1 {name=l37D sig_type=std_logic lab=avdd}
+C {lab_pin.sym} 500 1800 0 0 {name=l37G sig_type=std_logic lab=vg}
+C {lab_pin.sym} 540 1830 0 1 {name=l37S sig_type=std_logic lab=z}
+C {lab_pin.sym} 540 1800 0 1 {name=l37B sig_type=std_logic lab=vss}
+T {sources current into z below r1} 580 1840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 1800 0 0 {name=MZD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=0.42 L=0.5 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1060 1770 0 1 {name=l38D sig_type=std_logic lab=z}
+C {lab_pin.sym} 1020 1800 0 0 {name=l38G sig_type=std_logic lab=z}
+C {lab_pin.sym} 1060 1830 0 1 {name=l38S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1060 1800 0 1 {name=l38B sig_type=std_logic lab=vss}
-T {replica of MZU, nfet unit} 1100 1840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1560 1800 0 0 {name=MRD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=1 L=0.5 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1580 1770 0 1 {name=l39D sig_type=std_logic lab=r1}
-C {lab_pin.sym} 1540 1800 0 0 {name=l39G sig_type=std_logic lab=r1}
-C {lab_pin.sym} 1580 1830 0 1 {name=l39S sig_type=std_logic lab=vss}
+T {sinks current from z above r1} 1100 1840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1560 1800 0 0 {name=MWU nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=0.42 L=0.5 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1580 1770 0 1 {name=l39D sig_type=std_logic lab=avdd}
+C {lab_pin.sym} 1540 1800 0 0 {name=l39G sig_type=std_logic lab=vg}
+C {lab_pin.sym} 1580 1830 0 1 {name=l39S sig_type=std_logic lab=w}
 C {lab_pin.sym} 1580 1800 0 1 {name=l39B sig_type=std_logic lab=vss}
-T {replica of MZD} 1620 1840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2000 0 0 {name=MZU nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=1 L=0.5 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 1970 0 1 {name=l40D sig_type=std_logic lab=avdd}
-C {lab_pin.sym} -20 2000 0 0 {name=l40G sig_type=std_logic lab=vg}
-C {lab_pin.sym} 20 2030 0 1 {name=l40S sig_type=std_logic lab=z}
+T {same clamp on w} 1620 1840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2000 0 0 {name=MWD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=0.42 L=0.5 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 1970 0 1 {name=l40D sig_type=std_logic lab=w}
+C {lab_pin.sym} -20 2000 0 0 {name=l40G sig_type=std_logic lab=w}
+C {lab_pin.sym} 20 2030 0 1 {name=l40S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 2000 0 1 {name=l40B sig_type=std_logic lab=vss}
-T {sources current into z below r1} 60 2040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 2000 0 0 {name=MZD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=1 L=0.5 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 540 1970 0 1 {name=l41D sig_type=std_logic lab=z}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 2000 0 0 {name=MW nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=5 L=0.5 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 540 1970 0 1 {name=l41D sig_type=std_logic lab=w}
 C {lab_pin.sym} 500 2000 0 0 {name=l41G sig_type=std_logic lab=z}
 C {lab_pin.sym} 540 2030 0 1 {name=l41S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 540 2000 0 1 {name=l41B sig_type=std_logic lab=vss}
-T {sinks current from z above r1} 580 2040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 2000 0 0 {name=MG1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=1 L=0.5 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1060 1970 0 1 {name=l42D sig_type=std_logic lab=y}
-C {lab_pin.sym} 1020 2000 0 0 {name=l42G sig_type=std_logic lab=z}
-C {lab_pin.sym} 1060 2030 0 1 {name=l42S sig_type=std_logic lab=ye}
-C {lab_pin.sym} 1060 2000 0 1 {name=l42B sig_type=std_logic lab=vss}
-T {gain unit, copy of MZD, twelve give 12 nA at r1} 1100 2040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1560 2000 0 0 {name=MG2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=1 L=0.5 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1580 1970 0 1 {name=l43D sig_type=std_logic lab=y}
-C {lab_pin.sym} 1540 2000 0 0 {name=l43G sig_type=std_logic lab=z}
-C {lab_pin.sym} 1580 2030 0 1 {name=l43S sig_type=std_logic lab=ye}
+T {takes about 24 nA with z at r1, w falls as z rises} 580 2040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 2000 0 0 {name=MWL nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=40 L=0.5 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 2030 0 1 {name=l42D sig_type=std_logic lab=w}
+C {lab_pin.sym} 1020 2000 0 0 {name=l42G sig_type=std_logic lab=ib}
+C {lab_pin.sym} 1060 1970 0 1 {name=l42S sig_type=std_logic lab=avdd}
+C {lab_pin.sym} 1060 2000 0 1 {name=l42B sig_type=std_logic lab=avdd}
+T {about 24 nA, balances MW at r1} 1100 2040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1560 2000 0 0 {name=MO nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=5 L=0.5 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1580 1970 0 1 {name=l43D sig_type=std_logic lab=out}
+C {lab_pin.sym} 1540 2000 0 0 {name=l43G sig_type=std_logic lab=w}
+C {lab_pin.sym} 1580 2030 0 1 {name=l43S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1580 2000 0 1 {name=l43B sig_type=std_logic lab=vss}
-T {gain unit} 1620 2040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2200 0 0 {name=MG3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=1 L=0.5 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 2170 0 1 {name=l44D sig_type=std_logic lab=y}
-C {lab_pin.sym} -20 2200 0 0 {name=l44G sig_type=std_logic lab=z}
-C {lab_pin.sym} 20 2230 0 1 {name=l44S sig_type=std_logic lab=ye}
-C {lab_pin.sym} 20 2200 0 1 {name=l44B sig_type=std_logic lab=vss}
-T {gain unit} 60 2240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 2200 0 0 {name=MG4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=1 L=0.5 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 540 2170 0 1 {name=l45D sig_type=std_logic lab=y}
-C {lab_pin.sym} 500 2200 0 0 {name=l45G sig_type=std_logic lab=z}
-C {lab_pin.sym} 540 2230 0 1 {name=l45S sig_type=std_logic lab=ye}
-C {lab_pin.sym} 540 2200 0 1 {name=l45B sig_type=std_logic lab=vss}
-T {gain unit} 580 2240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 2200 0 0 {name=MG5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=1 L=0.5 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1060 2170 0 1 {name=l46D sig_type=std_logic lab=y}
-C {lab_pin.sym} 1020 2200 0 0 {name=l46G sig_type=std_logic lab=z}
-C {lab_pin.sym} 1060 2230 0 1 {name=l46S sig_type=std_logic lab=ye}
-C {lab_pin.sym} 1060 2200 0 1 {name=l46B sig_type=std_logic lab=vss}
-T {gain unit} 1100 2240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1560 2200 0 0 {name=MG6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=1 L=0.5 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1580 2170 0 1 {name=l47D sig_type=std_logic lab=y}
-C {lab_pin.sym} 1540 2200 0 0 {name=l47G sig_type=std_logic lab=z}
-C {lab_pin.sym} 1580 2230 0 1 {name=l47S sig_type=std_logic lab=ye}
-C {lab_pin.sym} 1580 2200 0 1 {name=l47B sig_type=std_logic lab=vss}
-T {gain unit} 1620 2240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2400 0 0 {name=MG7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=1 L=0.5 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 2370 0 1 {name=l48D sig_type=std_logic lab=y}
-C {lab_pin.sym} -20 2400 0 0 {name=l48G sig_type=std_logic lab=z}
-C {lab_pin.sym} 20 2430 0 1 {name=l48S sig_type=std_logic lab=ye}
-C {lab_pin.sym} 20 2400 0 1 {name=l48B sig_type=std_logic lab=vss}
-T {gain unit} 60 2440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 2400 0 0 {name=MG8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=1 L=0.5 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 540 2370 0 1 {name=l49D sig_type=std_logic lab=y}
-C {lab_pin.sym} 500 2400 0 0 {name=l49G sig_type=std_logic lab=z}
-C {lab_pin.sym} 540 2430 0 1 {name=l49S sig_type=std_logic lab=ye}
-C {lab_pin.sym} 540 2400 0 1 {name=l49B sig_type=std_logic lab=vss}
-T {gain unit} 580 2440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 2400 0 0 {name=MG9 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=1 L=0.5 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1060 2370 0 1 {name=l50D sig_type=std_logic lab=y}
-C {lab_pin.sym} 1020 2400 0 0 {name=l50G sig_type=std_logic lab=z}
-C {lab_pin.sym} 1060 2430 0 1 {name=l50S sig_type=std_logic lab=ye}
-C {lab_pin.sym} 1060 2400 0 1 {name=l50B sig_type=std_logic lab=vss}
-T {gain unit} 1100 2440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1560 2400 0 0 {name=MG10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=1 L=0.5 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1580 2370 0 1 {name=l51D sig_type=std_logic lab=y}
-C {lab_pin.sym} 1540 2400 0 0 {name=l51G sig_type=std_logic lab=z}
-C {lab_pin.sym} 1580 2430 0 1 {name=l51S sig_type=std_logic lab=ye}
-C {lab_pin.sym} 1580 2400 0 1 {name=l51B sig_type=std_logic lab=vss}
-T {gain unit} 1620 2440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2600 0 0 {name=MG11 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=1 L=0.5 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 2570 0 1 {name=l52D sig_type=std_logic lab=y}
-C {lab_pin.sym} -20 2600 0 0 {name=l52G sig_type=std_logic lab=z}
-C {lab_pin.sym} 20 2630 0 1 {name=l52S sig_type=std_logic lab=ye}
-C {lab_pin.sym} 20 2600 0 1 {name=l52B sig_type=std_logic lab=vss}
-T {gain unit} 60 2640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 2600 0 0 {name=MG12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=1 L=0.5 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 540 2570 0 1 {name=l53D sig_type=std_logic lab=y}
-C {lab_pin.sym} 500 2600 0 0 {name=l53G sig_type=std_logic lab=z}
-C {lab_pin.sym} 540 2630 0 1 {name=l53S sig_type=std_logic lab=ye}
-C {lab_pin.sym} 540 2600 0 1 {name=l53B sig_type=std_logic lab=vss}
-T {gain unit} 580 2640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 2600 0 0 {name=M10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=4 L=0.5 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1060 2570 0 1 {name=l54D sig_type=std_logic lab=ye}
-C {lab_pin.sym} 1020 2600 0 0 {name=l54G sig_type=std_logic lab=en}
-C {lab_pin.sym} 1060 2630 0 1 {name=l54S sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1060 2600 0 1 {name=l54B sig_type=std_logic lab=vss}
-T {opens the stage while disabled, when z is left floating} 1100 2640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1560 2600 0 0 {name=M11 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=20 L=0.5 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1580 2630 0 1 {name=l55D sig_type=std_logic lab=y}
-C {lab_pin.sym} 1540 2600 0 0 {name=l55G sig_type=std_logic lab=ib}
-C {lab_pin.sym} 1580 2570 0 1 {name=l55S sig_type=std_logic lab=avdd}
-C {lab_pin.sym} 1580 2600 0 1 {name=l55B sig_type=std_logic lab=avdd}
-T {about 12 nA, short for a small drain on y} 1620 2640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2800 0 0 {name=M12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=0.42 L=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 2830 0 1 {name=l56D sig_type=std_logic lab=y}
-C {lab_pin.sym} -20 2800 0 0 {name=l56G sig_type=std_logic lab=en}
-C {lab_pin.sym} 20 2770 0 1 {name=l56S sig_type=std_logic lab=avdd}
-C {lab_pin.sym} 20 2800 0 1 {name=l56B sig_type=std_logic lab=avdd}
-T {parks y high, out low, while disabled} 60 2840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 520 2800 0 0 {name=M13 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=1 L=0.5 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 540 2830 0 1 {name=l57D sig_type=std_logic lab=out}
-C {lab_pin.sym} 500 2800 0 0 {name=l57G sig_type=std_logic lab=y}
-C {lab_pin.sym} 540 2770 0 1 {name=l57S sig_type=std_logic lab=avdd}
-C {lab_pin.sym} 540 2800 0 1 {name=l57B sig_type=std_logic lab=avdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 2800 0 0 {name=M14 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=0.42 L=0.5 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1060 2770 0 1 {name=l58D sig_type=std_logic lab=out}
-C {lab_pin.sym} 1020 2800 0 0 {name=l58G sig_type=std_logic lab=y}
-C {lab_pin.sym} 1060 2830 0 1 {name=l58S sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1060 2800 0 1 {name=l58B sig_type=std_logic lab=vss}
-C {capa.sym} 1560 2800 0 0 {name=C1 m=1 value=10f}
-C {lab_pin.sym} 1560 2770 0 1 {name=l59p sig_type=std_logic lab=fa}
-C {lab_pin.sym} 1560 2830 0 0 {name=l59m sig_type=std_logic lab=vss}
-T {fold source array} 1620 2840 0 0 0.2 0.2 {}
-C {capa.sym} 0 3000 0 0 {name=C2 m=1 value=10f}
-C {lab_pin.sym} 0 2970 0 1 {name=l60p sig_type=std_logic lab=fb}
-C {lab_pin.sym} 0 3030 0 0 {name=l60m sig_type=std_logic lab=vss}
-T {fold source array} 60 3040 0 0 0.2 0.2 {}
-C {capa.sym} 520 3000 0 0 {name=C3 m=1 value=3f}
-C {lab_pin.sym} 520 2970 0 1 {name=l61p sig_type=std_logic lab=z}
-C {lab_pin.sym} 520 3030 0 0 {name=l61m sig_type=std_logic lab=vss}
-C {capa.sym} 1040 3000 0 0 {name=C4 m=1 value=3f}
-C {lab_pin.sym} 1040 2970 0 1 {name=l62p sig_type=std_logic lab=y}
-C {lab_pin.sym} 1040 3030 0 0 {name=l62m sig_type=std_logic lab=vss}
-C {capa.sym} 1560 3000 0 0 {name=C5 m=1 value=3f}
-C {lab_pin.sym} 1560 2970 0 1 {name=l63p sig_type=std_logic lab=tail}
-C {lab_pin.sym} 1560 3030 0 0 {name=l63m sig_type=std_logic lab=vss}
-C {capa.sym} 0 3200 0 0 {name=C6 m=1 value=5f}
-C {lab_pin.sym} 0 3170 0 1 {name=l64p sig_type=std_logic lab=nb}
-C {lab_pin.sym} 0 3230 0 0 {name=l64m sig_type=std_logic lab=vss}
-T {gate line to twelve tail units} 60 3240 0 0 0.2 0.2 {}
-C {capa.sym} 520 3200 0 0 {name=C7 m=1 value=3f}
-C {lab_pin.sym} 520 3170 0 1 {name=l65p sig_type=std_logic lab=ma}
-C {lab_pin.sym} 520 3230 0 0 {name=l65m sig_type=std_logic lab=vss}
-C {capa.sym} 1040 3200 0 0 {name=C8 m=1 value=10f}
-C {lab_pin.sym} 1040 3170 0 1 {name=l66p sig_type=std_logic lab=ib}
-C {lab_pin.sym} 1040 3230 0 0 {name=l66m sig_type=std_logic lab=vss}
-T {gate line to the pfet arrays} 1100 3240 0 0 0.2 0.2 {}
+T {takes about 24 nA with w at r1, lets go of out as w falls} 1620 2040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2200 0 0 {name=MOL nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=40 L=0.5 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2230 0 1 {name=l44D sig_type=std_logic lab=out}
+C {lab_pin.sym} -20 2200 0 0 {name=l44G sig_type=std_logic lab=ib}
+C {lab_pin.sym} 20 2170 0 1 {name=l44S sig_type=std_logic lab=avdd}
+C {lab_pin.sym} 20 2200 0 1 {name=l44B sig_type=std_logic lab=avdd}
+T {about 24 nA load, off while disabled, so out is left low} 60 2240 0 0 0.2 0.2 {}
+C {capa.sym} 520 2200 0 0 {name=C1 m=1 value=10f}
+C {lab_pin.sym} 520 2170 0 1 {name=l45p sig_type=std_logic lab=fa}
+C {lab_pin.sym} 520 2230 0 0 {name=l45m sig_type=std_logic lab=vss}
+T {fold source array} 580 2240 0 0 0.2 0.2 {}
+C {capa.sym} 1040 2200 0 0 {name=C2 m=1 value=10f}
+C {lab_pin.sym} 1040 2170 0 1 {name=l46p sig_type=std_logic lab=fb}
+C {lab_pin.sym} 1040 2230 0 0 {name=l46m sig_type=std_logic lab=vss}
+T {fold source array} 1100 2240 0 0 0.2 0.2 {}
+C {capa.sym} 1560 2200 0 0 {name=C3 m=1 value=3f}
+C {lab_pin.sym} 1560 2170 0 1 {name=l47p sig_type=std_logic lab=z}
+C {lab_pin.sym} 1560 2230 0 0 {name=l47m sig_type=std_logic lab=vss}
+C {capa.sym} 0 2400 0 0 {name=C4 m=1 value=3f}
+C {lab_pin.sym} 0 2370 0 1 {name=l48p sig_type=std_logic lab=w}
+C {lab_pin.sym} 0 2430 0 0 {name=l48m sig_type=std_logic lab=vss}
+C {capa.sym} 520 2400 0 0 {name=C5 m=1 value=3f}
+C {lab_pin.sym} 520 2370 0 1 {name=l49p sig_type=std_logic lab=tail}
+C {lab_pin.sym} 520 2430 0 0 {name=l49m sig_type=std_logic lab=vss}
+C {capa.sym} 1040 2400 0 0 {name=C6 m=1 value=5f}
+C {lab_pin.sym} 1040 2370 0 1 {name=l50p sig_type=std_logic lab=nb}
+C {lab_pin.sym} 1040 2430 0 0 {name=l50m sig_type=std_logic lab=vss}
+T {gate line to twelve tail units} 1100 2440 0 0 0.2 0.2 {}
+C {capa.sym} 1560 2400 0 0 {name=C7 m=1 value=3f}
+C {lab_pin.sym} 1560 2370 0 1 {name=l51p sig_type=std_logic lab=ma}
+C {lab_pin.sym} 1560 2430 0 0 {name=l51m sig_type=std_logic lab=vss}
+C {capa.sym} 0 2600 0 0 {name=C8 m=1 value=10f}
+C {lab_pin.sym} 0 2570 0 1 {name=l52p sig_type=std_logic lab=ib}
+C {lab_pin.sym} 0 2630 0 0 {name=l52m sig_type=std_logic lab=vss}
+T {gate line to the pfet arrays} 60 2640 0 0 0.2 0.2 {}
+C {capa.sym} 520 2600 0 0 {name=C9 m=1 value=3f}
+C {lab_pin.sym} 520 2570 0 1 {name=l53p sig_type=std_logic lab=out}
+C {lab_pin.sym} 520 2630 0 0 {name=l53m sig_type=std_logic lab=vss}

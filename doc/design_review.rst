@@ -1,0 +1,105 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in
+it. Each finding below comes with the case that showed it, the fix that went
+into the design and the test or run that covers it. Findings R1 to R10 are from
+the first review of the architecture. C1 to C3 are from a second reading of the
+plan and the specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - 30 branches of 0.78 nA into 10 pF with a 70 to 140 mV threshold run the
+       oscillator at 16 to 34 kHz against the 1.5 kHz the race assumed; the
+       search clears every bit and the filter lands near 6 Hz.
+     - high
+     - Four branches into about 10 pF with a threshold of about 200 mV, so
+       that f_osc is about 11 fc; reset device off hard at dvdd.
+     - osc bench (f_osc/fc at every corner), calibrated
+   * - R2
+     - A 100 Mohm output load adds 10 nS to s2's follower conductance of 8 to
+       10 nS at 50 Hz, halves Q2 and puts the cutoff near 10 Hz.
+     - high
+     - The outputs drive a gate, 1 pF a side; every bench loads them so.
+     - ripple and fc_cal at every setting
+   * - R3
+     - With the follower's body on vss the source conductance is n gm2 and Q
+       falls by n; both sections go monotonic and ripple fails its floor.
+     - high
+     - Each follower sits in an isolated p-well on deep n-well with its body
+       on its source; gm1/gm2 is fixed by the pair's wiring.
+     - ripple at every corner
+   * - R4
+     - Natural frequencies of 0.888 and 0.499 fc give 0.43 dB ripple and a
+       cutoff 6% low.
+     - low
+     - 0.943 fc (s1) and 0.546 fc (s2).
+     - cutoff and ripple tests of the measurement code on the ideal cascade
+   * - R5
+     - Counting the oscillator's start-up lets a first period of 1.5 T put fc
+       12.5% high at 50 Hz.
+     - medium
+     - osc_en biases the oscillator through a 2 ms settle with the ramp in
+       reset; osc_run releases the ramp and starts the count on one edge.
+     - osc bench (first period against a steady one), logic bench
+   * - R6
+     - At power-up the oscillator's gate line is still moving during step 1,
+       which keeps the MSB and ends near code 128.
+     - high
+     - 10 ms wait after cal_en, 2 ms settle a step.
+     - whole_cal from an avdd ramp
+   * - R7
+     - A 3 us output pulse against a 30.5 us clock is seen about one time in
+       ten, and the code runs to 255.
+     - medium
+     - Divide-by-two flop on osc_out cleared by osc_run, two synchroniser
+       flops, both edges counted.
+     - logic bench with 3 us pulses, whole_step
+   * - R8
+     - A stuck oscillator keeps every bit and ends at code 255 with cal_done.
+     - low
+     - No edge in step 1 keeps the typical code and raises cal_err.
+     - logic bench stuck-oscillator case
+   * - R9
+     - A 70 mV threshold with 100 um2 devices gives 4.8% at 3 sigma before any
+       DAC copy.
+     - medium
+     - 200 mV from two stacked pairs at N near 20, about 350 um2 per
+       threshold device and 100 um2 per comparator input.
+     - fc_cal with six samples at every corner
+   * - R10
+     - The noise estimate was scaled from a paper, not from the devices.
+     - low
+     - MIM total set from .noise at ff, 70 C within 80 pF.
+     - noise at every corner
+   * - C1
+     - With iref at 1 nA every corner needs about the typical code, so a search
+       that fails in step 1 still lands near the target and passes whole_cal.
+     - high
+     - whole_cal runs with iref at 0.75 nA and fails unless cal_done is high
+       and cal_err low; calibrated searches at 0.75, 1.0 and 1.25 nA and
+       prints each error.
+     - whole_cal, calibrated
+   * - C2
+     - With sigma I/I = sigma VT/(n UT), a 110 um2 pfet copy gives about 5% at
+       3 sigma, not 1%, and the worst-case sum passes the 8% limit.
+     - medium
+     - Not fixed yet. The DAC units are 3.4 um2 each (336 um2 for a copy at
+       code 100); the areas and the cutoff budget are still to be recomputed.
+     - fc_cal with six samples; listed in signoff/pending
+   * - C3
+     - A fixed CMFB bias against section currents that move 6:1 with the
+       range lets the CM loop's margin pass at 150 Hz and fail at 300 Hz.
+     - medium
+     - The CMFB tails mirror the section's own reference, so the loop scales
+       with the setting; the bench runs both loops at every setting and at
+       codes 62, 100 and 178.
+     - cmfb
