@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build netlists schematics demo test clean
+.PHONY: all build netlists schematics demo targets test clean
 .DELETE_ON_ERROR:
 
 all: build demo
@@ -15,6 +15,10 @@ build: netlists logic
 # whole circuit and logic at tt: calibrate from power-up, then the filter's cutoff
 demo: build
 	signoff sim signoff/ligaf.toml whole_cal --corner tt
+
+# typical codes and race targets for the RTL, from the transistors at tt
+targets: build
+	signoff sim signoff/ligaf.toml targets --corner tt
 
 test: build
 	python3 -m pytest -q tests

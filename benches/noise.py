@@ -10,6 +10,15 @@ from model import calibrate, circuit, measure  # noqa: E402
 from model.ngspice import NgspiceError  # noqa: E402
 
 
+def spectrum_plot(session):
+    """Name of the newest noise density plot; ngspice numbers plots per session."""
+    names = [line.replace("Current", "", 1).split()[0] for line in session.command("setplot")
+             if line.rstrip().endswith("(Noise Spectral Density Curves)")]
+    if not names:
+        raise circuit.BenchError("no noise density plot after the noise analysis")
+    return names[0]
+
+
 def main():
     env = circuit.environment()
     fsel = circuit.setting(env["fsel"])
@@ -25,7 +34,7 @@ def main():
         # the differential output against the plus input's source; the
         # density is output-referred, so the source's own gain does not enter
         session.command(f"noise v(outp,outn) vinp dec 20 {f_lo:g} {f_hi:g}")
-        session.command("setplot noise1")
+        session.command(f"setplot {spectrum_plot(session)}")
         wave = session.vectors("onoise_spectrum")
         noise = measure.noise_uvrms(wave["frequency"], wave["onoise_spectrum"], passband, f_lo, f_hi)
         print(f"code = {result.code}")

@@ -1,0 +1,103 @@
+LIGAF replica oscillator, comparator and level shifter: start-up after osc_run and steady period
+
+.include $ROOT/spice/ligaf_filter.spice
+.include $ROOT/spice/ligaf.spice
+
+* The last .param wins, so a corner's fsel replaces this default.
+.param fsel=150
+.param iref=1n edge=100n trun=2m code=100
+.param rng0={fsel == 150 ? 1 : 0} rng1={fsel == 300 ? 1 : 0}
+.param tstop={trun + 9/(8*fsel)}
+
+* SUPPLIES AND REFERENCE
+vavdd avdd 0 {vdd}
+vdvdd dvdd 0 {dvdd}
+iiref avdd iref {iref}
+
+* LOGIC LINES, 10 KOHM DRIVERS AND WIRE
+* Code and trial hold the same value; each source sets its bit of code.
+vcode0 code0_drive 0 {dvdd*(floor(code/1) - 2*floor(code/2))}
+vcode1 code1_drive 0 {dvdd*(floor(code/2) - 2*floor(code/4))}
+vcode2 code2_drive 0 {dvdd*(floor(code/4) - 2*floor(code/8))}
+vcode3 code3_drive 0 {dvdd*(floor(code/8) - 2*floor(code/16))}
+vcode4 code4_drive 0 {dvdd*(floor(code/16) - 2*floor(code/32))}
+vcode5 code5_drive 0 {dvdd*(floor(code/32) - 2*floor(code/64))}
+vcode6 code6_drive 0 {dvdd*(floor(code/64) - 2*floor(code/128))}
+vcode7 code7_drive 0 {dvdd*(floor(code/128) - 2*floor(code/256))}
+vrng0 rng0_drive 0 {dvdd*rng0}
+vrng1 rng1_drive 0 {dvdd*rng1}
+vosc_en osc_en_drive 0 pulse(0 {dvdd} 1u {edge} {edge} 1 2)
+vosc_run osc_run_drive 0 pulse(0 {dvdd} {trun} {edge} {edge} 1 2)
+rcode0 code0_drive code0 10k
+rcode1 code1_drive code1 10k
+rcode2 code2_drive code2 10k
+rcode3 code3_drive code3 10k
+rcode4 code4_drive code4 10k
+rcode5 code5_drive code5 10k
+rcode6 code6_drive code6 10k
+rcode7 code7_drive code7 10k
+rtrial0 code0_drive trial0 10k
+rtrial1 code1_drive trial1 10k
+rtrial2 code2_drive trial2 10k
+rtrial3 code3_drive trial3 10k
+rtrial4 code4_drive trial4 10k
+rtrial5 code5_drive trial5 10k
+rtrial6 code6_drive trial6 10k
+rtrial7 code7_drive trial7 10k
+rrng0 rng0_drive rng0 10k
+rrng1 rng1_drive rng1 10k
+rosc_en osc_en_drive osc_en 10k
+rosc_run osc_run_drive osc_run 10k
+ccode0 code0 0 20f
+ccode1 code1 0 20f
+ccode2 code2 0 20f
+ccode3 code3 0 20f
+ccode4 code4 0 20f
+ccode5 code5 0 20f
+ccode6 code6 0 20f
+ccode7 code7 0 20f
+ctrial0 trial0 0 20f
+ctrial1 trial1 0 20f
+ctrial2 trial2 0 20f
+ctrial3 trial3 0 20f
+ctrial4 trial4 0 20f
+ctrial5 trial5 0 20f
+ctrial6 trial6 0 20f
+ctrial7 trial7 0 20f
+crng0 rng0 0 20f
+crng1 rng1 0 20f
+cosc_en osc_en 0 20f
+cosc_run osc_run 0 20f
+cosc_out osc_out 0 20f
+
+* FILTER INPUT AND LOAD
+rinp vcm inp 10meg
+rinn vcm inn 10meg
+coutp outp 0 1p
+coutn outn 0 1p
+
+* ANALOG TOP
+xligaf avdd dvdd 0 iref inp inn outp outn vcm code0 code1 code2 code3 code4 code5 code6 code7
++ trial0 trial1 trial2 trial3 trial4 trial5 trial6 trial7 rng0 rng1 osc_en osc_run osc_out ligaf
+
+.tran 0.2u {tstop} 0 1u
+.save v(osc_run) v(osc_out)
+
+* EDGES AFTER THE RAMP IS RELEASED
+* Counting starts at trun, so edges that osc_out may give while the threshold
+* cells come up under a held ramp are not counted.
+.meas tran released when v(osc_run)={dvdd/2} rise=1
+.meas tran rise1 when v(osc_out)={dvdd/2} rise=1 td={trun}
+.meas tran rise2 when v(osc_out)={dvdd/2} rise=2 td={trun}
+.meas tran rise8 when v(osc_out)={dvdd/2} rise=8 td={trun}
+.meas tran fall2 when v(osc_out)={dvdd/2} fall=2 td={trun}
+
+* FIGURES
+.meas tran steady param='(rise8 - rise2)/6'
+.meas tran start_periods param='(rise1 - released)/steady'
+.meas tran first_over_steady param='(rise1 - released)/steady'
+.meas tran f_osc_hz param='1/steady'
+.meas tran fosc_over_fc param='1/(steady*fsel)'
+.meas tran pulse_us param='1e6*(fall2 - rise2)'
+
+.end

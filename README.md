@@ -1,0 +1,64 @@
+# LIGAF
+
+LIGAF is a self-calibrating, nanowatt, fourth-order 0.5 dB Chebyshev low-pass
+filter for the ECG channel of an always-on wearable chip on SKY130. Two fully
+differential subthreshold gm-C biquads carry the signal. Each is the
+single-transistor biquad: a differential pair as gm1, and one lvt follower a
+side that is both gm2 and its own 1/gm2 load, in an isolated p-well with its
+body on its source. A binary-weighted current DAC sets the sections' current.
+At enable, the calibration logic races a replica gm-C relaxation oscillator
+against the 32.768 kHz clock and searches the DAC code that puts the -3 dB
+cutoff on the selected setting (50, 150 or 300 Hz). The oscillator is then
+powered down and the filter keeps the code.
+
+```
+                 iref 1 nA (from avdd)
+                      |
+                  [ligaf_bias] --- vcm (also an output, for the driving stage)
+                      |
+  code[7:0] ----->[ligaf_dac] is1, is2 (x1 x3 x6 by rng)
+  trial[7:0] ---->     |   \
+  rng[1:0], osc_en     |    iosc (trial code, four branches)
+                       v      \
+  inp/inn --->[ligaf_s1 Q=2.94]--->[ligaf_s2 Q=0.705]---> outp/outn (1 pF gate load a side)
+              [ligaf_cmfb]         [ligaf_cmfb]
+                                   [ligaf_osc] -> [ligaf_comp] -> [ligaf_lvlup] -> osc_out
+  osc_run ------------------------------^                                          |
+  clk, rst_n, cal_en, fsel[1:0] --> [ligaf_cal, dvdd] <----------------------------+
+                                     code, trial, rng, osc_en, osc_run, cal_done, cal_err
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Use
+
+Two commands cover the project:
+
+| Command | What it does |
+|---|---|
+| `make` | Builds the xschem netlists and the logic, then runs the whole circuit at tt with the logic in d_cosim: calibration from power-up, then the filter's cutoff at the code the logic chose. It prints the code (`whole_code`) and the cutoff error (`fc_err_pct`). |
+| `make test` | Runs the project's tests (pytest) and `signoff run` on each configuration in `signoff/`. |
+
+`signoff` is a tool the project needs; it is installed on the build machine
+and is not part of this repository. Only `SIGNOFF PASS` on its last line means
+signed off. `SIGNOFF OPEN` means that everything that failed is listed in
+`signoff/pending`, which holds every figure not yet met and every part not yet
+built, with its reason. CI (`.ci/run`) installs the Python packages, runs
+`make test` and prints that list.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| `cells/` | Leaf-cell listings (one device a line, with the reason for its size) |
+| `xschem/` | xschem schematics typed out from the listings by `tools/mksch.py` |
+| `tools/` | `mksch.py` (listing to schematic), `mkdac.py` (types out the DAC listing) |
+| `spice/` | Hand-written SPICE levels: `ligaf_filter`, `ligaf` |
+| `rtl/` | `ligaf_cal` and its d_cosim wrapper |
+| `model/` | Python: the race search, the measurements, the ngspice session, the bench circuit |
+| `benches/` | ngspice decks and the command benches |
+| `signoff/` | Sign-off configuration, the locked limits, the open list |
+| `tests/` | pytest, the logic's Icarus bench |
+| `doc/` | Design review table and design notes |
