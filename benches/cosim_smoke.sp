@@ -6,8 +6,8 @@ LIGAF calibration logic in d_cosim against a stand-in oscillator driven by the t
 .param cramp=100p
 .param vth=0.5
 .param treset=2.3u
-* The race boundary (nine edges in 179 clock cycles) is placed at trial code 117.5, so the search must end on 117.
-.param iunit={cramp*vth/(117.5*(179*tclk/9 - treset))}
+* The race boundary (nine edges in 188 clock cycles) is placed at trial code 117.5, so the search must end on 117.
+.param iunit={cramp*vth/(117.5*(188*tclk/9 - treset))}
 
 * SUPPLY AND CONTROLS
 vdvdd dvdd 0 {dvdd}
@@ -91,7 +91,7 @@ ccal_err cal_err 0 10f
 set num_threads=1
 save v(dvdd) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 + v(rng1) v(rng0) v(osc_en) v(cal_done) v(cal_err)
-tran 1u 72m 0 1u
+tran 1u 80m 0 1u
 
 let half = v(dvdd)[0]/2
 let last = length(time) - 1
@@ -106,7 +106,7 @@ let done_level = v(cal_done)/v(dvdd)
 meas tran done_at when done_level=0.5 rise=1
 let cal_time_ms = (done_at - 100u)*1000
 
-* The filter's code must hold the typical 100 while the search runs on trial.
+* The filter's code must hold the typical 97 while the search runs on trial.
 meas tran mid7 find v(code7) at=40m
 meas tran mid6 find v(code6) at=40m
 meas tran mid5 find v(code5) at=40m
@@ -117,7 +117,7 @@ meas tran mid1 find v(code1) at=40m
 meas tran mid0 find v(code0) at=40m
 let code_mid = 128*(mid7 gt half) + 64*(mid6 gt half) + 32*(mid5 gt half) + 16*(mid4 gt half)
 + + 8*(mid3 gt half) + 4*(mid2 gt half) + 2*(mid1 gt half) + (mid0 gt half)
-let code_ok = (code_final = 117) & (code_mid = 100) & (rng_final = 1) & done_final & (err_final = 0) & (osc_en_final = 0)
+let code_ok = (code_final = 117) & (code_mid = 97) & (rng_final = 1) & done_final & (err_final = 0) & (osc_en_final = 0)
 
 print code_final code_mid rng_final done_final err_final cal_time_ms code_ok
 .endc

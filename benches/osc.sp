@@ -80,7 +80,8 @@ coutn outn 0 1p
 xligaf avdd dvdd 0 iref inp inn outp outn vcm code0 code1 code2 code3 code4 code5 code6 code7
 + trial0 trial1 trial2 trial3 trial4 trial5 trial6 trial7 rng0 rng1 osc_en osc_run osc_out ligaf
 
-.tran 0.2u {tstop} 0 1u
+* The reset lasts about a microsecond, so the step is held under 0.2 us.
+.tran 0.1u {tstop} 0 0.2u
 .save v(osc_run) v(osc_out)
 
 * EDGES AFTER THE RAMP IS RELEASED

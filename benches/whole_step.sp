@@ -9,7 +9,7 @@ LIGAF whole circuit and calibration logic from power-up through the first search
 .include $ROOT/spice/ligaf_filter.spice
 .include $ROOT/spice/ligaf.spice
 
-.param iref=1n edges=9 target_cycles=179 tclk={1/32768} edge=100n
+.param iref=1n tclk={1/32768} edge=100n
 .param fsel1={fsel == 300 ? 1 : 0} fsel0={fsel == 150 ? 1 : 0}
 .param tramp=200u trst=500u tcal=1m
 
@@ -116,10 +116,10 @@ save v(dvdd) v(osc_run) v(osc_out) v(trial7)
 tran 1u 19m 0 2u
 
 * osc_out edges between the first release of the ramp and the end of its window
-* (179 cycles of 1/32768 s), against the logic's trial bit 7 after the decision
+* (188 cycles of 1/32768 s), against the logic's trial bit 7 after the decision
 let half = v(dvdd)[0]/2
 meas tran released when v(osc_run)=half rise=1
-let window_end = released + 179/32768
+let window_end = released + 188/32768
 let points = length(time)
 let high = v(osc_out) gt half
 let rising = (high[1,points-1] - high[0,points-2]) gt 0

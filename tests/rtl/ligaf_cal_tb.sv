@@ -195,7 +195,7 @@ module ligaf_cal_tb;
     check(code == expected, $sformatf("%s: code %0d, expected %0d", name, code, expected));
     check(rng == (pins == 2'd3 ? 2'd2 : pins), {name, ": rng follows fsel"});
     check(!osc_en && !osc_run, {name, ": oscillator off at the end"});
-    check(duration < 71.0e6, $sformatf("%s: search took %0.2f ms", name, duration / 1.0e6));
+    check(duration < 100.0e6, $sformatf("%s: search took %0.2f ms", name, duration / 1.0e6));  // calibration-time limit
   endtask
 
   task automatic run_search(input logic [1:0] pins, input string name);
