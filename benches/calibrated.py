@@ -18,12 +18,11 @@ SAMPLE_IREF = ["1n"]
 def main():
     env = circuit.environment()
     fsel = circuit.setting(env["fsel"])
-    dvdd = float(env["dvdd"])
 
     with calibrate.open_session(env, fsel) as session:
         for iref in SAMPLE_IREF if env["seed"] else IREF:
             session.alter("iref", iref)
-            result = calibrate.calibrate(session, fsel, dvdd)
+            result = calibrate.calibrate(session, fsel)
             if result.err:
                 print(f"iref {iref}: the search saw no edge in its first step")
             freq, gain = calibrate.filter_response(session, result.code, fsel)

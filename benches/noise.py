@@ -22,12 +22,11 @@ def spectrum_plot(session):
 def main():
     env = circuit.environment()
     fsel = circuit.setting(env["fsel"])
-    dvdd = float(env["dvdd"])
     f_lo = float(os.environ["SIGNOFF_F_LO"])
     f_hi = float(os.environ["SIGNOFF_F_HI"])
 
     with calibrate.open_session(env, fsel, "noise") as session:
-        result = calibrate.calibrate(session, fsel, dvdd)
+        result = calibrate.calibrate(session, fsel)
         freq, gain = calibrate.filter_response(session, result.code, fsel)
         passband = float(gain[0])
 

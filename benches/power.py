@@ -18,7 +18,7 @@ def main():
     vdd, dvdd = float(env["vdd"]), float(env["dvdd"])
 
     with calibrate.open_session(env, fsel, "power") as session:
-        result = calibrate.calibrate(session, fsel, dvdd)
+        result = calibrate.calibrate(session, fsel)
         session.alter("code", result.code)
         session.alter("trial", result.code)
         session.alter("en", 0)

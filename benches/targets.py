@@ -23,7 +23,6 @@ CODES = (80, 100, 125)
 
 def main():
     env = circuit.environment()
-    dvdd = float(env["dvdd"])
     constants = search.read_constants()
 
     for fsel in search.FREQUENCIES:
@@ -39,7 +38,7 @@ def main():
             edges = constants.edges[search.setting_of(fsel)]
             arrival = []
             for code in (low, high):
-                periods = calibrate.oscillator_periods(session, fsel, code, dvdd)
+                periods = calibrate.oscillator_periods(session, fsel, code)
                 if periods is None:
                     raise circuit.BenchError(f"{fsel} Hz: the oscillator does not run at code {code}")
                 steady, first = periods

@@ -16,12 +16,11 @@ STEPS_PER_PERIOD = 400
 def main():
     env = circuit.environment()
     fsel = circuit.setting(env["fsel"])
-    dvdd = float(env["dvdd"])
     peak = float(os.environ["SIGNOFF_VIN_MVPK"]) * 1e-3
     fin = float(os.environ["SIGNOFF_FIN_HZ"])
 
     with calibrate.open_session(env, fsel, "thd") as session:
-        result = calibrate.calibrate(session, fsel, dvdd)
+        result = calibrate.calibrate(session, fsel)
         session.alter("code", result.code)
         session.alter("trial", result.code)
         session.alter("en", 0)

@@ -113,7 +113,7 @@ xligaf avdd dvdd 0 iref inp inn outp outn vcm code0 code1 code2 code3 code4 code
 .control
 set num_threads=1
 save v(dvdd) v(osc_run) v(osc_out) v(trial7)
-tran 1u 19m 0 2u
+tran 1u 21m 0 2u
 
 * osc_out edges between the first release of the ramp and the end of its window
 * (188 cycles of 1/32768 s), against the logic's trial bit 7 after the decision

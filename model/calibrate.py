@@ -42,7 +42,7 @@ def open_session(env, fsel, name="calibrated"):
     return Session(path, env["dir"], seed=seed)
 
 
-def oscillator_periods(session, fsel, trial, dvdd):
+def oscillator_periods(session, fsel, trial):
     """Steady and first period of the oscillator at a trial code, or None if it never fires."""
     estimate = 100 / trial / (OSC_OVER_FC * fsel)
     stop = RELEASE_S + (STEADY_COUNT + 2) * estimate * 2
@@ -51,14 +51,21 @@ def oscillator_periods(session, fsel, trial, dvdd):
     session.alter("run", 1)
     session.reset()
     session.command(f"tran {estimate / 400:g} {stop:g} 0 {estimate / 400:g}")
-    wave = session.vectors("v(osc_out)")
-    t, v = wave["time"], wave["v(osc_out)"]
-    edges = measure.crossings(t, v, dvdd / 2)
+
+    # A reset pulse can be narrower than a time step, so osc_out's samples may
+    # miss one; the ramp's fall through its mid level cannot be missed.
+    wave = session.vectors("v(xligaf.ramp)")
+    t, ramp = wave["time"], wave["v(xligaf.ramp)"]
+    running = t > RELEASE_S
+    if not running.any():
+        raise circuit.BenchError(f"trial {trial}: the transient stops before the release")
+    middle = (ramp[running].max() + ramp[running].min()) / 2
+    edges = measure.crossings(t, ramp, middle, rising=False)
     edges = edges[edges > RELEASE_S]
-    if edges.size == 0:
+    if edges.size == 0 or ramp[running].max() - ramp[running].min() < 0.05:
         return None
     if edges.size < STEADY_COUNT + 1:
-        raise circuit.BenchError(f"trial {trial}: {edges.size} oscillator edges in {stop:g} s")
+        raise circuit.BenchError(f"trial {trial}: {edges.size} oscillator resets in {stop:g} s")
     steady = float((edges[-1] - edges[-1 - STEADY_COUNT]) / STEADY_COUNT)
     first = float(edges[0] - RELEASE_S)
     return steady, first
@@ -76,10 +83,10 @@ def filter_response(session, code, fsel):
     return wave["frequency"], wave["mag(v(outp)-v(outn))"]
 
 
-def calibrate(session, fsel, dvdd, log=print):
+def calibrate(session, fsel, log=print):
     """Run the race search on the transistors; return the search result."""
     def period(trial):
-        found = oscillator_periods(session, fsel, trial, dvdd)
+        found = oscillator_periods(session, fsel, trial)
         if found is None:
             log(f"trial {trial}: no edge")
         else:

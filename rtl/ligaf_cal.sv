@@ -18,12 +18,12 @@ module ligaf_cal (
   // SETTINGS
   // model/search.py reads these lines, so keep each one as NAME = VALUE;
   // Typical codes and targets are from `make targets` (benches/targets.py on the
-  // schematic at tt): codes 87.22, 96.59 and 100.88, targets 212.78, 188.11 and
-  // 187.62 cycles.
+  // schematic at tt): codes 87.22, 96.59 and 100.88, targets 188.72, 187.63 and
+  // 187.89 cycles.
   localparam logic [7:0] TYPICAL_CODE_50  = 8'd87;
   localparam logic [7:0] TYPICAL_CODE_150 = 8'd97;
   localparam logic [7:0] TYPICAL_CODE_300 = 8'd101;
-  localparam int TARGET_CYCLES_50  = 213;
+  localparam int TARGET_CYCLES_50  = 189;
   localparam int TARGET_CYCLES_150 = 188;
   localparam int TARGET_CYCLES_300 = 188;
   localparam int EDGES_50  = 3;

@@ -21,12 +21,13 @@ We hold each gain node (z and w) near a level r1 with two small lvt diodes,
 one from avdd through a follower and one to vss, both copies of a replica
 stack at 4 nA. Each stage then has a gain of about 15 but never leaves its
 linear range, and the next stage trips when the node passes r1. The tail is
-160 nA and the comparator takes about 0.55 uA.
+120 nA and the comparator takes about 0.4 uA.
 
 Open
 ----
 
-The delay is now 3.6 to 3.8 us at the 300 Hz slope and 5.5 to 5.6 us at the
-150 Hz slope (osc bench, tt, ss and ff), still over 2 us. It moves by less
-than 0.2 us between corners, which is under 0.07% of the period, so it costs
-no tracking. Halving it would take roughly three times the current.
+From the ramp crossing vth to the comparator output at avdd/2, the delay is
+now 3.7 to 4.3 us at the 300 Hz setting and 3.5 to 5.0 us at 150 Hz (osc
+bench at code 100, tt, ss and ff), still over 2 us. At 300 Hz it moves by
+0.6 us between corners, 0.2% of the period. Halving it would take roughly
+three times the current.
