@@ -47,7 +47,7 @@ def search_deck(env):
                "let whole_done = v(cal_done)[last] gt half",
                "let whole_err = v(cal_err)[last] gt half",
                "meas tran done_at when v(cal_done)=half rise=1",
-               "print whole_code whole_done whole_err done_at"]
+               "print whole_code whole_done whole_err"]
     lines = [title.replace("from power-up through the first search step", "from power-up through a whole search"),
              f".include {env['header']}", f".include {env['netlist']}", body,
              ".control", "set num_threads=1"] + control + [".endc", ".end"]

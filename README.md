@@ -30,7 +30,30 @@ powered down and the filter keeps the code.
 
 ## Results
 
-RESULTS_TABLE
+Figures are from the schematic (no block is drawn yet). Each comes from
+`signoff sim signoff/ligaf.toml BENCH` at the corners of the locked limits
+(tt 1.0 V 27 C; ss 0.9 V 0 C; ff 1.1 V 70 C), run on 2026-12-24, without
+mismatch samples unless stated. The whole list of open items is
+`signoff/pending`.
+
+| Row | Limit | tt | ss | ff | Bench |
+|---|---|---|---|---|---|
+| fc_cal, cutoff error after calibration (50/150/300 Hz, iref 0.75/1/1.25 nA) | ±8% | -1.2 to +0.4% | -7.0 to -2.0% | +1.0 to +3.8% | calibrated |
+| ripple | 0.2 to 1.2 dB | 0.58 to 0.73 dB | 0.54 to 0.93 dB | 0.68 to 0.78 dB | calibrated |
+| noise, 1 Hz to 10 kHz, 150 Hz | 160 uVrms | 57.6 | 51.4 | 65.8 | noise |
+| thd, 15 mV peak at 50 Hz | 1% | 0.29% | 0.33% | 0.22% | thd |
+| power, 150 Hz, 1.0 V, 27 C | 25 nW | 11.4 nW | 12.3 nW | 10.5 nW | power |
+| whole_tt, whole circuit and logic from power-up, iref 0.75 nA | ±8% | -0.25% (code 128, cal_done, 68.5 ms) | | | whole_cal |
+| whole_step, first search step decided as the oscillator says | 1 | 1 | 1 | 1 | whole_step |
+| cmfb_pm, both CM loops, every setting, codes 62/100/178 | 45 deg | 60.0 deg | 63.9 deg | 55.8 deg | cmfb |
+| osc_start, first period after release in steady periods | 2 | 0.99 | 0.99 | 1.00 | osc |
+
+The six mismatch samples of fc_cal run in CI only. The model rows (dr,
+cal_time, model_fc), the logic's bench and flow rows, the drawn section and the
+planted faults are not built yet and are listed in `signoff/pending`.
+
+Before calibration, at code 100, the oscillator runs at 10.8 fc (tt), 9.5 fc
+(ss) and 11.9 fc (ff) at the 150 Hz setting (osc bench, schematic).
 
 ## Use
 
