@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from model import calibrate, circuit
+from model import calibrate, search
 from model.ngspice import Session
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -49,7 +49,8 @@ def test_search_and_measurement_see_one_draw(environment):
         calibrate.filter_response(session, 96, 150)
 
         # the same bias as before, so that only a new draw could move vth
-        for name, value in (("code", 100), ("trial", 100), ("en", 1), ("run", 1)):
+        typical = search.read_constants().typical_code[search.setting_of(150)]
+        for name, value in (("code", typical), ("trial", typical), ("en", 1), ("run", 1)):
             session.alter(name, value)
         session.reset()
         after = draws(session)
