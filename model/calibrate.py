@@ -53,16 +53,19 @@ def oscillator_periods(session, fsel, trial):
     session.command(f"tran {estimate / 400:g} {stop:g} 0 {estimate / 400:g}")
 
     # A reset pulse can be narrower than a time step, so osc_out's samples may
-    # miss one; the ramp's fall through its mid level cannot be missed.
-    wave = session.vectors("v(xligaf.ramp)")
-    t, ramp = wave["time"], wave["v(xligaf.ramp)"]
+    # miss one. The voltage across C_osc rises for the whole period and the
+    # reset shorts it to zero, so its fall through half its swing cannot be
+    # missed; the plate node bot moves with the bias and is no reference.
+    across = "v(xligaf.ramp)-v(xligaf.xosc.bot)"
+    wave = session.vectors(across)
+    t, ramp = wave["time"], wave[across]
     running = t > RELEASE_S
     if not running.any():
         raise circuit.BenchError(f"trial {trial}: the transient stops before the release")
-    middle = (ramp[running].max() + ramp[running].min()) / 2
-    edges = measure.crossings(t, ramp, middle, rising=False)
+    swing = np.percentile(ramp[running], 95)
+    edges = measure.crossings(t, ramp, swing / 2, rising=False)
     edges = edges[edges > RELEASE_S]
-    if edges.size == 0 or ramp[running].max() - ramp[running].min() < 0.05:
+    if edges.size == 0 or swing < 0.05:
         return None
     if edges.size < STEADY_COUNT + 1:
         raise circuit.BenchError(f"trial {trial}: {edges.size} oscillator resets in {stop:g} s")
