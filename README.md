@@ -48,7 +48,11 @@ mismatch samples unless stated. The whole list of open items is
 | cmfb_pm, both CM loops, every setting, codes 62/100/178 | 45 deg | 60.0 deg | 63.9 deg | 55.8 deg | cmfb |
 | osc_start, first period after release in steady periods | 2 | 0.99 | 0.99 | 1.00 | osc |
 
-The six mismatch samples of fc_cal run in CI only. The model rows (dr,
+The six mismatch samples of fc_cal run in CI only. In the CI run of
+2026-12-25 (`.ci/run` on a clean clone, schematic), 52 of the 54 sampled runs
+lie within -7.5% and +8%, and two at ff and 150 Hz miss the limit (+20.7% and
++8.4%), where the oscillator's periods are irregular; fc_cal is on the open
+list. The model rows (dr,
 cal_time, model_fc), the logic's bench and flow rows, the drawn section and the
 planted faults are not built yet and are listed in `signoff/pending`.
 
@@ -69,7 +73,8 @@ and is not part of this repository. Only `SIGNOFF PASS` on its last line means
 signed off. `SIGNOFF OPEN` means that everything that failed is listed in
 `signoff/pending`, which holds every figure not yet met and every part not yet
 built, with its reason. CI (`.ci/run`) installs the Python packages, runs
-`make test` and prints that list.
+`make test` and prints that list. On a clean clone with 8 cores it took 24.5
+minutes (about 168 CPU-minutes) on 2026-12-25, ending SIGNOFF OPEN.
 
 ## Layout of the repository
 
