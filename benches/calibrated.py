@@ -19,13 +19,13 @@ def main():
     env = circuit.environment()
     fsel = circuit.setting(env["fsel"])
 
-    with calibrate.open_session(env, fsel) as session:
+    with calibrate.open_simulator(env, fsel) as simulator:
         for iref in SAMPLE_IREF if env["seed"] else IREF:
-            session.alter("iref", iref)
-            result = calibrate.calibrate(session, fsel)
+            simulator.alter("iref", iref)
+            result = calibrate.calibrate(simulator, fsel)
             if result.err:
                 print(f"iref {iref}: the search saw no edge in its first step")
-            freq, gain = calibrate.filter_response(session, result.code, fsel)
+            freq, gain = calibrate.filter_response(simulator, result.code, fsel)
             fc, ripple = calibrate.cutoff_and_ripple(freq, gain)
             print(f"iref {iref}: code {result.code}, cutoff {fc:.2f} Hz")
             print(f"code = {result.code}")

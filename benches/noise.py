@@ -10,9 +10,9 @@ from model import calibrate, circuit, measure  # noqa: E402
 from model.ngspice import NgspiceError  # noqa: E402
 
 
-def spectrum_plot(session):
-    """Name of the newest noise density plot; ngspice numbers plots per session."""
-    names = [line.replace("Current", "", 1).split()[0] for line in session.command("setplot")
+def spectrum_plot(simulator):
+    """Name of the newest noise density plot; ngspice numbers plots per simulator."""
+    names = [line.replace("Current", "", 1).split()[0] for line in simulator.command("setplot")
              if line.rstrip().endswith("(Noise Spectral Density Curves)")]
     if not names:
         raise circuit.BenchError("no noise density plot after the noise analysis")
@@ -25,16 +25,16 @@ def main():
     f_lo = float(os.environ["SIGNOFF_F_LO"])
     f_hi = float(os.environ["SIGNOFF_F_HI"])
 
-    with calibrate.open_session(env, fsel, "noise") as session:
-        result = calibrate.calibrate(session, fsel)
-        freq, gain = calibrate.filter_response(session, result.code, fsel)
+    with calibrate.open_simulator(env, fsel, "noise") as simulator:
+        result = calibrate.calibrate(simulator, fsel)
+        freq, gain = calibrate.filter_response(simulator, result.code, fsel)
         passband = float(gain[0])
 
         # the differential output against the plus input's source; the
         # density is output-referred, so the source's own gain does not enter
-        session.command(f"noise v(outp,outn) vinp dec 20 {f_lo:g} {f_hi:g}")
-        session.command(f"setplot {spectrum_plot(session)}")
-        wave = session.vectors("onoise_spectrum")
+        simulator.command(f"noise v(outp,outn) vinp dec 20 {f_lo:g} {f_hi:g}")
+        simulator.command(f"setplot {spectrum_plot(simulator)}")
+        wave = simulator.vectors("onoise_spectrum")
         noise = measure.noise_uvrms(wave["frequency"], wave["onoise_spectrum"], passband, f_lo, f_hi)
         print(f"code = {result.code}")
         print(f"passband_gain = {passband:.4f}")

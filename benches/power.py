@@ -17,17 +17,17 @@ def main():
     fsel = circuit.setting(env["fsel"])
     vdd, dvdd = float(env["vdd"]), float(env["dvdd"])
 
-    with calibrate.open_session(env, fsel, "power") as session:
-        result = calibrate.calibrate(session, fsel)
-        session.alter("code", result.code)
-        session.alter("trial", result.code)
-        session.alter("en", 0)
-        session.alter("run", 0)
-        session.reset()
+    with calibrate.open_simulator(env, fsel, "power") as simulator:
+        result = calibrate.calibrate(simulator, fsel)
+        simulator.alter("code", result.code)
+        simulator.alter("trial", result.code)
+        simulator.alter("en", 0)
+        simulator.alter("run", 0)
+        simulator.reset()
 
         # iref is drawn from avdd, so the avdd current holds it
-        session.command(f"tran 50u {SETTLE_S + AVERAGE_S:g} 0 50u")
-        wave = session.vectors("-i(vavdd)", "-i(vdvdd)")
+        simulator.command(f"tran 50u {SETTLE_S + AVERAGE_S:g} 0 50u")
+        wave = simulator.vectors("-i(vavdd)", "-i(vdvdd)")
         t = wave["time"]
         analog = measure.power_nw(t, wave["-i(vavdd)"], vdd, SETTLE_S)
         logic = measure.power_nw(t, wave["-i(vdvdd)"], dvdd, SETTLE_S)

@@ -26,10 +26,10 @@ def main():
     constants = search.read_constants()
 
     for fsel in search.FREQUENCIES:
-        with calibrate.open_session(env, fsel, f"targets_{fsel}") as session:
+        with calibrate.open_simulator(env, fsel, f"targets_{fsel}") as simulator:
             cutoffs = []
             for code in CODES:
-                freq, gain = calibrate.filter_response(session, code, fsel)
+                freq, gain = calibrate.filter_response(simulator, code, fsel)
                 cutoffs.append(calibrate.cutoff_and_ripple(freq, gain)[0])
             slope, offset = np.polyfit(np.log(CODES), np.log(cutoffs), 1)
             target_code = math.exp((math.log(fsel) - offset) / slope)
@@ -38,7 +38,7 @@ def main():
             edges = constants.edges[search.setting_of(fsel)]
             arrival = []
             for code in (low, high):
-                periods = calibrate.oscillator_periods(session, fsel, code)
+                periods = calibrate.oscillator_periods(simulator, fsel, code)
                 if periods is None:
                     raise circuit.BenchError(f"{fsel} Hz: the oscillator does not run at code {code}")
                 steady, first = periods

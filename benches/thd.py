@@ -19,20 +19,20 @@ def main():
     peak = float(os.environ["SIGNOFF_VIN_MVPK"]) * 1e-3
     fin = float(os.environ["SIGNOFF_FIN_HZ"])
 
-    with calibrate.open_session(env, fsel, "thd") as session:
-        result = calibrate.calibrate(session, fsel)
-        session.alter("code", result.code)
-        session.alter("trial", result.code)
-        session.alter("en", 0)
-        session.alter("run", 0)
+    with calibrate.open_simulator(env, fsel, "thd") as simulator:
+        result = calibrate.calibrate(simulator, fsel)
+        simulator.alter("code", result.code)
+        simulator.alter("trial", result.code)
+        simulator.alter("en", 0)
+        simulator.alter("run", 0)
 
         # each input carries half the differential peak, in opposite phase
-        session.alter("amp", f"{peak / 2:g}")
-        session.alter("fin", f"{fin:g}")
-        session.reset()
+        simulator.alter("amp", f"{peak / 2:g}")
+        simulator.alter("fin", f"{fin:g}")
+        simulator.reset()
         step = 1 / fin / STEPS_PER_PERIOD
-        session.command(f"tran {step:g} {PERIODS / fin:g} 0 {step:g}")
-        wave = session.vectors("v(outp)-v(outn)")
+        simulator.command(f"tran {step:g} {PERIODS / fin:g} 0 {step:g}")
+        wave = simulator.vectors("v(outp)-v(outn)")
         thd = measure.thd_pct(wave["time"], wave["v(outp)-v(outn)"], fin, periods=4)
         print(f"code = {result.code}")
         print(f"thd_pct = {thd:.4f}")

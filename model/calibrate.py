@@ -1,13 +1,13 @@
 """Race search on the transistor oscillator, then the filter at the code it found.
 
-One ngspice session holds the whole IP for one corner and mismatch sample, so
+One ngspice simulator holds the whole IP for one corner and mismatch sample, so
 the search's oscillator periods and the filter's response come from the same
 draw. The code and the trial code enter as parameters.
 """
 import numpy as np
 
 from model import circuit, measure, search
-from model.ngspice import Session
+from model.ngspice import Simulator
 
 RELEASE_S = 10e-6        # osc_run rises here; the operating point is the settled reset
 OSC_OVER_FC = 11         # rough f_osc / fc, only to size the transient
@@ -33,31 +33,31 @@ def bench_lines(fsel, code, iref="{iref}"):
     return kept + osc_run_source()
 
 
-def open_session(env, fsel, name="calibrated"):
+def open_simulator(env, fsel, name="calibrated"):
     code = search.read_constants().typical_code[search.setting_of(fsel)]
     body = bench_lines(fsel, code)
     text = circuit.deck(f"LIGAF {name} at {env['corner']}", env, body, [])
     path = circuit.write(env, f"{name}.sp", text)
     seed = env["seed"] or 1
-    return Session(path, env["dir"], seed=seed)
+    return Simulator(path, env["dir"], seed=seed)
 
 
-def oscillator_periods(session, fsel, trial):
+def oscillator_periods(simulator, fsel, trial):
     """Steady and first period of the oscillator at a trial code, or None if it never fires."""
     estimate = 100 / trial / (OSC_OVER_FC * fsel)
     stop = RELEASE_S + (STEADY_COUNT + 2) * estimate * 2
-    session.alter("trial", trial)
-    session.alter("en", 1)
-    session.alter("run", 1)
-    session.reset()
-    session.command(f"tran {estimate / 400:g} {stop:g} 0 {estimate / 400:g}")
+    simulator.alter("trial", trial)
+    simulator.alter("en", 1)
+    simulator.alter("run", 1)
+    simulator.reset()
+    simulator.command(f"tran {estimate / 400:g} {stop:g} 0 {estimate / 400:g}")
 
     # A reset pulse can be narrower than a time step, so osc_out's samples may
     # miss one. The voltage across C_osc rises for the whole period and the
     # reset shorts it to zero, so its fall through half its swing cannot be
     # missed; the plate node bot moves with the bias and is no reference.
     across = "v(xligaf.ramp)-v(xligaf.xosc.bot)"
-    wave = session.vectors(across)
+    wave = simulator.vectors(across)
     t, ramp = wave["time"], wave[across]
     running = t > RELEASE_S
     if not running.any():
@@ -74,22 +74,22 @@ def oscillator_periods(session, fsel, trial):
     return steady, first
 
 
-def filter_response(session, code, fsel):
+def filter_response(simulator, code, fsel):
     """Differential gain of the filter at a code, oscillator off."""
-    session.alter("code", code)
-    session.alter("trial", code)
-    session.alter("en", 0)
-    session.alter("run", 0)
-    session.reset()
-    session.command(f"ac dec 50 {fsel / 100:g} {fsel * 30:g}")
-    wave = session.vectors("mag(v(outp)-v(outn))")
+    simulator.alter("code", code)
+    simulator.alter("trial", code)
+    simulator.alter("en", 0)
+    simulator.alter("run", 0)
+    simulator.reset()
+    simulator.command(f"ac dec 50 {fsel / 100:g} {fsel * 30:g}")
+    wave = simulator.vectors("mag(v(outp)-v(outn))")
     return wave["frequency"], wave["mag(v(outp)-v(outn))"]
 
 
-def calibrate(session, fsel, log=print):
+def calibrate(simulator, fsel, log=print):
     """Run the race search on the transistors; return the search result."""
     def period(trial):
-        found = oscillator_periods(session, fsel, trial)
+        found = oscillator_periods(simulator, fsel, trial)
         if found is None:
             log(f"trial {trial}: no edge")
         else:

@@ -12,7 +12,7 @@ ERROR = re.compile(
     re.IGNORECASE,
 )
 PROMPT = re.compile(r"^(?:ngspice \d+ -> )+")
-VECTORS_FILE = "session_vectors.txt"
+VECTORS_FILE = "simulator_vectors.txt"
 
 
 class NgspiceError(RuntimeError):
@@ -58,8 +58,8 @@ def run_batch(deck_path, workdir):
     return figures(lines)
 
 
-# PIPE SESSION
-class Session:
+# PIPE SIMULATOR
+class Simulator:
     """One ngspice process that loads a deck once and then runs many analyses.
 
     Every reset re-seeds the random generator before the deck is expanded
@@ -113,7 +113,7 @@ class Session:
         """Send one or more command lines and return the reply, raising on an error line."""
         sent = [line.strip() for line in text.splitlines() if line.strip()]
         self._replies += 1
-        marker = f"session-reply-{self._replies}"
+        marker = f"simulator-reply-{self._replies}"
         echo = f"echo {marker}"
 
         # ngspice answers each line in turn, so the echoed marker closes the
@@ -150,12 +150,12 @@ class Session:
 
     def value(self, expression):
         """A scalar expression, read back at full precision."""
-        self.command(f"let session_value = {expression}")
-        reply = self.command("print session_value")
+        self.command(f"let simulator_value = {expression}")
+        reply = self.command("print simulator_value")
         found = figures(reply)
-        if list(found) != ["session_value"]:
+        if list(found) != ["simulator_value"]:
             raise NgspiceError(f"no scalar value for {expression}: {reply}")
-        return found["session_value"]
+        return found["simulator_value"]
 
     def measure(self, text):
         """Run a meas command and return its result, which ngspice keeps to 7 digits."""
@@ -173,7 +173,7 @@ class Session:
         """Real vectors of the current plot, with its scale under its own name."""
         if not expressions:
             raise ValueError("no vector asked for")
-        names = [f"session_vector_{i}" for i in range(len(expressions))]
+        names = [f"simulator_vector_{i}" for i in range(len(expressions))]
         path = self.workdir / VECTORS_FILE
         path.unlink(missing_ok=True)
         self.command("\n".join(f"let {name} = {text}" for name, text in zip(names, expressions)))

@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from model import calibrate, search
-from model.ngspice import Session
+from model.ngspice import Simulator
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
@@ -35,30 +35,30 @@ def environment(tmp_path):
                 temp="27", corner="tt", fsel="150")
 
 
-def draws(session):
-    session.command("op")
-    return [session.value(device) for device in DEVICES]
+def draws(simulator):
+    simulator.command("op")
+    return [simulator.value(device) for device in DEVICES]
 
 
 def test_search_and_measurement_see_one_draw(environment):
-    with calibrate.open_session(dict(environment, seed="3"), 150, "draws") as session:
-        before = draws(session)
+    with calibrate.open_simulator(dict(environment, seed="3"), 150, "draws") as simulator:
+        before = draws(simulator)
         for trial in (128, 64, 96):
-            session.alter("trial", trial)
-            session.reset()
-        calibrate.filter_response(session, 96, 150)
+            simulator.alter("trial", trial)
+            simulator.reset()
+        calibrate.filter_response(simulator, 96, 150)
 
         # the same bias as before, so that only a new draw could move vth
         typical = search.read_constants().typical_code[search.setting_of(150)]
         for name, value in (("code", typical), ("trial", typical), ("en", 1), ("run", 1)):
-            session.alter(name, value)
-        session.reset()
-        after = draws(session)
+            simulator.alter(name, value)
+        simulator.reset()
+        after = draws(simulator)
     assert after == pytest.approx(before, rel=1e-12)
 
-    with calibrate.open_session(dict(environment, seed="3"), 150, "again") as session:
-        assert draws(session) == pytest.approx(before, rel=1e-12)
+    with calibrate.open_simulator(dict(environment, seed="3"), 150, "again") as simulator:
+        assert draws(simulator) == pytest.approx(before, rel=1e-12)
 
-    with calibrate.open_session(dict(environment, seed="4"), 150, "other") as session:
-        other = draws(session)
+    with calibrate.open_simulator(dict(environment, seed="4"), 150, "other") as simulator:
+        other = draws(simulator)
     assert all(a != pytest.approx(b, rel=1e-6) for a, b in zip(other, before))

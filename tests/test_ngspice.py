@@ -3,9 +3,9 @@ import math
 import pytest
 
 from model import measure
-from model.ngspice import ERROR, NgspiceError, Session, figures, run_batch
+from model.ngspice import ERROR, NgspiceError, Simulator, figures, run_batch
 
-RC_DECK = """RC low-pass for the session tests
+RC_DECK = """RC low-pass for the simulator tests
 .param rval=1k mismatch=0
 .param rdraw={rval*(1 + mismatch*agauss(0, 0.1, 1))}
 V1 in 0 dc 0 ac 1
@@ -40,43 +40,43 @@ def rc_deck(tmp_path):
 
 
 @pytest.fixture
-def session(rc_deck, tmp_path):
-    with Session(rc_deck, tmp_path) as running:
+def simulator(rc_deck, tmp_path):
+    with Simulator(rc_deck, tmp_path) as running:
         yield running
 
 
-# SESSION
-def test_alter_moves_the_cutoff(session):
-    session.command("ac dec 50 1 1e6")
-    before = session.measure("meas ac f3db when vdb(out)=-3")
+# SIMULATOR
+def test_alter_moves_the_cutoff(simulator):
+    simulator.command("ac dec 50 1 1e6")
+    before = simulator.measure("meas ac f3db when vdb(out)=-3")
     assert before == pytest.approx(RC_CUTOFF, rel=2e-3)
-    assert before == session.value("f3db")
+    assert before == simulator.value("f3db")
 
-    session.alter("rval", "2k")
-    session.reset()
-    session.command("ac dec 50 1 1e6")
-    after = session.measure("meas ac f3db when vdb(out)=-3")
+    simulator.alter("rval", "2k")
+    simulator.reset()
+    simulator.command("ac dec 50 1 1e6")
+    after = simulator.measure("meas ac f3db when vdb(out)=-3")
     assert before / after == pytest.approx(2.0, rel=1e-4)
 
-    session.alter("rval", 500)
-    session.reset()
-    session.command("ac dec 50 1 1e6")
-    assert session.measure("meas ac f3db when vdb(out)=-3") / before == pytest.approx(2.0, rel=1e-4)
+    simulator.alter("rval", 500)
+    simulator.reset()
+    simulator.command("ac dec 50 1 1e6")
+    assert simulator.measure("meas ac f3db when vdb(out)=-3") / before == pytest.approx(2.0, rel=1e-4)
 
 
-def test_vectors_feed_the_measurements(session):
-    session.command("ac dec 100 1 1e6")
-    response = session.vectors("mag(v(out))", "vdb(out)")
+def test_vectors_feed_the_measurements(simulator):
+    simulator.command("ac dec 100 1 1e6")
+    response = simulator.vectors("mag(v(out))", "vdb(out)")
     assert list(response) == ["frequency", "mag(v(out))", "vdb(out)"]
     assert response["frequency"][0] == pytest.approx(1.0)
     assert response["frequency"].size == 601
     assert measure.cutoff(response["frequency"], response["mag(v(out))"]) == pytest.approx(RC_CUTOFF, rel=1e-3)
 
 
-def test_noise_of_the_resistor(session):
-    session.command("noise v(out) v1 dec 20 1 1e4")
-    session.command("setplot noise1")
-    spectrum = session.vectors("onoise_spectrum")
+def test_noise_of_the_resistor(simulator):
+    simulator.command("noise v(out) v1 dec 20 1 1e4")
+    simulator.command("setplot noise1")
+    spectrum = simulator.vectors("onoise_spectrum")
     found = measure.noise_uvrms(spectrum["frequency"], spectrum["onoise_spectrum"], 1.0, 1, 1e4)
 
     # 4kTR through the RC pole, integrated in closed form
@@ -84,16 +84,16 @@ def test_noise_of_the_resistor(session):
     band = math.atan(1e4 / pole) - math.atan(1 / pole)
     expected = 1e6 * math.sqrt(4 * 1.380649e-23 * 300.15 * 1e3 * pole * band)
     assert found == pytest.approx(expected, rel=5e-3)
-    assert found == pytest.approx(1e6 * session.value("noise2.onoise_total"), rel=5e-3)
+    assert found == pytest.approx(1e6 * simulator.value("noise2.onoise_total"), rel=5e-3)
 
 
-def test_value_reads_full_precision(session):
-    assert session.value("1/3") == pytest.approx(1 / 3, rel=1e-11)
-    assert session.value("@r1[resistance]") == pytest.approx(1e3, rel=1e-12)
+def test_value_reads_full_precision(simulator):
+    assert simulator.value("1/3") == pytest.approx(1 / 3, rel=1e-11)
+    assert simulator.value("@r1[resistance]") == pytest.approx(1e3, rel=1e-12)
 
 
 def test_mismatch_draw_survives_alter_and_reset(rc_deck, tmp_path):
-    with Session(rc_deck, tmp_path, seed=11) as first:
+    with Simulator(rc_deck, tmp_path, seed=11) as first:
         first.alter("mismatch", 1)
         first.reset()
         drawn = first.value("@r1[resistance]")
@@ -107,16 +107,16 @@ def test_mismatch_draw_survives_alter_and_reset(rc_deck, tmp_path):
         first.reset()
         assert first.value("@r1[resistance]") == pytest.approx(drawn, rel=1e-10)
 
-        # a bare reset draws again, which is what Session.reset avoids
+        # a bare reset draws again, which is what Simulator.reset avoids
         first.command("reset")
         assert first.value("@r1[resistance]") != pytest.approx(drawn, rel=1e-6)
 
-    with Session(rc_deck, tmp_path, seed=11) as again:
+    with Simulator(rc_deck, tmp_path, seed=11) as again:
         again.alter("mismatch", 1)
         again.reset()
         assert again.value("@r1[resistance]") == pytest.approx(drawn, rel=1e-10)
 
-    with Session(rc_deck, tmp_path, seed=12) as other:
+    with Simulator(rc_deck, tmp_path, seed=12) as other:
         other.alter("mismatch", 1)
         other.reset()
         assert other.value("@r1[resistance]") != pytest.approx(drawn, rel=1e-6)
@@ -131,42 +131,42 @@ def test_mismatch_draw_survives_alter_and_reset(rc_deck, tmp_path):
         ("source nosuch.sp", "No such file"),
     ],
 )
-def test_bad_command_raises(session, text, message):
+def test_bad_command_raises(simulator, text, message):
     with pytest.raises(NgspiceError, match=message):
-        session.command(text)
-    assert session.value("2*3") == 6
+        simulator.command(text)
+    assert simulator.value("2*3") == 6
 
 
-def test_bad_measurement_raises(session):
-    session.command("ac dec 50 1 1e6")
+def test_bad_measurement_raises(simulator):
+    simulator.command("ac dec 50 1 1e6")
     with pytest.raises(NgspiceError, match="out of interval"):
-        session.measure("meas ac f3db when vdb(out)=-300")
+        simulator.measure("meas ac f3db when vdb(out)=-300")
     with pytest.raises(ValueError):
-        session.measure("print f3db")
+        simulator.measure("print f3db")
     with pytest.raises(NgspiceError, match="no scalar"):
-        session.value("frequency")
+        simulator.value("frequency")
     with pytest.raises(NgspiceError, match="complex"):
-        session.vectors("v(out)")
+        simulator.vectors("v(out)")
     with pytest.raises(NgspiceError, match="not available"):
-        session.vectors("v(nosuch)")
-    assert session.measure("meas ac f3db when vdb(out)=-3") == pytest.approx(RC_CUTOFF, rel=2e-3)
+        simulator.vectors("v(nosuch)")
+    assert simulator.measure("meas ac f3db when vdb(out)=-3") == pytest.approx(RC_CUTOFF, rel=2e-3)
 
 
-def test_killed_process_raises(session):
-    session.process.kill()
-    session.process.wait()
+def test_killed_process_raises(simulator):
+    simulator.process.kill()
+    simulator.process.wait()
     with pytest.raises(NgspiceError, match="ngspice"):
-        session.command("ac dec 50 1 1e6")
+        simulator.command("ac dec 50 1 1e6")
 
 
-def test_quit_raises_at_end_of_file(session):
+def test_quit_raises_at_end_of_file(simulator):
     with pytest.raises(NgspiceError, match="ended"):
-        session.command("quit")
+        simulator.command("quit")
 
 
 def test_missing_deck_raises(tmp_path):
     with pytest.raises(NgspiceError, match="No such file"):
-        Session(tmp_path / "nosuch.sp", tmp_path)
+        Simulator(tmp_path / "nosuch.sp", tmp_path)
 
 
 def test_error_lines():

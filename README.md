@@ -85,7 +85,7 @@ minutes (about 168 CPU-minutes) on 2026-12-25, ending SIGNOFF OPEN.
 | `tools/` | `mksch.py` (listing to schematic), `mkdac.py` (types out the DAC listing) |
 | `spice/` | Hand-written SPICE levels: `ligaf_filter`, `ligaf` |
 | `rtl/` | `ligaf_cal` and its d_cosim wrapper |
-| `model/` | Python: the race search, the measurements, the ngspice session, the bench circuit |
+| `model/` | Python: the race search, the measurements, the ngspice simulator, the bench circuit |
 | `benches/` | ngspice decks and the command benches |
 | `signoff/` | Sign-off configuration, the locked limits, the open list |
 | `tests/` | pytest, the logic's Icarus bench |
