@@ -5,6 +5,11 @@
 xs1 inp inn is1 cmc1 midp midn avdd vss ligaf_s1
 xcm1 midp midn vcm is1 cmc1 avdd vss ligaf_cmfb
 
+* Magic extracts no p-well to deep n-well junction, so the junctions of s1's
+* follower wells sit here, with the drawn wells' area and perimeter.
+xd1 midp avdd sky130_fd_pr__model__parasitic__diode_pw2dn area=5e-11 perim=3e-05
+xd2 midn avdd sky130_fd_pr__model__parasitic__diode_pw2dn area=5e-11 perim=3e-05
+
 * SECOND SECTION
 xs2 midp midn is2 cmc2 outp outn avdd vss ligaf_s2
 xcm2 outp outn vcm is2 cmc2 avdd vss ligaf_cmfb
