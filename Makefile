@@ -1,7 +1,9 @@
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CELLS := $(basename $(notdir $(wildcard cells/*.cell)))
-SCHEMATICS := $(CELLS:%=xschem/%.sch)
-NETLISTS := $(CELLS:%=build/xschem/%.spice)
+# Cells with a listing (cells/NAME.cell) have their schematic typed out by
+# tools/mksch.py. For the others xschem/NAME.sch is the source.
+LISTED := $(basename $(notdir $(wildcard cells/*.cell)))
+SCHEMATICS := $(LISTED:%=xschem/%.sch)
+NETLISTS := $(sort $(patsubst xschem/%.sch,build/xschem/%.spice,$(wildcard xschem/*.sch) $(SCHEMATICS)))
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -10,7 +12,15 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 all: build demo
 
-build: netlists logic
+build: netlists logic layout
+
+# drawn Q=2.94 section
+.PHONY: layout
+layout: build/layout/ligaf_s1.gds
+
+build/layout/ligaf_s1.gds: layout/ligaf_s1.tcl
+	@mkdir -p $(@D)
+	sh layout/build.sh
 
 # whole circuit and logic at tt: calibrate from power-up, then the filter's cutoff
 demo: build
@@ -35,7 +45,7 @@ logic: rtl/ligaf_cal.sv rtl/ligaf_cal_cosim.sv
 cells/ligaf_dac.cell: tools/mkdac.py
 	python3 tools/mkdac.py $@
 
-xschem/%.sch: cells/%.cell tools/mksch.py
+$(SCHEMATICS): xschem/%.sch: cells/%.cell tools/mksch.py
 	python3 tools/mksch.py $< $@
 
 # xschem exits 1 with no netlist when HOME has no .xschem folder

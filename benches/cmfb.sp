@@ -51,8 +51,8 @@ xosc avdd 0 dvdd iosc en en en ramp vth ligaf_osc
 * FILTER WITH BOTH CM LOOPS CUT
 xs1 inp inn is1 y1 midp midn avdd 0 ligaf_s1
 xcm1 midp midn vcm is1 x1 avdd 0 ligaf_cmfb
-xd1 midp avdd sky130_fd_pr__model__parasitic__diode_pw2dn area=5e-11 perim=3e-05
-xd2 midn avdd sky130_fd_pr__model__parasitic__diode_pw2dn area=5e-11 perim=3e-05
+xd1 midp avdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1.36e-10 perim=4.72e-05
+xd2 midn avdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1.36e-10 perim=4.72e-05
 vi1 x1 y1 dc 0 ac {v1}
 ii1 0 x1 dc 0 ac {i1}
 xs2 midp midn is2 y2 outp outn avdd 0 ligaf_s2

@@ -10,8 +10,8 @@ from model import circuit, measure, search
 from model.ngspice import Simulator
 
 RELEASE_S = 10e-6        # osc_run rises here; the operating point is the settled reset
-OSC_OVER_FC = 11         # rough f_osc / fc, only to size the transient
-STEADY_COUNT = 3         # periods averaged for the steady one
+OSC_OVER_FC = 7          # low end of f_osc / fc over corners and iref, sizes the first trial
+STEPS_PER_PERIOD = 1600  # deciding edge within 0.2% of a step four times finer (period_step bench)
 
 
 def osc_run_source():
@@ -42,15 +42,38 @@ def open_simulator(env, fsel, name="calibrated"):
     return Simulator(path, env["dir"], seed=seed)
 
 
-def oscillator_periods(simulator, fsel, trial):
-    """Steady and first period of the oscillator at a trial code, or None if it never fires."""
-    estimate = 100 / trial / (OSC_OVER_FC * fsel)
-    stop = RELEASE_S + (STEADY_COUNT + 2) * estimate * 2
+def expected_period(fsel, trial, known=None):
+    """Period expected at a trial code, from a measured (trial, period) if there is one."""
+    if known is not None:
+        return known[1] * known[0] / trial
+    return 100 / trial / (OSC_OVER_FC * fsel)
+
+
+def oscillator_periods(simulator, fsel, trial, expected=None, steps=STEPS_PER_PERIOD):
+    """Mean period up to the race's deciding edge and the first period, or None if it never fires.
+
+    The periods still lengthen by about 1% over the first few milliseconds
+    after release, so the race is fed the time of its M-th edge itself:
+    first + (M - 1) mean. The transient stops once that edge should be in,
+    and a run that falls short is repeated twice as long.
+    """
+    edges = search.read_constants().edges[search.setting_of(fsel)]
+    estimate = expected or expected_period(fsel, trial)
+    span = (edges + 1) * estimate
+    for attempt in range(3):
+        found = _run_trial(simulator, trial, estimate, RELEASE_S + span, estimate / steps, edges)
+        if found != "short":
+            return found
+        span *= 2
+    raise circuit.BenchError(f"trial {trial}: fewer than {edges} resets in {RELEASE_S + span / 2:g} s")
+
+
+def _run_trial(simulator, trial, estimate, stop, step, edges):
     simulator.alter("trial", trial)
     simulator.alter("en", 1)
     simulator.alter("run", 1)
     simulator.reset()
-    simulator.command(f"tran {estimate / 400:g} {stop:g} 0 {estimate / 400:g}")
+    simulator.command(f"tran {step:g} {stop:g} 0 {step:g}")
 
     # A reset pulse can be narrower than a time step, so osc_out's samples may
     # miss one. The voltage across C_osc rises for the whole period and the
@@ -63,15 +86,16 @@ def oscillator_periods(simulator, fsel, trial):
     if not running.any():
         raise circuit.BenchError(f"trial {trial}: the transient stops before the release")
     swing = np.percentile(ramp[running], 95)
-    edges = measure.crossings(t, ramp, swing / 2, rising=False)
-    edges = edges[edges > RELEASE_S]
-    if edges.size == 0 or swing < 0.05:
+    resets = measure.crossings(t, ramp, swing / 2, rising=False)
+    resets = resets[resets > RELEASE_S]
+    if resets.size == 0 and (swing < 0.05 or t[-1] - RELEASE_S > 4 * estimate):
         return None
-    if edges.size < STEADY_COUNT + 1:
-        raise circuit.BenchError(f"trial {trial}: {edges.size} oscillator resets in {stop:g} s")
-    steady = float((edges[-1] - edges[-1 - STEADY_COUNT]) / STEADY_COUNT)
-    first = float(edges[0] - RELEASE_S)
-    return steady, first
+    if resets.size < max(edges, 2):
+        return "short"
+    last = max(edges, 2) - 1
+    mean = float((resets[last] - resets[0]) / last)
+    first = float(resets[0] - RELEASE_S)
+    return mean, first
 
 
 def filter_response(simulator, code, fsel):
@@ -88,11 +112,15 @@ def filter_response(simulator, code, fsel):
 
 def calibrate(simulator, fsel, log=print):
     """Run the race search on the transistors; return the search result."""
+    known = None
+
     def period(trial):
-        found = oscillator_periods(simulator, fsel, trial)
+        nonlocal known
+        found = oscillator_periods(simulator, fsel, trial, expected_period(fsel, trial, known))
         if found is None:
             log(f"trial {trial}: no edge")
         else:
+            known = (trial, found[0])
             log(f"trial {trial}: steady {found[0] * 1e6:.2f} us, first {found[1] * 1e6:.2f} us")
         return found
     return search.search(period, fsel)

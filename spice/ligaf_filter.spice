@@ -7,8 +7,8 @@ xcm1 midp midn vcm is1 cmc1 avdd vss ligaf_cmfb
 
 * Magic extracts no p-well to deep n-well junction, so the junctions of s1's
 * follower wells sit here, with the drawn wells' area and perimeter.
-xd1 midp avdd sky130_fd_pr__model__parasitic__diode_pw2dn area=5e-11 perim=3e-05
-xd2 midn avdd sky130_fd_pr__model__parasitic__diode_pw2dn area=5e-11 perim=3e-05
+xd1 midp avdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1.36e-10 perim=4.72e-05
+xd2 midn avdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1.36e-10 perim=4.72e-05
 
 * SECOND SECTION
 xs2 midp midn is2 cmc2 outp outn avdd vss ligaf_s2

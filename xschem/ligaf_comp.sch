@@ -138,18 +138,18 @@ C {lab_pin.sym} -20 1000 0 0 {name=l20G sig_type=std_logic lab=nb}
 C {lab_pin.sym} 20 1030 0 1 {name=l20S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 1000 0 1 {name=l20B sig_type=std_logic lab=vss}
 T {tail unit} 60 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 1000 0 0 {name=M1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=20 L=5 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 1000 0 0 {name=M1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=20 L=10 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 540 970 0 1 {name=l21D sig_type=std_logic lab=fa}
 C {lab_pin.sym} 500 1000 0 0 {name=l21G sig_type=std_logic lab=inp}
 C {lab_pin.sym} 540 1030 0 1 {name=l21S sig_type=std_logic lab=tail}
 C {lab_pin.sym} 540 1000 0 1 {name=l21B sig_type=std_logic lab=vss}
-T {100 um2} 580 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 1000 0 0 {name=M2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=20 L=5 model=nfet_01v8_lvt spiceprefix=X}
+T {200 um2 against offset, under 1 pF on the ramp in weak inversion} 580 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 1000 0 0 {name=M2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=20 L=10 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1060 970 0 1 {name=l22D sig_type=std_logic lab=fb}
 C {lab_pin.sym} 1020 1000 0 0 {name=l22G sig_type=std_logic lab=inn}
 C {lab_pin.sym} 1060 1030 0 1 {name=l22S sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1060 1000 0 1 {name=l22B sig_type=std_logic lab=vss}
-T {100 um2} 1100 1040 0 0 0.2 0.2 {}
+T {200 um2} 1100 1040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1560 1000 0 0 {name=MFA1 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=100 L=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1580 1030 0 1 {name=l23D sig_type=std_logic lab=fa}
 C {lab_pin.sym} 1540 1000 0 0 {name=l23G sig_type=std_logic lab=pf}

@@ -4,328 +4,212 @@ K {}
 V {}
 S {}
 E {}
-T {Typed out by tools/mksch.py from ligaf_s1.cell; edit that file, not this one.} 0 -160 0 0 0.4 0.4 {}
-C {ipin.sym} -200 0 0 0 {name=p0 lab=inp}
-C {ipin.sym} -200 40 0 0 {name=p1 lab=inn}
-C {ipin.sym} -200 80 0 0 {name=p2 lab=ib}
-C {ipin.sym} -200 120 0 0 {name=p3 lab=cmc}
-C {opin.sym} -200 160 0 0 {name=p4 lab=outp}
-C {opin.sym} -200 200 0 0 {name=p5 lab=outn}
-C {iopin.sym} -200 240 0 0 {name=p6 lab=avdd}
-C {iopin.sym} -200 280 0 0 {name=p7 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1A nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=4 L=16 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 1 {name=l0D sig_type=std_logic lab=ib}
-C {lab_pin.sym} -20 0 0 0 {name=l0G sig_type=std_logic lab=ib}
-C {lab_pin.sym} 20 30 0 1 {name=l0S sig_type=std_logic lab=refm}
-C {lab_pin.sym} 20 0 0 1 {name=l0B sig_type=std_logic lab=vss}
-T {reference diode, 2 x 2 units of the tail's size, one branch} 60 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 0 0 0 {name=M1B nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=4 L=16 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 540 -30 0 1 {name=l1D sig_type=std_logic lab=ib}
-C {lab_pin.sym} 500 0 0 0 {name=l1G sig_type=std_logic lab=ib}
-C {lab_pin.sym} 540 30 0 1 {name=l1S sig_type=std_logic lab=refm}
-C {lab_pin.sym} 540 0 0 1 {name=l1B sig_type=std_logic lab=vss}
-T {parallel unit} 580 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 0 0 0 {name=M1C nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=4 L=16 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1060 -30 0 1 {name=l2D sig_type=std_logic lab=refm}
-C {lab_pin.sym} 1020 0 0 0 {name=l2G sig_type=std_logic lab=ib}
-C {lab_pin.sym} 1060 30 0 1 {name=l2S sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1060 0 0 1 {name=l2B sig_type=std_logic lab=vss}
-T {lower units} 1100 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1560 0 0 0 {name=M1D nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=4 L=16 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1580 -30 0 1 {name=l3D sig_type=std_logic lab=refm}
-C {lab_pin.sym} 1540 0 0 0 {name=l3G sig_type=std_logic lab=ib}
-C {lab_pin.sym} 1580 30 0 1 {name=l3S sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1580 0 0 1 {name=l3B sig_type=std_logic lab=vss}
-T {lower unit} 1620 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=M2PA nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=4 L=16 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 170 0 1 {name=l4D sig_type=std_logic lab=tailp}
-C {lab_pin.sym} -20 200 0 0 {name=l4G sig_type=std_logic lab=ib}
-C {lab_pin.sym} 20 230 0 1 {name=l4S sig_type=std_logic lab=tailpm}
-C {lab_pin.sym} 20 200 0 1 {name=l4B sig_type=std_logic lab=vss}
-T {tail, 256 um2 so that Q1 holds the ripple window at 3 sigma} 60 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 200 0 0 {name=M2PB nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=4 L=16 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 540 170 0 1 {name=l5D sig_type=std_logic lab=tailp}
-C {lab_pin.sym} 500 200 0 0 {name=l5G sig_type=std_logic lab=ib}
-C {lab_pin.sym} 540 230 0 1 {name=l5S sig_type=std_logic lab=tailpm}
-C {lab_pin.sym} 540 200 0 1 {name=l5B sig_type=std_logic lab=vss}
-T {parallel unit} 580 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 200 0 0 {name=M2PC nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=4 L=16 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1060 170 0 1 {name=l6D sig_type=std_logic lab=tailpm}
-C {lab_pin.sym} 1020 200 0 0 {name=l6G sig_type=std_logic lab=ib}
-C {lab_pin.sym} 1060 230 0 1 {name=l6S sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1060 200 0 1 {name=l6B sig_type=std_logic lab=vss}
-T {lower unit} 1100 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1560 200 0 0 {name=M2PD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=4 L=16 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1580 170 0 1 {name=l7D sig_type=std_logic lab=tailpm}
-C {lab_pin.sym} 1540 200 0 0 {name=l7G sig_type=std_logic lab=ib}
-C {lab_pin.sym} 1580 230 0 1 {name=l7S sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1580 200 0 1 {name=l7B sig_type=std_logic lab=vss}
-T {lower unit} 1620 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 400 0 0 {name=M2NA nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=4 L=16 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 370 0 1 {name=l8D sig_type=std_logic lab=tailn}
-C {lab_pin.sym} -20 400 0 0 {name=l8G sig_type=std_logic lab=ib}
-C {lab_pin.sym} 20 430 0 1 {name=l8S sig_type=std_logic lab=tailnm}
-C {lab_pin.sym} 20 400 0 1 {name=l8B sig_type=std_logic lab=vss}
-T {tail, 256 um2 so that Q1 holds the ripple window at 3 sigma} 60 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 400 0 0 {name=M2NB nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=4 L=16 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 540 370 0 1 {name=l9D sig_type=std_logic lab=tailn}
-C {lab_pin.sym} 500 400 0 0 {name=l9G sig_type=std_logic lab=ib}
-C {lab_pin.sym} 540 430 0 1 {name=l9S sig_type=std_logic lab=tailnm}
-C {lab_pin.sym} 540 400 0 1 {name=l9B sig_type=std_logic lab=vss}
-T {parallel unit} 580 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 400 0 0 {name=M2NC nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=4 L=16 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1060 370 0 1 {name=l10D sig_type=std_logic lab=tailnm}
-C {lab_pin.sym} 1020 400 0 0 {name=l10G sig_type=std_logic lab=ib}
-C {lab_pin.sym} 1060 430 0 1 {name=l10S sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1060 400 0 1 {name=l10B sig_type=std_logic lab=vss}
-T {lower unit} 1100 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1560 400 0 0 {name=M2ND nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=4 L=16 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1580 370 0 1 {name=l11D sig_type=std_logic lab=tailnm}
-C {lab_pin.sym} 1540 400 0 0 {name=l11G sig_type=std_logic lab=ib}
-C {lab_pin.sym} 1580 430 0 1 {name=l11S sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1580 400 0 1 {name=l11B sig_type=std_logic lab=vss}
-T {lower unit} 1620 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 600 0 0 {name=M4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=8 L=16 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 570 0 1 {name=l12D sig_type=std_logic lab=xn}
-C {lab_pin.sym} -20 600 0 0 {name=l12G sig_type=std_logic lab=inp}
-C {lab_pin.sym} 20 630 0 1 {name=l12S sig_type=std_logic lab=tailp}
-C {lab_pin.sym} 20 600 0 1 {name=l12B sig_type=std_logic lab=vss}
-T {gm1, 128 um2 for offset, long L keeps X resistance above 10 Gohm} 60 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 600 0 0 {name=M5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=8 L=16 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 540 570 0 1 {name=l13D sig_type=std_logic lab=xp}
-C {lab_pin.sym} 500 600 0 0 {name=l13G sig_type=std_logic lab=outp}
-C {lab_pin.sym} 540 630 0 1 {name=l13S sig_type=std_logic lab=tailp}
-C {lab_pin.sym} 540 600 0 1 {name=l13B sig_type=std_logic lab=vss}
-T {gm1 feedback device, same as M4} 580 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 600 0 0 {name=M6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=8 L=16 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1060 570 0 1 {name=l14D sig_type=std_logic lab=xp}
-C {lab_pin.sym} 1020 600 0 0 {name=l14G sig_type=std_logic lab=inn}
-C {lab_pin.sym} 1060 630 0 1 {name=l14S sig_type=std_logic lab=tailn}
-C {lab_pin.sym} 1060 600 0 1 {name=l14B sig_type=std_logic lab=vss}
-T {gm1, mirror image of M4} 1100 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1560 600 0 0 {name=M7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=8 L=16 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1580 570 0 1 {name=l15D sig_type=std_logic lab=xn}
-C {lab_pin.sym} 1540 600 0 0 {name=l15G sig_type=std_logic lab=outn}
-C {lab_pin.sym} 1580 630 0 1 {name=l15S sig_type=std_logic lab=tailn}
-C {lab_pin.sym} 1580 600 0 1 {name=l15B sig_type=std_logic lab=vss}
-T {gm1 feedback device} 1620 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=M8 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=50 L=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 830 0 1 {name=l16D sig_type=std_logic lab=xp}
-C {lab_pin.sym} -20 800 0 0 {name=l16G sig_type=std_logic lab=cmc}
-C {lab_pin.sym} 20 770 0 1 {name=l16S sig_type=std_logic lab=avdd}
-C {lab_pin.sym} 20 800 0 1 {name=l16B sig_type=std_logic lab=avdd}
-T {load unit, wide so its gate stays above 0.2 V at ss 0.9 V} 60 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 520 800 0 0 {name=M9 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=50 L=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 540 830 0 1 {name=l17D sig_type=std_logic lab=xp}
-C {lab_pin.sym} 500 800 0 0 {name=l17G sig_type=std_logic lab=cmc}
-C {lab_pin.sym} 540 770 0 1 {name=l17S sig_type=std_logic lab=avdd}
-C {lab_pin.sym} 540 800 0 1 {name=l17B sig_type=std_logic lab=avdd}
-T {second unit, loads run at twice the CM feedback diode} 580 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 800 0 0 {name=M10 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=50 L=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1060 830 0 1 {name=l18D sig_type=std_logic lab=xn}
-C {lab_pin.sym} 1020 800 0 0 {name=l18G sig_type=std_logic lab=cmc}
-C {lab_pin.sym} 1060 770 0 1 {name=l18S sig_type=std_logic lab=avdd}
-C {lab_pin.sym} 1060 800 0 1 {name=l18B sig_type=std_logic lab=avdd}
-T {load unit} 1100 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1560 800 0 0 {name=M11 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=50 L=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1580 830 0 1 {name=l19D sig_type=std_logic lab=xn}
-C {lab_pin.sym} 1540 800 0 0 {name=l19G sig_type=std_logic lab=cmc}
-C {lab_pin.sym} 1580 770 0 1 {name=l19S sig_type=std_logic lab=avdd}
-C {lab_pin.sym} 1580 800 0 1 {name=l19B sig_type=std_logic lab=avdd}
-T {load unit} 1620 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1000 0 0 {name=M12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=8 L=2 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 970 0 1 {name=l20D sig_type=std_logic lab=avdd}
-C {lab_pin.sym} -20 1000 0 0 {name=l20G sig_type=std_logic lab=xp}
-C {lab_pin.sym} 20 1030 0 1 {name=l20S sig_type=std_logic lab=outp}
-C {lab_pin.sym} 20 1000 0 1 {name=l20B sig_type=std_logic lab=outp}
-T {gm2 and 1/gm2, body on source so Q does not depend on n} 60 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 1000 0 0 {name=M13 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=8 L=2 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 540 970 0 1 {name=l21D sig_type=std_logic lab=avdd}
-C {lab_pin.sym} 500 1000 0 0 {name=l21G sig_type=std_logic lab=xn}
-C {lab_pin.sym} 540 1030 0 1 {name=l21S sig_type=std_logic lab=outn}
-C {lab_pin.sym} 540 1000 0 1 {name=l21B sig_type=std_logic lab=outn}
-T {gm2 and 1/gm2} 580 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 1000 0 0 {name=MSP1A nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=4 L=16 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1060 970 0 1 {name=l22D sig_type=std_logic lab=outp}
-C {lab_pin.sym} 1020 1000 0 0 {name=l22G sig_type=std_logic lab=ib}
-C {lab_pin.sym} 1060 1030 0 1 {name=l22S sig_type=std_logic lab=sinkp1}
-C {lab_pin.sym} 1060 1000 0 1 {name=l22B sig_type=std_logic lab=vss}
-T {follower sink, 4 x 2 units give half a branch on 512 um2} 1100 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1560 1000 0 0 {name=MSP1B nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=4 L=16 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1580 970 0 1 {name=l23D sig_type=std_logic lab=outp}
-C {lab_pin.sym} 1540 1000 0 0 {name=l23G sig_type=std_logic lab=ib}
-C {lab_pin.sym} 1580 1030 0 1 {name=l23S sig_type=std_logic lab=sinkp1}
-C {lab_pin.sym} 1580 1000 0 1 {name=l23B sig_type=std_logic lab=vss}
-T {parallel unit} 1620 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1200 0 0 {name=MSP2A nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=4 L=16 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 1170 0 1 {name=l24D sig_type=std_logic lab=sinkp1}
-C {lab_pin.sym} -20 1200 0 0 {name=l24G sig_type=std_logic lab=ib}
-C {lab_pin.sym} 20 1230 0 1 {name=l24S sig_type=std_logic lab=sinkp2}
-C {lab_pin.sym} 20 1200 0 1 {name=l24B sig_type=std_logic lab=vss}
-T {series unit} 60 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 1200 0 0 {name=MSP2B nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=4 L=16 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 540 1170 0 1 {name=l25D sig_type=std_logic lab=sinkp1}
-C {lab_pin.sym} 500 1200 0 0 {name=l25G sig_type=std_logic lab=ib}
-C {lab_pin.sym} 540 1230 0 1 {name=l25S sig_type=std_logic lab=sinkp2}
-C {lab_pin.sym} 540 1200 0 1 {name=l25B sig_type=std_logic lab=vss}
-T {parallel unit} 580 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 1200 0 0 {name=MSP3A nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=4 L=16 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1060 1170 0 1 {name=l26D sig_type=std_logic lab=sinkp2}
-C {lab_pin.sym} 1020 1200 0 0 {name=l26G sig_type=std_logic lab=ib}
-C {lab_pin.sym} 1060 1230 0 1 {name=l26S sig_type=std_logic lab=sinkp3}
-C {lab_pin.sym} 1060 1200 0 1 {name=l26B sig_type=std_logic lab=vss}
-T {series unit} 1100 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1560 1200 0 0 {name=MSP3B nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=4 L=16 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1580 1170 0 1 {name=l27D sig_type=std_logic lab=sinkp2}
-C {lab_pin.sym} 1540 1200 0 0 {name=l27G sig_type=std_logic lab=ib}
-C {lab_pin.sym} 1580 1230 0 1 {name=l27S sig_type=std_logic lab=sinkp3}
-C {lab_pin.sym} 1580 1200 0 1 {name=l27B sig_type=std_logic lab=vss}
-T {parallel unit} 1620 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1400 0 0 {name=MSP4A nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=4 L=16 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 1370 0 1 {name=l28D sig_type=std_logic lab=sinkp3}
-C {lab_pin.sym} -20 1400 0 0 {name=l28G sig_type=std_logic lab=ib}
-C {lab_pin.sym} 20 1430 0 1 {name=l28S sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 1400 0 1 {name=l28B sig_type=std_logic lab=vss}
-T {series unit} 60 1440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 1400 0 0 {name=MSP4B nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=4 L=16 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 540 1370 0 1 {name=l29D sig_type=std_logic lab=sinkp3}
-C {lab_pin.sym} 500 1400 0 0 {name=l29G sig_type=std_logic lab=ib}
-C {lab_pin.sym} 540 1430 0 1 {name=l29S sig_type=std_logic lab=vss}
-C {lab_pin.sym} 540 1400 0 1 {name=l29B sig_type=std_logic lab=vss}
-T {parallel unit} 580 1440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 1400 0 0 {name=MSN1A nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=4 L=16 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1060 1370 0 1 {name=l30D sig_type=std_logic lab=outn}
-C {lab_pin.sym} 1020 1400 0 0 {name=l30G sig_type=std_logic lab=ib}
-C {lab_pin.sym} 1060 1430 0 1 {name=l30S sig_type=std_logic lab=sinkn1}
-C {lab_pin.sym} 1060 1400 0 1 {name=l30B sig_type=std_logic lab=vss}
-T {follower sink, 4 x 2 units give half a branch on 512 um2} 1100 1440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1560 1400 0 0 {name=MSN1B nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=4 L=16 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1580 1370 0 1 {name=l31D sig_type=std_logic lab=outn}
-C {lab_pin.sym} 1540 1400 0 0 {name=l31G sig_type=std_logic lab=ib}
-C {lab_pin.sym} 1580 1430 0 1 {name=l31S sig_type=std_logic lab=sinkn1}
-C {lab_pin.sym} 1580 1400 0 1 {name=l31B sig_type=std_logic lab=vss}
-T {parallel unit} 1620 1440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1600 0 0 {name=MSN2A nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=4 L=16 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 1570 0 1 {name=l32D sig_type=std_logic lab=sinkn1}
-C {lab_pin.sym} -20 1600 0 0 {name=l32G sig_type=std_logic lab=ib}
-C {lab_pin.sym} 20 1630 0 1 {name=l32S sig_type=std_logic lab=sinkn2}
-C {lab_pin.sym} 20 1600 0 1 {name=l32B sig_type=std_logic lab=vss}
-T {series unit} 60 1640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 1600 0 0 {name=MSN2B nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=4 L=16 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 540 1570 0 1 {name=l33D sig_type=std_logic lab=sinkn1}
-C {lab_pin.sym} 500 1600 0 0 {name=l33G sig_type=std_logic lab=ib}
-C {lab_pin.sym} 540 1630 0 1 {name=l33S sig_type=std_logic lab=sinkn2}
-C {lab_pin.sym} 540 1600 0 1 {name=l33B sig_type=std_logic lab=vss}
-T {parallel unit} 580 1640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 1600 0 0 {name=MSN3A nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=4 L=16 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1060 1570 0 1 {name=l34D sig_type=std_logic lab=sinkn2}
-C {lab_pin.sym} 1020 1600 0 0 {name=l34G sig_type=std_logic lab=ib}
-C {lab_pin.sym} 1060 1630 0 1 {name=l34S sig_type=std_logic lab=sinkn3}
-C {lab_pin.sym} 1060 1600 0 1 {name=l34B sig_type=std_logic lab=vss}
-T {series unit} 1100 1640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1560 1600 0 0 {name=MSN3B nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=4 L=16 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1580 1570 0 1 {name=l35D sig_type=std_logic lab=sinkn2}
-C {lab_pin.sym} 1540 1600 0 0 {name=l35G sig_type=std_logic lab=ib}
-C {lab_pin.sym} 1580 1630 0 1 {name=l35S sig_type=std_logic lab=sinkn3}
-C {lab_pin.sym} 1580 1600 0 1 {name=l35B sig_type=std_logic lab=vss}
-T {parallel unit} 1620 1640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1800 0 0 {name=MSN4A nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=4 L=16 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 1770 0 1 {name=l36D sig_type=std_logic lab=sinkn3}
-C {lab_pin.sym} -20 1800 0 0 {name=l36G sig_type=std_logic lab=ib}
-C {lab_pin.sym} 20 1830 0 1 {name=l36S sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 1800 0 1 {name=l36B sig_type=std_logic lab=vss}
-T {series unit} 60 1840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 1800 0 0 {name=MSN4B nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=4 L=16 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 540 1770 0 1 {name=l37D sig_type=std_logic lab=sinkn3}
-C {lab_pin.sym} 500 1800 0 0 {name=l37G sig_type=std_logic lab=ib}
-C {lab_pin.sym} 540 1830 0 1 {name=l37S sig_type=std_logic lab=vss}
-C {lab_pin.sym} 540 1800 0 1 {name=l37B sig_type=std_logic lab=vss}
-T {parallel unit} 580 1840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 1800 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1040 1770 0 1 {name=l38c0 sig_type=std_logic lab=xp}
-C {lab_pin.sym} 1040 1830 0 0 {name=l38c1 sig_type=std_logic lab=vss}
-T {grounded part of C_int, 1.82 pF, gives the CM loop its dominant pole} 1100 1840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 1800 0 0 {name=C2 model=cap_mim_m3_1 W=9.4 L=9.4 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1560 1770 0 1 {name=l39c0 sig_type=std_logic lab=xp}
-C {lab_pin.sym} 1560 1830 0 0 {name=l39c1 sig_type=std_logic lab=vss}
-T {trims the grounded part to 2.0 pF} 1620 1840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2000 0 0 {name=C3 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 0 1970 0 1 {name=l40c0 sig_type=std_logic lab=xn}
-C {lab_pin.sym} 0 2030 0 0 {name=l40c1 sig_type=std_logic lab=vss}
-T {grounded part of C_int} 60 2040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 520 2000 0 0 {name=C4 model=cap_mim_m3_1 W=9.4 L=9.4 MF=1 spiceprefix=X}
-C {lab_pin.sym} 520 1970 0 1 {name=l41c0 sig_type=std_logic lab=xn}
-C {lab_pin.sym} 520 2030 0 0 {name=l41c1 sig_type=std_logic lab=vss}
-T {trim} 580 2040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 2000 0 0 {name=C5 model=cap_mim_m3_1 W=16.2 L=16.2 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1040 1970 0 1 {name=l42c0 sig_type=std_logic lab=xp}
-C {lab_pin.sym} 1040 2030 0 0 {name=l42c1 sig_type=std_logic lab=xn}
-T {floating part, 0.53 pF, half of it} 1100 2040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 2000 0 0 {name=C6 model=cap_mim_m3_1 W=16.2 L=16.2 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1560 1970 0 1 {name=l43c0 sig_type=std_logic lab=xn}
-C {lab_pin.sym} 1560 2030 0 0 {name=l43c1 sig_type=std_logic lab=xp}
-T {other half, plates swapped for symmetry} 1620 2040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2200 0 0 {name=C7 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 0 2170 0 1 {name=l44c0 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 0 2230 0 0 {name=l44c1 sig_type=std_logic lab=outn}
-T {C_out unit, 1.82 pF} 60 2240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 520 2200 0 0 {name=C8 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 520 2170 0 1 {name=l45c0 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 520 2230 0 0 {name=l45c1 sig_type=std_logic lab=outp}
-T {C_out unit, plates swapped} 580 2240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 2200 0 0 {name=C9 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1040 2170 0 1 {name=l46c0 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 1040 2230 0 0 {name=l46c1 sig_type=std_logic lab=outn}
-T {C_out unit, 1.82 pF} 1100 2240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 2200 0 0 {name=C10 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1560 2170 0 1 {name=l47c0 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 1560 2230 0 0 {name=l47c1 sig_type=std_logic lab=outp}
-T {C_out unit, plates swapped} 1620 2240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2400 0 0 {name=C11 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 0 2370 0 1 {name=l48c0 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 0 2430 0 0 {name=l48c1 sig_type=std_logic lab=outn}
-T {C_out unit, 1.82 pF} 60 2440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 520 2400 0 0 {name=C12 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 520 2370 0 1 {name=l49c0 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 520 2430 0 0 {name=l49c1 sig_type=std_logic lab=outp}
-T {C_out unit, plates swapped} 580 2440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 2400 0 0 {name=C13 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1040 2370 0 1 {name=l50c0 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 1040 2430 0 0 {name=l50c1 sig_type=std_logic lab=outn}
-T {C_out unit, 1.82 pF} 1100 2440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 2400 0 0 {name=C14 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1560 2370 0 1 {name=l51c0 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 1560 2430 0 0 {name=l51c1 sig_type=std_logic lab=outp}
-T {C_out unit, plates swapped} 1620 2440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2600 0 0 {name=C15 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 0 2570 0 1 {name=l52c0 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 0 2630 0 0 {name=l52c1 sig_type=std_logic lab=outn}
-T {C_out unit, 1.82 pF} 60 2640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 520 2600 0 0 {name=C16 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 520 2570 0 1 {name=l53c0 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 520 2630 0 0 {name=l53c1 sig_type=std_logic lab=outp}
-T {C_out unit, plates swapped} 580 2640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 2600 0 0 {name=C17 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1040 2570 0 1 {name=l54c0 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 1040 2630 0 0 {name=l54c1 sig_type=std_logic lab=outn}
-T {C_out unit, 1.82 pF} 1100 2640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 2600 0 0 {name=C18 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1560 2570 0 1 {name=l55c0 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 1560 2630 0 0 {name=l55c1 sig_type=std_logic lab=outp}
-T {C_out unit, plates swapped} 1620 2640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2800 0 0 {name=C19 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 0 2770 0 1 {name=l56c0 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 0 2830 0 0 {name=l56c1 sig_type=std_logic lab=outn}
-T {C_out unit, 1.82 pF} 60 2840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 520 2800 0 0 {name=C20 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 520 2770 0 1 {name=l57c0 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 520 2830 0 0 {name=l57c1 sig_type=std_logic lab=outp}
-T {C_out unit, plates swapped} 580 2840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 2800 0 0 {name=C21 model=cap_mim_m3_1 W=14.4 L=14.4 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1040 2770 0 1 {name=l58c0 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 1040 2830 0 0 {name=l58c1 sig_type=std_logic lab=outn}
-T {trims C_out for Q after drain conductance} 1100 2840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 2800 0 0 {name=C22 model=cap_mim_m3_1 W=14.4 L=14.4 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1560 2770 0 1 {name=l59c0 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 1560 2830 0 0 {name=l59c1 sig_type=std_logic lab=outp}
-T {trim, plates swapped} 1620 2840 0 0 0.2 0.2 {}
+T {M1A-M1D: reference diode, one
+branch, 2 x 2 tail-size units} -515 55 0 0 0.22 0.22 {layer=8}
+T {lower units} -515 175 0 0 0.22 0.22 {layer=8}
+T {M2P, M2N: tails, 256 um2 so that Q1
+holds the ripple window at 3 sigma} -215 55 0 0 0.22 0.22 {layer=8}
+T {lower units} -160 175 0 0 0.22 0.22 {layer=8}
+T {M2NA-M2ND: tail, as M2P} 200 65 0 0 0.22 0.22 {layer=8}
+T {lower units} 260 175 0 0 0.22 0.22 {layer=8}
+T {M4: gm1, 128 um2 for offset; long L
+keeps the X resistance above 10 Gohm} -740 -380 0 0 0.22 0.22 {layer=8}
+T {M5: gm1 feedback device, same as M4} -380 -372 0 0 0.22 0.22 {layer=8}
+T {M6: gm1, mirror image of M4
+M7: gm1 feedback device} 70 -435 0 0 0.22 0.22 {layer=8}
+T {M8-M11: load units, wide so the gate stays above
+0.2 V at ss 0.9 V; two a side run at twice the
+CM feedback diode} 60 -680 0 0 0.22 0.22 {layer=8}
+T {M12, M13: gm2 and 1/gm2, in isolated p-well;
+body on source so Q does not depend on n} 880 -680 0 0 0.22 0.22 {layer=8}
+T {MSP, MSN: follower sinks, 4 x 2 units
+give half a branch on 512 um2} 990 -250 0 0 0.22 0.22 {layer=8}
+T {series units} 990 -110 0 0 0.22 0.22 {layer=8}
+T {MSP: as MSN} 1370 -180 0 0 0.22 0.22 {layer=8}
+T {C1: C_int to ground, 1.82 pF, gives the CM loop
+its dominant pole; C2 trims it to 2.0 pF} 990 -440 0 0 0.22 0.22 {layer=8}
+T {C3, C4: as C1, C2 (xn side)} 610 -320 0 0 0.22 0.22 {layer=8}
+T {C5, C6: floating C_int, 0.53 pF in halves,
+plates swapped for symmetry} 400 -625 0 0 0.22 0.22 {layer=8}
+T {C_out, floating 26.3 pF (52.6 pF a side): 7 + 7 units of 1.82 pF,
+plates alternate; sets Q of 2.94 with the followers at half a branch.
+C21, C22 trim C_out for Q after drain conductance} 1380 -470 0 0 0.22 0.22 {layer=8}
+T {ligaf_s1: first gm-C section (C_int 4.14 pF a side)} -800 -900 0 0 0.4 0.4 {}
+C {ipin.sym} -800 -300 0 0 {name=p1 lab=inp}
+C {ipin.sym} -800 -230 0 0 {name=p2 lab=inn}
+C {ipin.sym} -800 -40 0 0 {name=p3 lab=ib}
+C {ipin.sym} -800 -700 0 0 {name=p4 lab=cmc}
+C {opin.sym} 2120 -280 0 0 {name=p5 lab=outp}
+C {opin.sym} 2120 -370 0 0 {name=p6 lab=outn}
+C {iopin.sym} -800 -780 0 1 {name=p7 lab=avdd}
+C {iopin.sym} -800 330 0 1 {name=p8 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -620 30 0 0 {name=M1A,M1B text_size_8=0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=4 L=16 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -620 160 0 0 {name=M1C,M1D text_size_8=0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=4 L=16 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -260 30 0 0 {name=M2PA,M2PB text_size_8=0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=4 L=16 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -260 160 0 0 {name=M2PC,M2PD text_size_8=0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=4 L=16 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 160 30 0 0 {name=M2NA,M2NB text_size_8=0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=4 L=16 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 160 160 0 0 {name=M2NC,M2ND text_size_8=0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=4 L=16 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -420 -300 0 0 {name=M4 text_size_8=0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=8 L=16 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -100 -300 0 1 {name=M5 text_size_8=0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=8 L=16 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 20 -300 0 0 {name=M6 text_size_8=0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=8 L=16 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 340 -300 0 1 {name=M7 text_size_8=0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=8 L=16 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -60 -610 0 0 {name=M8,M9 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=50 L=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -420 -610 0 0 {name=M10,M11 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=50 L=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1260 -560 0 0 {name=M12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=8 L=2 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 880 -450 0 0 {name=M13 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=8 L=2 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1260 -230 0 0 {name=MSP1A,MSP1B text_size_8=0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=4 L=16 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1260 -100 0 0 {name=MSP2A,MSP2B text_size_8=0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=4 L=16 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1260 30 0 0 {name=MSP3A,MSP3B text_size_8=0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=4 L=16 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1260 160 0 0 {name=MSP4A,MSP4B text_size_8=0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=4 L=16 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 880 -230 0 0 {name=MSN1A,MSN1B text_size_8=0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=4 L=16 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 880 -100 0 0 {name=MSN2A,MSN2B text_size_8=0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=4 L=16 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 880 30 0 0 {name=MSN3A,MSN3B text_size_8=0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=4 L=16 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 880 160 0 0 {name=MSN4A,MSN4B text_size_8=0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=4 L=16 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1010 -500 0 0 {name=C1 text_size_2=0 text_size_5=0 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1150 -500 0 0 {name=C2 text_size_2=0 text_size_5=0 model=cap_mim_m3_1 W=9.4 L=9.4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 640 -390 0 0 {name=C3 text_size_2=0 text_size_5=0 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 780 -390 0 0 {name=C4 text_size_2=0 text_size_5=0 model=cap_mim_m3_1 W=9.4 L=9.4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 420 -505 0 0 {name=C5 text_size_2=0 text_size_5=0 model=cap_mim_m3_1 W=16.2 L=16.2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 550 -505 2 1 {name=C6 text_size_2=0 text_size_5=0 model=cap_mim_m3_1 W=16.2 L=16.2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1420 -325 2 1 {name=C7,C9,C11,C13,C15,C17,C19 text_size_2=0 text_size_5=0 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1660 -325 0 0 {name=C8,C10,C12,C14,C16,C18,C20 text_size_2=0 text_size_5=0 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1880 -325 2 1 {name=C21 text_size_2=0 text_size_5=0 model=cap_mim_m3_1 W=14.4 L=14.4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2010 -325 0 0 {name=C22 text_size_2=0 text_size_5=0 model=cap_mim_m3_1 W=14.4 L=14.4 MF=1 spiceprefix=X}
+C {lab_wire.sym} -600 95 0 0 {name=l9 sig_type=std_logic lab=refm}
+C {lab_pin.sym} -600 30 0 1 {name=l10 sig_type=std_logic lab=vss}
+C {gnd.sym} -600 210 0 0 {name=l11 lab=vss global=false}
+C {lab_wire.sym} -240 95 0 0 {name=l12 sig_type=std_logic lab=tailpm}
+C {lab_pin.sym} -240 30 0 1 {name=l13 sig_type=std_logic lab=vss}
+C {gnd.sym} -240 210 0 0 {name=l14 lab=vss global=false}
+C {lab_wire.sym} 180 95 0 0 {name=l15 sig_type=std_logic lab=tailnm}
+C {lab_pin.sym} 180 30 0 1 {name=l16 sig_type=std_logic lab=vss}
+C {gnd.sym} 180 210 0 0 {name=l17 lab=vss global=false}
+C {lab_pin.sym} -400 -300 0 1 {name=l18 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -120 -300 0 0 {name=l19 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 40 -300 0 1 {name=l20 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 320 -300 0 0 {name=l21 sig_type=std_logic lab=vss}
+C {lab_wire.sym} -240 -170 0 0 {name=l22 sig_type=std_logic lab=tailp}
+C {lab_wire.sym} 180 -170 0 0 {name=l23 sig_type=std_logic lab=tailn}
+C {lab_pin.sym} -80 -300 0 1 {name=l24 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 360 -300 0 1 {name=l25 sig_type=std_logic lab=outn}
+C {vdd.sym} -40 -640 0 0 {name=l26 lab=avdd global=false}
+C {vdd.sym} -400 -640 0 0 {name=l27 lab=avdd global=false}
+C {lab_wire.sym} -40 -390 0 0 {name=l28 sig_type=std_logic lab=xp}
+C {lab_wire.sym} 100 -450 0 0 {name=l29 sig_type=std_logic lab=xn}
+C {vdd.sym} 1280 -590 0 0 {name=l30 lab=avdd global=false}
+C {vdd.sym} 900 -480 0 0 {name=l31 lab=avdd global=false}
+C {lab_wire.sym} 1280 -165 0 0 {name=l32 sig_type=std_logic lab=sinkp1}
+C {lab_wire.sym} 1280 -35 0 0 {name=l33 sig_type=std_logic lab=sinkp2}
+C {lab_wire.sym} 1280 95 0 0 {name=l34 sig_type=std_logic lab=sinkp3}
+C {lab_pin.sym} 1280 -230 0 1 {name=l35 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1280 -100 0 1 {name=l36 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1280 30 0 1 {name=l37 sig_type=std_logic lab=vss}
+C {gnd.sym} 1280 210 0 0 {name=l38 lab=vss global=false}
+C {lab_wire.sym} 900 -165 0 0 {name=l39 sig_type=std_logic lab=sinkn1}
+C {lab_wire.sym} 900 -35 0 0 {name=l40 sig_type=std_logic lab=sinkn2}
+C {lab_wire.sym} 900 95 0 0 {name=l41 sig_type=std_logic lab=sinkn3}
+C {lab_pin.sym} 900 -230 0 1 {name=l42 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 900 -100 0 1 {name=l43 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 900 30 0 1 {name=l44 sig_type=std_logic lab=vss}
+C {gnd.sym} 900 210 0 0 {name=l45 lab=vss global=false}
+C {gnd.sym} 1010 -470 0 0 {name=l46 lab=vss global=false}
+C {gnd.sym} 1150 -470 0 0 {name=l47 lab=vss global=false}
+C {gnd.sym} 640 -360 0 0 {name=l48 lab=vss global=false}
+C {gnd.sym} 780 -360 0 0 {name=l49 lab=vss global=false}
+N -600 60 -600 130 {}
+N -600 160 -600 190 {}
+N -600 190 -600 210 {}
+N -640 30 -660 30 {}
+N -640 160 -660 160 {}
+N -660 30 -660 270 {}
+N -240 60 -240 130 {}
+N -240 160 -240 190 {}
+N -240 190 -240 210 {}
+N -280 30 -300 30 {}
+N -280 160 -300 160 {}
+N -300 30 -300 270 {}
+N 180 60 180 130 {}
+N 180 160 180 190 {}
+N 180 190 180 210 {}
+N 140 30 120 30 {}
+N 140 160 120 160 {}
+N 120 30 120 270 {}
+N -600 0 -600 -40 {}
+N -600 -40 -660 -40 {}
+N -800 -40 -660 -40 {}
+N -660 -40 -660 30 {}
+N -400 -270 -400 -250 {}
+N -400 -250 -120 -250 {}
+N -120 -250 -120 -270 {}
+N -240 -250 -240 0 {}
+N 40 -270 40 -250 {}
+N 40 -250 320 -250 {}
+N 320 -250 320 -270 {}
+N 180 -250 180 0 {}
+N -800 -300 -440 -300 {}
+N -800 -230 -20 -230 {}
+N -20 -230 -20 -300 {}
+N -20 -300 0 -300 {}
+N -40 -610 -40 -640 {}
+N -80 -610 -80 -700 {}
+N -400 -610 -400 -640 {}
+N -440 -610 -440 -700 {}
+N -800 -700 -440 -700 {}
+N -440 -700 -80 -700 {}
+N -120 -330 -120 -390 {}
+N -120 -390 40 -390 {}
+N 40 -390 40 -330 {}
+N -40 -390 -40 -560 {}
+N -40 -560 -40 -580 {}
+N -400 -330 -400 -450 {}
+N -400 -450 -400 -580 {}
+N -400 -450 320 -450 {}
+N 320 -330 320 -450 {}
+N 1280 -560 1280 -530 {}
+N 900 -450 900 -420 {}
+N 1280 -200 1280 -130 {}
+N 1280 -70 1280 0 {}
+N 1280 60 1280 130 {}
+N 1280 160 1280 190 {}
+N 1280 190 1280 210 {}
+N 1240 -230 1220 -230 {}
+N 1240 -100 1220 -100 {}
+N 1240 30 1220 30 {}
+N 1240 160 1220 160 {}
+N 1220 -230 1220 270 {}
+N 900 -200 900 -130 {}
+N 900 -70 900 0 {}
+N 900 60 900 130 {}
+N 900 160 900 190 {}
+N 900 190 900 210 {}
+N 860 -230 840 -230 {}
+N 860 -100 840 -100 {}
+N 860 30 840 30 {}
+N 860 160 840 160 {}
+N 840 -230 840 270 {}
+N -660 270 -300 270 {}
+N -300 270 120 270 {}
+N 120 270 840 270 {}
+N 840 270 1220 270 {}
+N 900 -420 900 -260 {}
+N 1280 -530 1280 -260 {}
+N 320 -450 860 -450 {}
+N -40 -560 1240 -560 {}
+N 1010 -530 1010 -560 {}
+N 1150 -530 1150 -560 {}
+N 640 -420 640 -450 {}
+N 780 -420 780 -450 {}
+N 420 -535 420 -560 {}
+N 420 -475 420 -450 {}
+N 550 -535 550 -560 {}
+N 550 -475 550 -450 {}
+N 1420 -295 1420 -280 {}
+N 1420 -355 1420 -370 {}
+N 1880 -295 1880 -280 {}
+N 1880 -355 1880 -370 {}
+N 1660 -355 1660 -370 {}
+N 1660 -295 1660 -280 {}
+N 2010 -355 2010 -370 {}
+N 2010 -295 2010 -280 {}
+N 900 -370 2120 -370 {}
+N 1280 -280 2120 -280 {}

@@ -1,0 +1,40 @@
+#!/usr/bin/env python3
+"""Time of the race's deciding edge at the search's maximum step and at one four times finer."""
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from model import calibrate, circuit, search  # noqa: E402
+from model.ngspice import NgspiceError  # noqa: E402
+
+
+def main():
+    env = circuit.environment()
+    fsel = circuit.setting(env["fsel"])
+    trial = search.read_constants().typical_code[search.setting_of(fsel)]
+
+    periods = {}
+    with calibrate.open_simulator(env, fsel, "period_step") as simulator:
+        for steps in (calibrate.STEPS_PER_PERIOD, 4 * calibrate.STEPS_PER_PERIOD):
+            found = calibrate.oscillator_periods(simulator, fsel, trial, steps=steps)
+            if found is None:
+                raise circuit.BenchError(f"trial {trial}: the oscillator does not run")
+            periods[steps] = found
+            print(f"{steps} steps a period: mean {found[0] * 1e6:.3f} us, first {found[1] * 1e6:.3f} us")
+
+    edges = search.read_constants().edges[search.setting_of(fsel)]
+    coarse, fine = (periods[steps] for steps in sorted(periods))
+    deciding = [first + (edges - 1) * mean for mean, first in (coarse, fine)]
+    print(f"edge_us = {deciding[0] * 1e6:.3f}")
+    print(f"edge_fine_us = {deciding[1] * 1e6:.3f}")
+    print(f"edge_change_pct = {100 * abs(deciding[0] / deciding[1] - 1):.4f}")
+    print(f"first_change_pct = {100 * abs(coarse[1] / fine[1] - 1):.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (circuit.BenchError, NgspiceError, ValueError) as error:
+        print(f"period_step failed: {error}", file=sys.stderr)
+        sys.exit(1)
