@@ -7,7 +7,7 @@ NETLISTS := $(sort $(patsubst xschem/%.sch,build/xschem/%.spice,$(wildcard xsche
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build netlists schematics demo targets test clean
+.PHONY: all build netlists schematics demo targets test clean crossings records period-step
 .DELETE_ON_ERROR:
 
 all: build demo
@@ -29,6 +29,17 @@ demo: build
 # typical codes and race targets for the RTL, from the transistors at tt
 targets: build
 	signoff sim signoff/ligaf.toml targets --corner tt
+
+# Runs kept outside CI, recorded in doc/records.rst and doc/crossings.rst
+records: build
+	signoff sim signoff/ligaf.toml calibrated --samples 30 --at fsel=150 --out build/records
+
+crossings: build
+	signoff sim benches/records.toml osc cmfb power --corner ss_cold,ff_hot_low,ss_rc_low,ff_rc_high --out build/crossings/blocks
+	signoff sim benches/records.toml calibrated --corner ss_cold,ff_hot_low,ss_rc_low,ff_rc_high --samples 0 --at fsel=150 --out build/crossings/calibrated
+
+period-step: build
+	signoff sim benches/records.toml period_step --corner tt --out build/period_step
 
 test: build
 	python3 -m pytest -q tests

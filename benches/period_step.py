@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Time of the race's deciding edge at the search's maximum step and at one four times finer."""
+"""Oscillator periods at the search's maximum step and at one four times finer."""
 import sys
 from pathlib import Path
 
@@ -21,14 +21,12 @@ def main():
             if found is None:
                 raise circuit.BenchError(f"trial {trial}: the oscillator does not run")
             periods[steps] = found
-            print(f"{steps} steps a period: mean {found[0] * 1e6:.3f} us, first {found[1] * 1e6:.3f} us")
+            print(f"{steps} steps a period: steady {found[0] * 1e6:.3f} us, first {found[1] * 1e6:.3f} us")
 
-    edges = search.read_constants().edges[search.setting_of(fsel)]
-    coarse, fine = (periods[steps] for steps in sorted(periods))
-    deciding = [first + (edges - 1) * mean for mean, first in (coarse, fine)]
-    print(f"edge_us = {deciding[0] * 1e6:.3f}")
-    print(f"edge_fine_us = {deciding[1] * 1e6:.3f}")
-    print(f"edge_change_pct = {100 * abs(deciding[0] / deciding[1] - 1):.4f}")
+    coarse, fine = (periods[steps] for steps in (calibrate.STEPS_PER_PERIOD, 4 * calibrate.STEPS_PER_PERIOD))
+    print(f"steady_us = {coarse[0] * 1e6:.3f}")
+    print(f"steady_fine_us = {fine[0] * 1e6:.3f}")
+    print(f"steady_change_pct = {100 * abs(coarse[0] / fine[0] - 1):.4f}")
     print(f"first_change_pct = {100 * abs(coarse[1] / fine[1] - 1):.4f}")
 
 

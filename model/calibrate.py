@@ -11,7 +11,8 @@ from model.ngspice import Simulator
 
 RELEASE_S = 10e-6        # osc_run rises here; the operating point is the settled reset
 OSC_OVER_FC = 7          # low end of f_osc / fc over corners and iref, sizes the first trial
-STEPS_PER_PERIOD = 1600  # deciding edge within 0.2% of a step four times finer (period_step bench)
+STEADY_COUNT = 2         # steady periods after the first
+STEPS_PER_PERIOD = 400   # maximum step, a fraction of the expected period
 
 
 def osc_run_source():
@@ -50,25 +51,23 @@ def expected_period(fsel, trial, known=None):
 
 
 def oscillator_periods(simulator, fsel, trial, expected=None, steps=STEPS_PER_PERIOD):
-    """Mean period up to the race's deciding edge and the first period, or None if it never fires.
+    """Steady and first period of the oscillator at a trial code, or None if it never fires.
 
-    The periods still lengthen by about 1% over the first few milliseconds
-    after release, so the race is fed the time of its M-th edge itself:
-    first + (M - 1) mean. The transient stops once that edge should be in,
-    and a run that falls short is repeated twice as long.
+    The transient stops once the first and STEADY_COUNT steady periods should
+    be in. A run that falls short is repeated twice as long, so a poor
+    estimate costs time and never a period.
     """
-    edges = search.read_constants().edges[search.setting_of(fsel)]
     estimate = expected or expected_period(fsel, trial)
-    span = (edges + 1) * estimate
+    span = (STEADY_COUNT + 1.5) * estimate
     for attempt in range(3):
-        found = _run_trial(simulator, trial, estimate, RELEASE_S + span, estimate / steps, edges)
+        found = _run_trial(simulator, trial, estimate, RELEASE_S + span, estimate / steps)
         if found != "short":
             return found
         span *= 2
-    raise circuit.BenchError(f"trial {trial}: fewer than {edges} resets in {RELEASE_S + span / 2:g} s")
+    raise circuit.BenchError(f"trial {trial}: fewer than {STEADY_COUNT + 1} resets in {RELEASE_S + span / 2:g} s")
 
 
-def _run_trial(simulator, trial, estimate, stop, step, edges):
+def _run_trial(simulator, trial, estimate, stop, step):
     simulator.alter("trial", trial)
     simulator.alter("en", 1)
     simulator.alter("run", 1)
@@ -90,12 +89,11 @@ def _run_trial(simulator, trial, estimate, stop, step, edges):
     resets = resets[resets > RELEASE_S]
     if resets.size == 0 and (swing < 0.05 or t[-1] - RELEASE_S > 4 * estimate):
         return None
-    if resets.size < max(edges, 2):
+    if resets.size < STEADY_COUNT + 1:
         return "short"
-    last = max(edges, 2) - 1
-    mean = float((resets[last] - resets[0]) / last)
+    steady = float((resets[STEADY_COUNT] - resets[0]) / STEADY_COUNT)
     first = float(resets[0] - RELEASE_S)
-    return mean, first
+    return steady, first
 
 
 def filter_response(simulator, code, fsel):

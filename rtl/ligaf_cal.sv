@@ -17,15 +17,15 @@ module ligaf_cal (
 
   // SETTINGS
   // model/search.py reads these lines, so keep each one as NAME = VALUE;
-  // Typical codes and targets are from `make targets` (benches/targets.py on the
-  // schematic at tt): codes 87.22, 96.59 and 100.88, targets 188.72, 187.63 and
-  // 187.89 cycles.
-  localparam logic [7:0] TYPICAL_CODE_50  = 8'd87;
-  localparam logic [7:0] TYPICAL_CODE_150 = 8'd97;
-  localparam logic [7:0] TYPICAL_CODE_300 = 8'd101;
+  // Typical codes and targets are from `make targets` (benches/targets.py at tt,
+  // s1 extracted, the rest schematic, 2026-12-25): codes 93.03, 101.65 and
+  // 105.45, targets 188.91, 190.48 and 189.40 cycles.
+  localparam logic [7:0] TYPICAL_CODE_50  = 8'd93;
+  localparam logic [7:0] TYPICAL_CODE_150 = 8'd102;
+  localparam logic [7:0] TYPICAL_CODE_300 = 8'd105;
   localparam int TARGET_CYCLES_50  = 189;
-  localparam int TARGET_CYCLES_150 = 188;
-  localparam int TARGET_CYCLES_300 = 188;
+  localparam int TARGET_CYCLES_150 = 190;
+  localparam int TARGET_CYCLES_300 = 189;
   localparam int EDGES_50  = 3;
   localparam int EDGES_150 = 9;
   localparam int EDGES_300 = 18;
