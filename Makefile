@@ -7,7 +7,7 @@ NETLISTS := $(sort $(patsubst xschem/%.sch,build/xschem/%.spice,$(wildcard xsche
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build netlists schematics demo targets test clean crossings records period-step
+.PHONY: all build netlists schematics demo targets test clean crossings records period-step mismatch-groups
 .DELETE_ON_ERROR:
 
 all: build demo
@@ -37,6 +37,9 @@ records: build
 crossings: build
 	signoff sim benches/records.toml osc cmfb power --corner ss_cold,ff_hot_low,ss_rc_low,ff_rc_high --out build/crossings/blocks
 	signoff sim benches/records.toml calibrated --corner ss_cold,ff_hot_low,ss_rc_low,ff_rc_high --samples 0 --at fsel=150 --out build/crossings/calibrated
+
+mismatch-groups: build
+	signoff sim benches/records.toml mismatch_groups --corner tt --out build/mismatch_groups
 
 period-step: build
 	signoff sim benches/records.toml period_step --corner tt --out build/period_step

@@ -6,8 +6,8 @@ LIGAF calibration logic in d_cosim against a stand-in oscillator driven by the t
 .param cramp=100p
 .param vth=0.5
 .param treset=2.3u
-* The race boundary (nine edges in 190 clock cycles) is placed at trial code 117.5, so the search must end on 117.
-.param iunit={cramp*vth/(117.5*(190*tclk/9 - treset))}
+* The race boundary (nine edges in 188 clock cycles) is placed at trial code 117.5, so the search must end on 117.
+.param iunit={cramp*vth/(117.5*(188*tclk/9 - treset))}
 
 * SUPPLY AND CONTROLS
 vdvdd dvdd 0 {dvdd}
@@ -117,7 +117,7 @@ meas tran mid1 find v(code1) at=40m
 meas tran mid0 find v(code0) at=40m
 let code_mid = 128*(mid7 gt half) + 64*(mid6 gt half) + 32*(mid5 gt half) + 16*(mid4 gt half)
 + + 8*(mid3 gt half) + 4*(mid2 gt half) + 2*(mid1 gt half) + (mid0 gt half)
-let code_ok = (code_final = 117) & (code_mid = 102) & (rng_final = 1) & done_final & (err_final = 0) & (osc_en_final = 0)
+let code_ok = (code_final = 117) & (code_mid = 100) & (rng_final = 1) & done_final & (err_final = 0) & (osc_en_final = 0)
 
 print code_final code_mid rng_final done_final err_final cal_time_ms code_ok
 .endc

@@ -1,11 +1,10 @@
 LIGAF s1 section alone: differential response, its natural frequency and Q
 
 * The Q=2.94 section alone at a fixed tail current of 0.82 nA a branch,
-* which puts it near its 150 Hz place. Only ligaf_s1 is drawn, so the rest
-* is the bench's: vcm is the level that ligaf_bias gives at each corner
-* (schematic, 0.449 V tt, 0.494 V ss, 0.394 V ff; the corners' vcm
-* parameter), and the CM loop is a high-gain source that holds the outputs'
-* common mode on vcm and drives cmc through 1 Mohm. The follower wells' p-well
+* which puts it near its 150 Hz place. The section's own CM feedback
+* (ligaf_cmfb, schematic) holds the outputs on vcm, which is the level that
+* ligaf_bias gives at each corner (schematic, 0.449 V tt, 0.494 V ss, 0.394 V
+* ff; the corners' vcm parameter). The follower wells' p-well
 * to deep n-well junctions are not extracted by Magic, so they sit here with
 * the drawn wells' area (136 um2) and perimeter (47.2 um). The inputs are
 * driven from vcm through 1 Mohm, and each output carries 1 pF.
@@ -18,9 +17,9 @@ vvcm vcm 0 {vcm}
 iib avdd ib {ib}
 
 * SECTION, CM LOOP AND WELL JUNCTIONS
+.include $ROOT/build/xschem/ligaf_cmfb.spice
 xs1 inp inn ib cmc outp outn avdd 0 ligaf_s1
-ecm cmc_drive 0 value={0.45 + 1000*((v(outp)+v(outn))/2 - v(vcm))}
-rcm cmc_drive cmc 1meg
+xcm outp outn vcm ib cmc avdd 0 ligaf_cmfb
 xd1 outp avdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1.36e-10 perim=4.72e-05
 xd2 outn avdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1.36e-10 perim=4.72e-05
 

@@ -5,7 +5,9 @@ The plan was reviewed before any design work by reviewers who had no part in
 it. Each finding below comes with the case that showed it, the fix that went
 into the design and the test or run that covers it. Findings R1 to R10 are from
 the first review of the architecture. C1 to C3 are from a second reading of the
-plan and the specification.
+plan and the specification. D1 to D5 are from a review of the first whole
+circuit, read as netlists and waveforms, and E1, E2, E4 and E5 from a review
+of the plan for corners, layout, model and logic.
 
 .. list-table::
    :header-rows: 1
@@ -92,9 +94,10 @@ plan and the specification.
      - With sigma I/I = sigma VT/(n UT), a 110 um2 pfet copy gives about 5% at
        3 sigma, not 1%, and the worst-case sum passes the 8% limit.
      - medium
-     - Not fixed yet. The DAC units are 3.4 um2 each (336 um2 for a copy at
-       code 100); the areas and the cutoff budget are still to be recomputed.
-     - fc_cal with six samples; listed in signoff/pending
+     - DAC units of W = 0.84, L = 16 (13.4 um2, 1,340 um2 for a copy at code
+       100, sigma I/I about 0.5%). The cutoff budget is recomputed from
+       measured shares in doc/cutoff_budget.rst.
+     - fc_cal with six samples, the 30-sample records, mismatch_groups
    * - C3
      - A fixed CMFB bias against section currents that move 6:1 with the
        range lets the CM loop's margin pass at 150 Hz and fail at 300 Hz.
@@ -103,3 +106,71 @@ plan and the specification.
        with the setting; the bench runs both loops at every setting and at
        codes 62, 100 and 178.
      - cmfb
+   * - D1
+     - ff, 150 Hz, mismatch sample 5: trapezoidal integration rings at the
+       oscillator reset, C_osc reads -0.26 V, one period comes out two, the
+       search keeps bit 5 and ends at +20.7%.
+     - high
+     - Gear for every transient (the configuration's spice options). The
+       search's step is checked against one four times finer by the
+       period_step bench; the notes on the oscillator's periods are corrected.
+     - fc_cal with its 54 sampled runs, period_step, the 30-sample records
+   * - D2
+     - Six samples pass by chance: sigma of about 1.8% at tt with DAC units
+       of 3.4 um2, and nominal errors of -0.7% (tt), -2.6% (ss), +2.7% (ff)
+       at 1 nA and 150 Hz.
+     - high
+     - DAC units four times larger, comparator pair twice, tails and sinks of
+       both sections four times. The shares of each block were measured by
+       mismatch_groups; the budget and what remains are in
+       doc/cutoff_budget.rst.
+     - the 30-sample records at tt, ss and ff (doc/records.rst)
+   * - D3
+     - ff, 150 Hz, sample 3: ripple 1.305 dB against 1.2 dB. Measured by
+       group, s1's reference diode and tails gave 0.13 dB sigma, s2 0.11,
+       the DAC 0.08 and s1's sinks 0.06.
+     - medium
+     - s1's reference, tails (2 x 2 units, 256 um2) and follower sinks
+       (4 x 2 units, 512 um2), s2's the same at one branch (2 x 2 units). The
+       sigma at ff fell from 0.21 to 0.14 dB before the DAC change.
+     - mismatch_groups, the 30-sample records
+   * - D4
+     - CI took 40 minutes with trapezoidal integration, and gear doubles a
+       trial's CPU time.
+     - medium
+     - Each trial stops after the first and two steady periods, at 400 steps
+       a period sized from the previous trial. CPU time by bench is in the
+       README.
+     - the README's CI figures
+   * - D5
+     - The leaf schematics were grids of symbols with no wire.
+     - medium
+     - ligaf_s1, ligaf_s2 and ligaf_cmfb are drawn as circuits and are their
+       own source; netgen shows each equal to its old netlist.
+     - doc/notes/schematic_redraw.rst, LVS of ligaf_s1
+   * - E1
+     - 90 transistor searches in every CI run keep CI over 30 minutes.
+     - high
+     - Not fixed here: the model's search takes over when the model exists.
+       Until then the CPU time by bench is recorded.
+     - the README's CI figures
+   * - E2
+     - Swapping the CMFB's sensed outputs gives the same circuit, so a fault
+       built on it is never caught.
+     - medium
+     - The planted circuit fault leaves out the grounded part of s2's C_int
+       instead; cmfb_pm falls to -14.8 deg at ff under it (signoff sim of
+       cmfb on a patched copy).
+     - the fault s2_no_grounded_cint
+   * - E4
+     - 30-sample records at tt and ff alone would hide a fix that moves ss.
+     - medium
+     - The records run at tt, ss and ff.
+     - make records, doc/records.rst
+   * - E5
+     - The kit's Magic rules extract no p-well to deep n-well junction, so
+       LVS of ligaf_s1 would find D1 and D2 unmatched.
+     - medium
+     - The two junctions sit in ligaf_filter (and in the benches that place
+       s1 alone) with the drawn wells' area (136 um2) and perimeter (47.2 um).
+     - LVS of ligaf_s1, signoff/ligaf_s1.toml

@@ -18,13 +18,13 @@ module ligaf_cal (
   // SETTINGS
   // model/search.py reads these lines, so keep each one as NAME = VALUE;
   // Typical codes and targets are from `make targets` (benches/targets.py at tt,
-  // s1 extracted, the rest schematic, 2026-12-25): codes 93.03, 101.65 and
-  // 105.45, targets 188.91, 190.48 and 189.40 cycles.
-  localparam logic [7:0] TYPICAL_CODE_50  = 8'd93;
-  localparam logic [7:0] TYPICAL_CODE_150 = 8'd102;
-  localparam logic [7:0] TYPICAL_CODE_300 = 8'd105;
-  localparam int TARGET_CYCLES_50  = 189;
-  localparam int TARGET_CYCLES_150 = 190;
+  // s1 extracted, the rest schematic, 2026-12-25): codes 90.34, 99.59 and
+  // 103.57, targets 188.28, 187.65 and 188.69 cycles.
+  localparam logic [7:0] TYPICAL_CODE_50  = 8'd90;
+  localparam logic [7:0] TYPICAL_CODE_150 = 8'd100;
+  localparam logic [7:0] TYPICAL_CODE_300 = 8'd104;
+  localparam int TARGET_CYCLES_50  = 188;
+  localparam int TARGET_CYCLES_150 = 188;
   localparam int TARGET_CYCLES_300 = 189;
   localparam int EDGES_50  = 3;
   localparam int EDGES_150 = 9;

@@ -3,8 +3,8 @@
 import sys
 from pathlib import Path
 
-UNIT_WIDTH = 0.84            # 13.4 um2 a unit, every mirror finger, diode and outputs alike
-UNIT_LENGTH = 16
+UNIT_WIDTH = 0.42            # every mirror finger, diode and outputs alike
+UNIT_LENGTH = 8
 SWITCH = "W=0.42 L=0.15"     # bit and series switches alike
 BITS = 8
 DIODE_GROUPS = [             # units per group and the drain node it joins

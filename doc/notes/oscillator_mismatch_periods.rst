@@ -2,21 +2,26 @@ Irregular oscillator periods in mismatch samples at ff
 ======================================================
 
 In CI, fc_cal missed its limit in two of 54 runs, both at ff and the 150 Hz
-setting: +20.7% in mismatch sample 5 and +8.4% in sample 6. The other runs lie
-within -7.5% and +8%.
+setting: +20.7% in mismatch sample 5 and +8.4% in sample 6. In sample 5 the
+search read a first period of 530 us and a steady period of 722 us at trial
+96, kept bit 5 and ended at code 96 where about 80 was due.
 
 Cause
 -----
 
-Not found yet. In sample 5 the oscillator's periods at one trial code disagree
-with each other: at trial 96 the first period is 530 us and the mean of the
-next three is 722 us, while trials 97 to 104 give a smooth 491 to 525 us. The
-long periods make the search keep bit 5, so the code ends at 96 where about 80
-was due. The voltage across C_osc is used for the measurement, so a missed
-sample is ruled out; a skipped comparator decision or a slow reset under that
-sample's offsets is the next thing to check.
+Trapezoidal integration at the oscillator reset. The reset shorts C_osc in
+about a microsecond, a few time steps at 1.58 us, and trapezoidal integration
+is not L-stable, so the voltage across C_osc rang to -0.26 V instead of 0 V.
+The next ramp then took two periods. Our first reading of the case came from
+reruns of the deck by hand, without signoff's ngspice start-up file, which
+draw another mismatch sample from the same seed, so they studied another
+circuit and blamed the comparator.
 
 Fix
 ---
 
-None yet. The row stays on the open list with its best figure.
+Every transient runs with gear (the configuration's spice options). With it
+the same sample never dips below 0 V across C_osc. The reruns through
+`signoff sim` on today's circuit are in the records of the calibrated bench
+(doc/records.rst), and the search's maximum step is checked by the
+period_step bench (doc/notes/oscillator_period_drift.rst).

@@ -14,13 +14,14 @@ between two saved points and one period read as two.
 Fix
 ---
 
-The periods are now taken from the ramp's falls through its mid level. The
-ramp rises for the whole period, so its fall is seen whatever the step.
+The periods are taken from the voltage across C_osc, which rises for the
+whole period and which the reset shorts to zero, at half of its
+95th-percentile swing. Its fall is seen whatever the step. The capacitor's
+lower plate (bot) moves by tens of millivolts between periods, so the ramp
+node alone against ground is no reference.
 
-The first fix took the ramp node against ground. In CI, ff mismatch sample 5
-at the 150 Hz setting, the capacitor's lower plate (bot) moved by tens of
-millivolts between periods, most resets stayed above the mid level picked from
-the extremes, and the run stopped on "1 oscillator resets". The periods are now
-taken from the voltage across C_osc, which the reset shorts to zero, at half of
-its 95th-percentile swing. The same sample then reads 463 us at trial 128 and
-606 us at trial 96, and tt at code 100 reads 615 us, as the osc bench does.
+An earlier version of this note gave readings of ff mismatch sample 5 (463 us
+at trial 128, 606 us at trial 96) as evidence for this fix. Those came from a
+rerun by hand without signoff's start-up file, which draws another mismatch
+sample, and they were read under trapezoidal integration, which rings at the
+reset (doc/notes/oscillator_mismatch_periods.rst). They are withdrawn.

@@ -3,8 +3,9 @@ Schematic redraw of ligaf_s1, ligaf_s2 and ligaf_cmfb
 
 Until now every leaf cell was a listing (cells/NAME.cell) that tools/mksch.py
 typed out as a grid of symbols, each pin on a label and no wire. The two
-filter sections and the common-mode feedback were redrawn by hand so that
-they read as circuits, and their xschem/NAME.sch is now the source.
+filter sections and the common-mode feedback were redrawn, with every
+device, wire and label placed at chosen coordinates, so that they read as
+circuits, and their xschem/NAME.sch is now the source.
 
 What was drawn
 --------------
