@@ -39,7 +39,7 @@ crossings: build
 	signoff sim benches/records.toml calibrated --corner ss_cold,ff_hot_low,ss_rc_low,ff_rc_high --samples 0 --at fsel=150 --out build/crossings/calibrated
 
 mismatch-groups: build
-	signoff sim benches/records.toml mismatch_groups --corner tt --out build/mismatch_groups
+	signoff sim benches/records.toml mismatch_groups --corner tt --schematic --out build/mismatch_groups
 
 period-step: build
 	signoff sim benches/records.toml period_step --corner tt --out build/period_step

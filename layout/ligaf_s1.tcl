@@ -1,14 +1,8 @@
-# ligaf_s1: layout of the Q=2.94 biquad section (hand placement and wiring).
-#
-# From /work/main:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/ligaf_s1.tcl
-# writes build/layout/ligaf_s1.mag and build/layout/ligaf_s1.gds.
-#
-# Floor plan: a global channel of horizontal metal3 tracks, one a net, runs
-# across the cell; every block reaches it with vertical metal2 stubs.  Below
-# it: the bias/tail/sink mirror array and the gm1 quad.  Above it: the MIM
-# array (left), the pfet loads and the two followers (right).  Port labels sit
-# on the tracks' left ends.
+# FLOOR PLAN
+# A channel of horizontal metal3 tracks, one a net, runs across the cell, and
+# every block reaches it with vertical metal2 stubs. Below it sit the mirror
+# array and the gm1 quad, above it the MIM array (left), the pfet loads and
+# the two followers (right). Port labels sit on the tracks' left ends.
 
 set outdir build/layout
 file mkdir $outdir

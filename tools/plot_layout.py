@@ -1,11 +1,3 @@
-"""Small PNG of a GDS layout, for the docs.
-
-    $PYTHON_EXE tools/plot_layout.py [build/layout/ligaf_s1.gds] [doc/ligaf_s1_layout.png]
-
-Draws the main sky130 layers (wells, diffusion, poly, li, metals, MIM) with
-KLayout's Python module, fills translucent, and saves a PNG about 1000 pixels
-wide.
-"""
 import sys
 
 import klayout.db as db

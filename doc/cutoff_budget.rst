@@ -1,0 +1,119 @@
+Cutoff budget after calibration
+===============================
+
+The calibration forces the replica oscillator's period onto the race target,
+so the cutoff error after calibration is the error in the product of the
+filter's cutoff and the oscillator's period (fc T) against its value at tt,
+plus the search's own quantisation. We measured each term on the transistors
+rather than from the plan's hand figures.
+
+Terms
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Plan
+     - Measured
+     - Run
+   * - code quantisation, one LSB at the typical code (about 100)
+     - +-0.8%
+     - +-0.5%
+     - search logic, 1 in 100
+   * - clock count, one cycle in 188
+     - +-0.6%
+     - +-0.5%
+     - RTL constants
+   * - replica against filter over corners (n, UT, comparator delay, reset,
+       parasitic capacitance)
+     - +-2.0%
+     - -2.8 to +3.0% (tt -0.7 to +0.3, ss -2.8 to -1.8, ff +0.8 to +3.0)
+     - calibrated, nominal runs at 0.75, 1 and 1.25 nA, every setting, s1
+       extracted
+   * - mismatch, 3 sigma
+     - +-2.5%
+     - +-3.0 to +-3.5% (sigma 1.0 to 1.15%)
+     - make records, 30 samples at tt, ss and ff, 150 Hz
+   * - DAC step at the MSB
+     - +-1.6%
+     - not measured apart; inside the records
+     -
+   * - DNL and the settling of the bias lines
+     - 10 ms wait
+     - met with 3.4 um2 DAC units; not met with 13.4 um2 units (see below)
+     - whole_step, whole_cal
+
+With 3 sigma of mismatch added to the corner offsets, the worst cases are
+-5.7% (ss) and +4.3% (ff), inside the specification's +-8% and outside the
++-4% stretch.
+
+Mismatch by block
+-----------------
+
+Each block's share of the fc T spread comes from the mismatch_groups bench
+(``make mismatch-groups``: tt, 150 Hz, code 100, schematic, 30 samples a
+group, 2026-12-25), which keeps the threshold draw of one block at a time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Sigma of fc T
+     - Sigma of ripple
+   * - every device
+     - 1.24%
+     - 0.18 dB
+   * - ligaf_s1
+     - 0.86%
+     - 0.09 dB
+   * - ligaf_dac
+     - 0.68%
+     - 0.11 dB
+   * - ligaf_comp
+     - 0.48%
+     - under 0.01 dB
+   * - ligaf_cmfb (both)
+     - 0.44%
+     - 0.04 dB
+   * - ligaf_osc (threshold cells)
+     - 0.41%
+     - under 0.01 dB
+   * - ligaf_s2
+     - 0.28%
+     - 0.10 dB
+
+The bias block moves the cutoff by 6% sigma at a fixed code but leaves fc T
+within 0.1%, so calibration removes it, as it should.
+
+- ligaf_s1: its reference diode (256 um2) sets both gm1 and gm2 against the
+  DAC current. Four times the area would halve its share, but it is part of
+  the drawn section.
+- ligaf_dac: its units are 3.4 um2 (a copy at code 100 is 336 um2, sigma
+  I/I = sigma VT / (n UT) of about 1.3% a copy, 0.65% for the four
+  oscillator copies together). We tried units of 13.4 um2. The gate line
+  then carried about 50 pF on the DAC's 0.5 nA, it was still 0.5 V from its
+  level 13 ms after power-up, and at tt the first window of whole_step saw no
+  oscillator edge. The units went back to 3.4 um2, and the DAC's matching
+  stays on the open list until the gate line can be driven faster.
+- ligaf_comp: the input pair is now 200 um2 a device (it was 100 um2). Its
+  offset acts on the 0.2 V threshold directly, so its share equals the
+  comparator's offset over the threshold. This replaces the plan's 1% budget
+  for the comparator offset.
+- ligaf_osc: the threshold cells (320 and 400 um2 a device).
+
+Comparator delay and off current
+--------------------------------
+
+The comparator's delay is 3.9 to 4.0 us at the 300 Hz setting and tt (a probe
+of the search's trial, gear) and moved by 0.6 us between corners in the first
+circuit (doc/notes/comparator_delay.rst), 1.2% of the 300 Hz period. The part
+that is common to every corner is in the race targets, which come from tt,
+and the spread of 0.2% of the period is inside the corner term above. This
+replaces the plan's 2 us budget.
+
+The oscillator, comparator and level shifter draw 125 pA from avdd when off
+at ff, 70 C (first circuit), against a plan of 0.1 nA. The power row is
+judged at 1.0 V and 27 C with the oscillator off, where the power bench
+includes this current and reads 10.6 to 12.6 nW against 25 nW. The figure
+replaces the budget.

@@ -30,34 +30,49 @@ powered down and the filter keeps the code.
 
 ## Results
 
-Figures are from the schematic (no block is drawn yet). Each comes from
-`signoff sim signoff/ligaf.toml BENCH` at the corners of the locked limits
-(tt 1.0 V 27 C; ss 0.9 V 0 C; ff 1.1 V 70 C), run on 2026-12-24, without
-mismatch samples unless stated. The whole list of open items is
-`signoff/pending`.
+Each figure comes from `signoff sim signoff/ligaf.toml BENCH` at the corners
+of the locked limits (tt 1.0 V 27 C; ss 0.9 V 0 C; ff 1.1 V 70 C), run on
+2026-12-25 without mismatch samples. In the extracted runs (ext) the Q=2.94
+section ligaf_s1 is simulated from its layout, extracted with capacitance,
+and every other block from its schematic; the schematic runs (sch) add
+`--schematic`. The whole list of open items is `signoff/pending`.
 
-| Row | Limit | tt | ss | ff | Bench |
+| Row | Limit | tt sch / ext | ss sch / ext | ff sch / ext | Bench |
 |---|---|---|---|---|---|
-| fc_cal, cutoff error after calibration (50/150/300 Hz, iref 0.75/1/1.25 nA) | ±8% | -1.2 to +0.4% | -7.0 to -2.0% | +1.0 to +3.8% | calibrated |
-| ripple | 0.2 to 1.2 dB | 0.58 to 0.73 dB | 0.54 to 0.93 dB | 0.68 to 0.78 dB | calibrated |
-| noise, 1 Hz to 10 kHz, 150 Hz | 160 uVrms | 57.6 | 51.4 | 65.8 | noise |
-| thd, 15 mV peak at 50 Hz | 1% | 0.29% | 0.33% | 0.22% | thd |
-| power, 150 Hz, 1.0 V, 27 C | 25 nW | 11.4 nW | 12.3 nW | 10.5 nW | power |
-| whole_tt, whole circuit and logic from power-up, iref 0.75 nA | ±8% | -0.25% (code 128, cal_done, 68.5 ms) | | | whole_cal |
-| whole_step, first search step decided as the oscillator says | 1 | 1 | 1 | 1 | whole_step |
-| cmfb_pm, both CM loops, every setting, codes 62/100/178 | 45 deg | 60.0 deg | 63.9 deg | 55.8 deg | cmfb |
-| osc_start, first period after release in steady periods | 2 | 0.99 | 0.99 | 1.00 | osc |
+| fc_cal, cutoff error after calibration (50/150/300 Hz, iref 0.75/1/1.25 nA) | ±8% | +1.2 to +2.3% / -0.7 to +0.3% | -1.2 to -0.2% / -2.8 to -1.8% | +2.8 to +4.7% / +0.8 to +3.0% | calibrated |
+| ripple | 0.2 to 1.2 dB | 0.58 to 0.80 / 0.76 to 0.92 dB | 0.61 to 0.81 / 0.62 to 0.89 dB | 0.62 to 0.76 / 0.75 to 0.84 dB | calibrated |
+| noise, 1 Hz to 10 kHz, 150 Hz | 160 uVrms | 57.3 / 57.4 | 51.3 / 51.4 | 65.3 / 65.4 | noise |
+| thd, 15 mV peak at 50 Hz | 1% | 0.30 / 0.30% | 0.35 / 0.35% | 0.23 / 0.23% | thd |
+| power, 150 Hz, 1.0 V, 27 C | 25 nW | 11.5 / 11.5 nW | 12.6 / 12.6 nW | 10.6 / 10.6 nW | power |
+| whole_tt, whole circuit and logic from power-up, iref 0.75 nA | ±8% | ext: -0.70% (code 131, cal_done, 69.4 ms) | | | whole_cal |
+| whole_step, first search step decided as the oscillator says | 1 | ext: 1 | ext: 1 | ext: 1 | whole_step |
+| cmfb_pm, both CM loops, every setting, codes 62/100/178 | 45 deg | 63.2 / 59.6 deg | 66.9 / 63.5 deg | 59.5 / 55.6 deg | cmfb |
+| osc_start, first period after release in steady periods | 2 | 1.00 | 0.99 | 1.00 | osc |
 
-The six mismatch samples of fc_cal run in CI only. In the CI run of
-2026-12-25 (`.ci/run` on a clean clone, schematic), 52 of the 54 sampled runs
-lie within -7.5% and +8%, and two at ff and 150 Hz miss the limit (+20.7% and
-+8.4%), where the oscillator's periods are irregular; fc_cal is on the open
-list. The model rows (dr,
-cal_time, model_fc), the logic's bench and flow rows, the drawn section and the
-planted faults are not built yet and are listed in `signoff/pending`.
+The extracted section runs about 1.9% lower in natural frequency and 1.4%
+lower in Q than its schematic at a fixed bias (the s1_drawn row of
+`signoff/ligaf_s1.toml`). The oscillator does not see it, so the calibrated
+cutoff moves down by about 2%. The RTL's race targets are set from the
+extracted section at tt (`make targets`), which centres tt again. The
+schematic of ligaf_s1 carries no estimated wire loads any more, since the
+extraction brings the real ones.
 
-Before calibration, at code 100, the oscillator runs at 10.8 fc (tt), 9.5 fc
-(ss) and 11.9 fc (ff) at the 150 Hz setting (osc bench, schematic).
+With 30 mismatch samples at 150 Hz (`make records`, doc/records.rst) the
+calibrated cutoff spreads by 1.0% (tt, ff) and 1.15% (ss) sigma and every
+sample lies within -4.8% and +3.5%. Ripple spreads by 0.21 to 0.23 dB sigma,
+and six of the 90 samples exceed 1.2 dB, so ripple does not yet hold its
+window at 3 sigma. The model rows (dr, cal_time, model_fc) and the logic's
+bench and flow rows are not built yet and are listed in `signoff/pending`.
+
+The drawn section is 260 x 265 um (68,888 um2, `signoff run
+signoff/ligaf_s1.toml`), of which the MIM array with its dummy ring takes the
+upper left. `signoff run signoff/ligaf_s1.toml` passes DRC (KLayout and
+Magic), LVS (60 devices) and its own row, and catches its planted fault.
+
+![ligaf_s1 layout](doc/ligaf_s1_layout.png)
+
+Before calibration, at code 100, the oscillator runs at 10.5 fc (tt), 9.2 fc
+(ss) and 11.6 fc (ff) at the 150 Hz setting (osc bench).
 
 ## Use
 
@@ -65,8 +80,18 @@ Two commands cover the project:
 
 | Command | What it does |
 |---|---|
-| `make` | Builds the xschem netlists and the logic, then runs the whole circuit at tt with the logic in d_cosim: calibration from power-up, then the filter's cutoff at the code the logic chose. It prints the code (`whole_code`) and the cutoff error (`fc_err_pct`). |
+| `make` | Builds the xschem netlists, the logic and the layout of ligaf_s1, then runs the whole circuit at tt with the logic in d_cosim: calibration from power-up, then the filter's cutoff at the code the logic chose. It prints the code (`whole_code`) and the cutoff error (`fc_err_pct`). |
 | `make test` | Runs the project's tests (pytest) and `signoff run` on each configuration in `signoff/`. |
+
+Longer runs stay outside CI. Their results are kept in `doc/`:
+
+| Command | What it does |
+|---|---|
+| `make records` | 30 mismatch samples of calibrated at tt, ss and ff, 150 Hz (doc/records.rst) |
+| `make crossings` | each block's shortest bench at the corner crossings of `benches/records.toml` (doc/crossings.rst) |
+| `make period-step` | the oscillator's periods at the search's time step and at one four times finer |
+| `make mismatch-groups` | cutoff, ripple and period at the typical code with mismatch on one group of devices at a time |
+| `make targets` | the typical codes and race targets of the RTL, from the transistors at tt |
 
 `signoff` is a tool the project needs; it is installed on the build machine
 and is not part of this repository. Only `SIGNOFF PASS` on its last line means
@@ -80,13 +105,14 @@ minutes (about 168 CPU-minutes) on 2026-12-25, ending SIGNOFF OPEN.
 
 | Path | Contents |
 |---|---|
-| `cells/` | Leaf-cell listings (one device a line, with the reason for its size) |
-| `xschem/` | xschem schematics typed out from the listings by `tools/mksch.py` |
-| `tools/` | `mksch.py` (listing to schematic), `mkdac.py` (types out the DAC listing) |
+| `xschem/` | xschem schematics. ligaf_s1, ligaf_s2 and ligaf_cmfb are drawn and are their own source; the others are typed out from `cells/` |
+| `cells/` | Listings of the other leaf cells (one device a line, with the reason for its size) |
+| `layout/` | `ligaf_s1.tcl`, the Magic script that draws the Q=2.94 section, and `build.sh` |
+| `tools/` | `mksch.py` (listing to schematic), `mkdac.py` (types out the DAC listing), `plot_layout.py` (layout picture) |
 | `spice/` | Hand-written SPICE levels: `ligaf_filter`, `ligaf` |
 | `rtl/` | `ligaf_cal` and its d_cosim wrapper |
 | `model/` | Python: the race search, the measurements, the ngspice simulator, the bench circuit |
-| `benches/` | ngspice decks and the command benches |
-| `signoff/` | Sign-off configuration, the locked limits, the open list |
-| `tests/` | pytest, the logic's Icarus bench |
-| `doc/` | Design review table and design notes |
+| `benches/` | ngspice decks, the command benches, and `records.toml` for the runs kept outside CI |
+| `signoff/` | Sign-off configurations (`ligaf.toml`, `ligaf_s1.toml`), the locked limits, the open list |
+| `tests/` | pytest, the logic's Icarus bench, the planted faults (`tests/faults/`) |
+| `doc/` | Design review table, records, corner crossings, cutoff budget, design notes, pictures |
