@@ -45,18 +45,18 @@ ven en 0 0
 
 * BIAS AND DAC
 xbias avdd 0 dvdd iref en vcm ibdac ibcomp ligaf_bias
-xdac avdd 0 dvdd ibdac c0 c1 c2 c3 c4 c5 c6 c7 c0 c1 c2 c3 c4 c5 c6 c7 r0 r1 en is1 is2 iosc ligaf_dac
+xdac avdd 0 dvdd ibdac c0 c1 c2 c3 c4 c5 c6 c7 c0 c1 c2 c3 c4 c5 c6 c7 r0 r1 en ibf ibf iosc ligaf_dac
 xosc avdd 0 dvdd iosc en en en ramp vth ligaf_osc
 
 * FILTER WITH BOTH CM LOOPS CUT
-xs1 inp inn is1 y1 midp midn avdd 0 ligaf_s1
-xcm1 midp midn vcm is1 x1 avdd 0 ligaf_cmfb
+xs1 inp inn ibf y1 midp midn avdd 0 ligaf_s1
+xcm1 midp midn vcm ibf x1 avdd 0 ligaf_cmfb
 xd1 midp avdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1.36e-10 perim=4.72e-05
 xd2 midn avdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1.36e-10 perim=4.72e-05
 vi1 x1 y1 dc 0 ac {v1}
 ii1 0 x1 dc 0 ac {i1}
-xs2 midp midn is2 y2 outp outn avdd 0 ligaf_s2
-xcm2 outp outn vcm is2 x2 avdd 0 ligaf_cmfb
+xs2 midp midn ibf y2 outp outn avdd 0 ligaf_s2
+xcm2 outp outn vcm ibf x2 avdd 0 ligaf_cmfb
 vi2 x2 y2 dc 0 ac {v2}
 ii2 0 x2 dc 0 ac {i2}
 

@@ -30,6 +30,12 @@ GROUPS = {
     7: ("ligaf_bias", r"X"),
     8: ("ligaf_osc", r"X"),
     9: ("ligaf_comp", r"X"),
+    10: ("ligaf_s2", r"XM[12][PN]?[A-D]$"),  # s2 reference diode and tails
+    11: ("ligaf_s2", r"XMS"),               # s2 follower sinks
+    12: ("ligaf_s2", r"XM[4-7]$"),          # s2 gm1 pairs
+    13: ("ligaf_s2", r"XM([89]|1[01])$"),   # s2 loads
+    14: ("ligaf_s2", r"XM1[23]$"),          # s2 followers
+    15: ("ligaf_dac", r"XMS[12]"),          # the filter's two DAC copies
 }
 
 

@@ -131,8 +131,10 @@ of the plan for corners, layout, model and logic.
        the DAC 0.08 and s1's sinks 0.06.
      - medium
      - s1's reference, tails (2 x 2 units, 256 um2) and follower sinks
-       (4 x 2 units, 512 um2), s2's the same at one branch (2 x 2 units). The
-       sigma at ff fell from 0.21 to 0.14 dB before the DAC change.
+       (4 x 2 units, 512 um2), s2's the same at one branch (2 x 2 units).
+       Then both sections and both DAC filter copies on one bias line, so
+       that no copy ratio sets s1 against s2. The ripple sigma at tt and a
+       fixed code fell from 0.18 to 0.07 dB.
      - mismatch_groups, the 30-sample records
    * - D4
      - CI took 40 minutes with trapezoidal integration, and gear doubles a

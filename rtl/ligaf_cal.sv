@@ -19,7 +19,7 @@ module ligaf_cal (
   // model/search.py reads these lines, so keep each one as NAME = VALUE;
   // Typical codes and targets are from `make targets` (benches/targets.py at tt,
   // s1 extracted, the rest schematic, 2026-12-25): codes 90.34, 99.59 and
-  // 103.57, targets 188.28, 187.65 and 188.69 cycles.
+  // 103.57, targets 188.27, 187.65 and 188.67 cycles.
   localparam logic [7:0] TYPICAL_CODE_50  = 8'd90;
   localparam logic [7:0] TYPICAL_CODE_150 = 8'd100;
   localparam logic [7:0] TYPICAL_CODE_300 = 8'd104;

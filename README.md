@@ -16,7 +16,7 @@ powered down and the filter keeps the code.
                       |
                   [ligaf_bias] --- vcm (also an output, for the driving stage)
                       |
-  code[7:0] ----->[ligaf_dac] is1, is2 (x1 x3 x6 by rng)
+  code[7:0] ----->[ligaf_dac] is1 + is2 on one bias line (x1 x3 x6 by rng)
   trial[7:0] ---->     |   \
   rng[1:0], osc_en     |    iosc (trial code, four branches)
                        v      \
