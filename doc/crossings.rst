@@ -57,14 +57,14 @@ passives cross.
      - 1.000
    * - osc: f_osc over fc at code 100
      - 10.30
-     - 9.64
+     - 9.65
      - 11.55
      - 9.29
    * - cmfb (both CM loops): lowest phase margin
+     - 60.7 deg
+     - 58.8 deg
+     - 57.9 deg
      - 61.0 deg
-     - 59.1 deg
-     - 58.1 deg
-     - 61.2 deg
    * - power (bias, DAC, filter): power at 150 Hz
      - 11.4 nW
      - 11.6 nW
@@ -72,14 +72,14 @@ passives cross.
      - 12.7 nW
    * - calibrated (whole IP): cutoff error, iref 0.75 to 1.25 nA
      - -2.0 to -1.6%
-     - +0.6 to +1.8%
+     - +0.6 to +1.9%
      - -1.3 to -1.2%
-     - +0.3 to +1.2%
+     - +0.3 to +1.3%
    * - calibrated: ripple
      - 0.78 to 0.81 dB
-     - 0.73 to 0.75 dB
+     - 0.72 to 0.74 dB
      - 0.83 to 0.86 dB
-     - 0.76 to 0.78 dB
+     - 0.75 to 0.77 dB
 
 Every block works at every crossing and every row is met, so no case was
 added to the locked corners and none is on the open list.

@@ -33,7 +33,7 @@ Terms
        extracted
    * - mismatch, 3 sigma
      - +-2.5%
-     - +-3.0 to +-3.5% (sigma 1.0 to 1.15%)
+     - +-3.1 to +-3.6% (sigma 1.04 to 1.21%)
      - make records, 30 samples at tt, ss and ff, 150 Hz
    * - DAC step at the MSB
      - +-1.6%
@@ -45,7 +45,7 @@ Terms
      - whole_step, whole_cal
 
 With 3 sigma of mismatch added to the corner offsets, the worst cases are
--5.7% (ss) and +4.3% (ff), inside the specification's +-8% and outside the
+-5.7% (ss) and +4.8% (ff), inside the specification's +-8% and outside the
 +-4% stretch.
 
 Mismatch by block
@@ -62,14 +62,17 @@ group, 2026-12-25), which keeps the threshold draw of one block at a time.
      - Sigma of fc T
      - Sigma of ripple
    * - every device
-     - 1.24%
-     - 0.18 dB
+     - 1.07%
+     - 0.07 dB
+   * - ligaf_dac (of which the two filter copies)
+     - 0.64% (0.47%)
+     - 0.01 dB
    * - ligaf_s1
-     - 0.86%
-     - 0.09 dB
-   * - ligaf_dac
-     - 0.68%
-     - 0.11 dB
+     - 0.63%
+     - 0.06 dB
+   * - ligaf_s2 (of which its reference diode and tails)
+     - 0.57% (0.57%)
+     - 0.06 dB (0.06 dB)
    * - ligaf_comp
      - 0.48%
      - under 0.01 dB
@@ -79,27 +82,27 @@ group, 2026-12-25), which keeps the threshold draw of one block at a time.
    * - ligaf_osc (threshold cells)
      - 0.41%
      - under 0.01 dB
-   * - ligaf_s2
-     - 0.28%
-     - 0.10 dB
 
 The bias block moves the cutoff by 6% sigma at a fixed code but leaves fc T
 within 0.1%, so calibration removes it, as it should.
 
-- ligaf_s1: its reference diode (256 um2) sets both gm1 and gm2 against the
-  DAC current. Four times the area would halve its share, but it is part of
-  the drawn section.
+- The sections: both hang on one bias line with their two reference diodes
+  (256 um2 each) in parallel, so each diode's draw moves both sections. Four
+  times the area on the diodes and tails would halve these shares, but s1 is
+  drawn, and the line's gate capacitance also sets how fast the filter's bias
+  comes up.
 - ligaf_dac: its units are 3.4 um2 (a copy at code 100 is 336 um2, sigma
-  I/I = sigma VT / (n UT) of about 1.3% a copy, 0.65% for the four
-  oscillator copies together). We tried units of 13.4 um2. The gate line
-  then carried about 50 pF on the DAC's 0.5 nA, it was still 0.5 V from its
-  level 13 ms after power-up, and at tt the first window of whole_step saw no
-  oscillator edge. The units went back to 3.4 um2, and the DAC's matching
-  stays on the open list until the gate line can be driven faster.
+  I/I = sigma VT / (n UT) of about 1.3% a copy). The filter's two copies
+  together stand against the oscillator's four. We tried units of 13.4 um2.
+  The gate line then carried about 50 pF on the DAC's 0.5 nA, it was still
+  0.5 V from its level 13 ms after power-up, and at tt the first window of
+  whole_step saw no oscillator edge. The units went back to 3.4 um2, and the
+  DAC's matching stays on the open list until the gate line can be driven
+  faster.
 - ligaf_comp: the input pair is now 200 um2 a device (it was 100 um2). Its
   offset acts on the 0.2 V threshold directly, so its share equals the
-  comparator's offset over the threshold. This replaces the plan's 1% budget
-  for the comparator offset.
+  comparator's offset over the threshold, 1.4% at 3 sigma. This replaces the
+  plan's 1% budget for the comparator offset.
 - ligaf_osc: the threshold cells (320 and 400 um2 a device).
 
 Comparator delay and off current

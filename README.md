@@ -39,14 +39,14 @@ and every other block from its schematic; the schematic runs (sch) add
 
 | Row | Limit | tt sch / ext | ss sch / ext | ff sch / ext | Bench |
 |---|---|---|---|---|---|
-| fc_cal, cutoff error after calibration (50/150/300 Hz, iref 0.75/1/1.25 nA) | ±8% | +1.2 to +2.3% / -0.7 to +0.3% | -1.2 to -0.2% / -2.8 to -1.8% | +2.8 to +4.7% / +0.8 to +3.0% | calibrated |
-| ripple | 0.2 to 1.2 dB | 0.58 to 0.80 / 0.76 to 0.92 dB | 0.61 to 0.81 / 0.62 to 0.89 dB | 0.62 to 0.76 / 0.75 to 0.84 dB | calibrated |
+| fc_cal, cutoff error after calibration (50/150/300 Hz, iref 0.75/1/1.25 nA) | ±8% | +1.2 to +2.3% / -0.7 to +0.3% | -1.2 to -0.2% / -2.8 to -1.8% | +2.7 to +4.2% / +0.8 to +3.0% | calibrated |
+| ripple | 0.2 to 1.2 dB | 0.58 to 0.80 / 0.76 to 0.92 dB | 0.61 to 0.81 / 0.62 to 0.89 dB | 0.62 to 0.76 / 0.74 to 0.83 dB | calibrated |
 | noise, 1 Hz to 10 kHz, 150 Hz | 160 uVrms | 57.3 / 57.4 | 51.3 / 51.4 | 65.3 / 65.4 | noise |
 | thd, 15 mV peak at 50 Hz | 1% | 0.30 / 0.30% | 0.35 / 0.35% | 0.23 / 0.23% | thd |
 | power, 150 Hz, 1.0 V, 27 C | 25 nW | 11.5 / 11.5 nW | 12.6 / 12.6 nW | 10.6 / 10.6 nW | power |
 | whole_tt, whole circuit and logic from power-up, iref 0.75 nA | ±8% | ext: -0.70% (code 131, cal_done, 69.4 ms) | | | whole_cal |
 | whole_step, first search step decided as the oscillator says | 1 | ext: 1 | ext: 1 | ext: 1 | whole_step |
-| cmfb_pm, both CM loops, every setting, codes 62/100/178 | 45 deg | 63.2 / 59.6 deg | 66.9 / 63.5 deg | 59.5 / 55.6 deg | cmfb |
+| cmfb_pm, both CM loops, every setting, codes 62/100/178 | 45 deg | 63.1 / 59.4 deg | 66.8 / 63.3 deg | 59.4 / 55.4 deg | cmfb |
 | osc_start, first period after release in steady periods | 2 | 1.00 | 0.99 | 1.00 | osc |
 
 The extracted section runs about 1.9% lower in natural frequency and 1.4%
@@ -58,11 +58,15 @@ schematic of ligaf_s1 carries no estimated wire loads any more, since the
 extraction brings the real ones.
 
 With 30 mismatch samples at 150 Hz (`make records`, doc/records.rst) the
-calibrated cutoff spreads by 1.0% (tt, ff) and 1.15% (ss) sigma and every
-sample lies within -4.8% and +3.5%. Ripple spreads by 0.21 to 0.23 dB sigma,
-and six of the 90 samples exceed 1.2 dB, so ripple does not yet hold its
-window at 3 sigma. The model rows (dr, cal_time, model_fc) and the logic's
-bench and flow rows are not built yet and are listed in `signoff/pending`.
+calibrated cutoff spreads by 1.0 to 1.2% sigma and every sample lies within
+-3.6% and +3.8%, though the ss and ff tails reach -5.7% and +4.8% at 3
+sigma. Ripple spreads by 0.10 to 0.12 dB sigma and stays within its window
+at 3 sigma. The model rows (dr, cal_time, model_fc) and the logic's bench and
+flow rows are not built yet and are listed in `signoff/pending`.
+
+Both sections and both of the DAC's filter copies share one bias line, so
+that no copy ratio sets the first section against the second; that halved
+the ripple's spread with mismatch (doc/notes/ripple_mismatch.rst).
 
 The drawn section is 260 x 265 um (68,888 um2, `signoff run
 signoff/ligaf_s1.toml`), of which the MIM array with its dummy ring takes the
