@@ -141,7 +141,7 @@ of the plan for corners, layout, model and logic.
        trial's CPU time.
      - medium
      - Each trial stops after the first and two steady periods, at 400 steps
-       a period sized from the previous trial. CI took 13.2 minutes and 73
+       a period sized from the previous trial. CI took 15.1 minutes and 79
        CPU-minutes on a clean clone; CPU time by bench is in the README.
      - the README's CI figures
    * - D5

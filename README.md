@@ -103,21 +103,21 @@ signed off. `SIGNOFF OPEN` means that everything that failed is listed in
 `signoff/pending`, which holds every figure not yet met and every part not yet
 built, with its reason. CI (`.ci/run`) installs the Python packages, runs
 `make test` and prints that list. On a clean clone with 8 cores and an empty
-HOME it took 13.2 minutes of wall time and 73 CPU-minutes on 2026-12-25,
+HOME it took 15.1 minutes of wall time and 79 CPU-minutes on 2026-12-25,
 ending SIGNOFF OPEN for `signoff/ligaf.toml` (9 of the 17 rows met, every
 other one on the open list) and SIGNOFF PASS for `signoff/ligaf_s1.toml`. In
-that run fc_cal's 54 sampled runs lie within -4.8% and +1.8%, and both
+that run fc_cal's 54 sampled runs lie within -3.6% and +3.7%, so the +-4% stretch row is met as well, and both
 planted faults are caught. Its time by bench, summed over each bench's
 single-threaded runs (so about its CPU-minutes):
 
 | Bench | Runs | CPU-minutes |
 |---|---|---|
-| calibrated | 63 | 50.8 |
-| whole_cal | 1 | 5.6 |
-| whole_step | 3 | 5.6 |
-| osc | 3 | 4.2 |
-| noise | 3 | 2.0 |
-| thd | 3 | 1.9 |
+| calibrated | 63 | 57.2 |
+| whole_cal | 1 | 6.6 |
+| whole_step | 3 | 4.9 |
+| osc | 3 | 3.9 |
+| thd | 3 | 2.4 |
+| noise | 3 | 2.2 |
 | power | 3 | 1.8 |
 | cmfb | 3 | 0.6 |
 
