@@ -33,7 +33,7 @@ Fix
 ---
 
 The DAC's units are back at 3.4 um2. period_step at tt (``make
-period-step``, 2026-12-25) now gives 0.087% (50 Hz), 0.090% (150 Hz) and
-0.099% (300 Hz) between the search's 400 steps a period and 1,600, within
-0.2%. Larger DAC units need a faster gate line first, or a cascode on the
+period-step``, 2026-12-25, with both sections on one bias line) now gives
+0.012% (50 Hz), 0.018% (150 Hz) and 0.098% (300 Hz) between the search's
+400 steps a period and 1,600, within 0.2%. Larger DAC units need a faster gate line first, or a cascode on the
 oscillator copies so that their drains no longer follow the ramp.
