@@ -24,8 +24,8 @@ Every transient runs with gear (the configuration's spice options), and the
 search's step is checked by the period_step bench (within 0.1% of a step
 four times finer, doc/notes/oscillator_period_drift.rst). Rerun through
 ``signoff sim`` on today's circuit (s1 extracted, 2026-12-25), ff sample 5
-at 150 Hz reads smooth periods from 418 us at trial 128 to 640 us at trial
-81, ends at code 81 and lands at -0.38% (``make records``). The ss run at 50
+at 150 Hz reads smooth periods from 419 us at trial 128 to 640 us at trial
+81, ends at code 81 and lands at +0.09% (``make records``). The ss run at 50
 Hz and 1.25 nA, which had ended at code 81 (-7.0%), ends at code 88, -2.4%
 (``signoff sim signoff/ligaf.toml calibrated --samples 0``). The circuit has
 changed since, so these are not the first circuit's figures.
