@@ -1,8 +1,7 @@
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-# Cells with a listing (cells/NAME.cell) have their schematic typed out by
-# tools/mksch.py. For the others xschem/NAME.sch is the source.
-LISTED := $(basename $(notdir $(wildcard cells/*.cell)))
-SCHEMATICS := $(LISTED:%=xschem/%.sch)
+# Every xschem/NAME.sch is a source. The DAC's, a regular array, is written
+# by tools/mkdac.py and committed beside it.
+SCHEMATICS := xschem/ligaf_dac.sch
 NETLISTS := $(sort $(patsubst xschem/%.sch,build/xschem/%.spice,$(wildcard xschem/*.sch) $(SCHEMATICS)))
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -32,7 +31,7 @@ targets: build
 
 # Runs kept outside CI, recorded in doc/records.rst and doc/crossings.rst
 records: build
-	signoff sim signoff/ligaf.toml calibrated --samples 30 --at fsel=150 --out build/records
+	signoff sim benches/records.toml calibrated_both --samples 30 --at fsel=150 --out build/records
 
 crossings: build
 	signoff sim benches/records.toml osc cmfb power --corner ss_cold,ff_hot_low,ss_rc_low,ff_rc_high --out build/crossings/blocks
@@ -51,16 +50,18 @@ test: build
 schematics: $(SCHEMATICS)
 netlists: $(NETLISTS)
 
+# the logic through the kit's stock OpenROAD flow on sky130hd, into build/flow
+.PHONY: flow
+flow:
+	sh flow/run.sh build/flow
+
 .PHONY: logic
 logic: rtl/ligaf_cal.sv rtl/ligaf_cal_cosim.sv
 	@mkdir -p build
 	iverilog -g2012 -s ligaf_cal_cosim -o build/ligaf_cal.vvp $^
 
-cells/ligaf_dac.cell: tools/mkdac.py
+xschem/ligaf_dac.sch: tools/mkdac.py
 	python3 tools/mkdac.py $@
-
-$(SCHEMATICS): xschem/%.sch: cells/%.cell tools/mksch.py
-	python3 tools/mksch.py $< $@
 
 # xschem exits 1 with no netlist when HOME has no .xschem folder
 build/xschem/%.spice: xschem/%.sch

@@ -1,41 +1,65 @@
 #!/usr/bin/env python3
-"""Calibrated cutoff and ripple: race search on the transistors, then the filter's .ac."""
+"""Calibrated cutoff and ripple: the model's search on this run's blocks, then the transistor filter's .ac."""
+import argparse
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from model import calibrate, circuit, measure  # noqa: E402
-from model.ngspice import NgspiceError  # noqa: E402
+from benches.lib import blocks, calibrate, circuit, measure, netlist  # noqa: E402
+from benches.lib.ngspice import NgspiceError  # noqa: E402
+from model import errors, section  # noqa: E402
 
 # The reference is swept 25% either side, beyond the corners, so a search
 # that ends on the typical code by accident shows as an error. Mismatch
-# samples run at the nominal reference alone, to keep CI near 30 minutes.
-IREF = ["0.75n", "1n", "1.25n"]
+# samples run at the nominal reference alone.
+IREF = {"0.75n": "075", "1n": "100", "1.25n": "125"}
 SAMPLE_IREF = ["1n"]
 
 
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--transistor-search", action="store_true",
+                        help="also run the race search on the transistor oscillator and print its code")
+    args = parser.parse_args()
     env = circuit.environment()
     fsel = circuit.setting(env["fsel"])
+    cells = netlist.read(env["netlist"])
 
     with calibrate.open_simulator(env, fsel) as simulator:
         for iref in SAMPLE_IREF if env["seed"] else IREF:
             simulator.alter("iref", iref)
-            result = calibrate.calibrate(simulator, fsel)
+            oscillator, result = blocks.model_search(simulator, cells, fsel, float(env["dvdd"]))
             if result.err:
-                print(f"iref {iref}: the search saw no edge in its first step")
+                print(f"iref {iref}: the model's search saw no edge in its first step")
             freq, gain = calibrate.filter_response(simulator, result.code, fsel)
             fc, ripple = calibrate.cutoff_and_ripple(freq, gain)
-            print(f"iref {iref}: code {result.code}, cutoff {fc:.2f} Hz")
+
+            sections = blocks.filter_sections(simulator, cells, result.code)
+            fc_model = section.cutoff(sections, fsel)
+            print(f"iref {iref}: model's code {result.code}, cutoff {fc:.2f} Hz, model's {fc_model:.2f} Hz")
             print(f"code = {result.code}")
             print(f"fc_err_pct = {measure.fc_err_pct(fc, fsel):.3f}")
             print(f"ripple_db = {ripple:.3f}")
+            print(f"model_err_pct = {100 * (fc_model / fc - 1):.3f}")
+
+            if not env["seed"]:
+                suffix = IREF[iref]
+                terms, _ = errors.terms(oscillator, sections, result, fsel, blocks.filter_current(simulator, cells))
+                for name, value in terms.items():
+                    print(f"term_{name}_{suffix} = {value:.4f}")
+                print(f"model_fc_err_pct_{suffix} = {measure.fc_err_pct(fc_model, fsel):.3f}")
+
+            if args.transistor_search:
+                found = calibrate.calibrate(simulator, fsel)
+                print(f"transistor_code = {found.code}")
+                freq, gain = calibrate.filter_response(simulator, found.code, fsel)
+                print(f"transistor_fc_err_pct = {measure.fc_err_pct(measure.cutoff(freq, gain), fsel):.3f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (circuit.BenchError, NgspiceError, ValueError) as error:
+    except (circuit.BenchError, blocks.BlockError, NgspiceError, ValueError, ArithmeticError) as error:
         print(f"calibrated failed: {error}", file=sys.stderr)
         sys.exit(1)

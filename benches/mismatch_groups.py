@@ -12,8 +12,9 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from model import calibrate, circuit, search  # noqa: E402
-from model.ngspice import NgspiceError  # noqa: E402
+from benches.lib import calibrate, circuit  # noqa: E402
+from model import search  # noqa: E402
+from benches.lib.ngspice import NgspiceError  # noqa: E402
 
 KIT_MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/continuous/models_fet.spice"
 DEVICES = ("sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8")

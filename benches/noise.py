@@ -6,8 +6,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from model import calibrate, circuit, measure  # noqa: E402
-from model.ngspice import NgspiceError  # noqa: E402
+from benches.lib import blocks, calibrate, circuit, measure, netlist  # noqa: E402
+from benches.lib.ngspice import NgspiceError  # noqa: E402
 
 
 def spectrum_plot(simulator):
@@ -26,7 +26,7 @@ def main():
     f_hi = float(os.environ["SIGNOFF_F_HI"])
 
     with calibrate.open_simulator(env, fsel, "noise") as simulator:
-        result = calibrate.calibrate(simulator, fsel)
+        _, result = blocks.model_search(simulator, netlist.read(env["netlist"]), fsel, float(env["dvdd"]))
         freq, gain = calibrate.filter_response(simulator, result.code, fsel)
         passband = float(gain[0])
 
@@ -44,6 +44,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (circuit.BenchError, NgspiceError, ValueError, KeyError) as error:
+    except (circuit.BenchError, blocks.BlockError, NgspiceError, ValueError, KeyError) as error:
         print(f"noise failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -5,8 +5,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from model import calibrate, circuit, measure  # noqa: E402
-from model.ngspice import NgspiceError  # noqa: E402
+from benches.lib import blocks, calibrate, circuit, measure, netlist  # noqa: E402
+from benches.lib.ngspice import NgspiceError  # noqa: E402
 
 SETTLE_S = 10e-3
 AVERAGE_S = 10e-3
@@ -18,7 +18,7 @@ def main():
     vdd, dvdd = float(env["vdd"]), float(env["dvdd"])
 
     with calibrate.open_simulator(env, fsel, "power") as simulator:
-        result = calibrate.calibrate(simulator, fsel)
+        _, result = blocks.model_search(simulator, netlist.read(env["netlist"]), fsel, float(env["dvdd"]))
         simulator.alter("code", result.code)
         simulator.alter("trial", result.code)
         simulator.alter("en", 0)
@@ -40,6 +40,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (circuit.BenchError, NgspiceError, ValueError) as error:
+    except (circuit.BenchError, blocks.BlockError, NgspiceError, ValueError) as error:
         print(f"power failed: {error}", file=sys.stderr)
         sys.exit(1)

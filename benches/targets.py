@@ -15,8 +15,9 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from model import calibrate, circuit, search  # noqa: E402
-from model.ngspice import NgspiceError  # noqa: E402
+from benches.lib import calibrate, circuit  # noqa: E402
+from model import search  # noqa: E402
+from benches.lib.ngspice import NgspiceError  # noqa: E402
 
 CODES = (80, 100, 125)
 

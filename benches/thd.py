@@ -6,8 +6,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from model import calibrate, circuit, measure  # noqa: E402
-from model.ngspice import NgspiceError  # noqa: E402
+from benches.lib import blocks, calibrate, circuit, measure, netlist  # noqa: E402
+from benches.lib.ngspice import NgspiceError  # noqa: E402
 
 PERIODS = 7        # the first three settle, the last four are measured
 STEPS_PER_PERIOD = 400
@@ -20,7 +20,7 @@ def main():
     fin = float(os.environ["SIGNOFF_FIN_HZ"])
 
     with calibrate.open_simulator(env, fsel, "thd") as simulator:
-        result = calibrate.calibrate(simulator, fsel)
+        _, result = blocks.model_search(simulator, netlist.read(env["netlist"]), fsel, float(env["dvdd"]))
         simulator.alter("code", result.code)
         simulator.alter("trial", result.code)
         simulator.alter("en", 0)
@@ -41,6 +41,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (circuit.BenchError, NgspiceError, ValueError, KeyError) as error:
+    except (circuit.BenchError, blocks.BlockError, NgspiceError, ValueError, KeyError) as error:
         print(f"thd failed: {error}", file=sys.stderr)
         sys.exit(1)

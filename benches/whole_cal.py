@@ -13,8 +13,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import calibrate, circuit, measure  # noqa: E402
-from model.ngspice import NgspiceError, run_batch  # noqa: E402
+from benches.lib import calibrate, circuit, measure  # noqa: E402
+from benches.lib.ngspice import NgspiceError, run_batch  # noqa: E402
 
 IREF = "0.75n"
 STOP_S = 80e-3

@@ -4,8 +4,9 @@ from pathlib import Path
 
 import pytest
 
-from model import calibrate, search
-from model.ngspice import Simulator
+from benches.lib import calibrate
+from model import search
+from benches.lib.ngspice import Simulator
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"

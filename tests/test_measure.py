@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 from scipy import signal
 
-from model import measure
+from benches.lib import measure
 
 EPSILON = np.sqrt(10 ** (0.5 / 10) - 1)  # 0.5 dB ripple
 

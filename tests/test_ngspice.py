@@ -2,8 +2,8 @@ import math
 
 import pytest
 
-from model import measure
-from model.ngspice import ERROR, NgspiceError, Simulator, figures, run_batch
+from benches.lib import measure
+from benches.lib.ngspice import ERROR, NgspiceError, Simulator, figures, run_batch
 
 RC_DECK = """RC low-pass for the simulator tests
 .param rval=1k mismatch=0

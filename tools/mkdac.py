@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Type out the cell listing of ligaf_dac (cells/ligaf_dac.cell)."""
+"""Write the xschem schematic of ligaf_dac, a regular array, to xschem/ligaf_dac.sch."""
 import sys
 from pathlib import Path
 
@@ -24,6 +24,19 @@ ENABLE_NOTE = {
     "vss": "always on, copies the enable switch",
     "oscb": "enable, one drain a copy on iosc",
 }
+INVERTER_NOTE = ("static, size for leakage", "long against lvt leakage at dvdd")
+
+FET_DEFAULTS = (
+    ("nf", "1"), ("mult", "1"),
+    ("ad", "\"'int((nf+1)/2) * W/nf * 0.29'\""), ("pd", "\"'2*int((nf+1)/2) * (W/nf + 0.29)'\""),
+    ("as", "\"'int((nf+2)/2) * W/nf * 0.29'\""), ("ps", "\"'2*int((nf+2)/2) * (W/nf + 0.29)'\""),
+    ("nrd", "\"'0.29 / W'\""), ("nrs", "\"'0.29 / W'\""), ("sa", "0"), ("sb", "0"), ("sd", "0"),
+)
+SYMBOL = {"nfet_01v8_lvt": "sky130_fd_pr/nfet_01v8_lvt.sym", "pfet_01v8": "sky130_fd_pr/pfet_01v8.sym",
+          "capa": "capa.sym"}
+FET_PINS = {"nfet_01v8_lvt": {"D": (20, -30), "G": (-20, 0), "S": (20, 30), "B": (20, 0)},
+            "pfet_01v8": {"D": (20, 30), "G": (-20, 0), "S": (20, -30), "B": (20, 0)}}
+CAP_PINS = {"p": (0, -30), "m": (0, 30)}
 
 
 def unit(count):
@@ -37,64 +50,249 @@ def unit(count):
     return f"W={UNIT_WIDTH} L={UNIT_LENGTH} mult={count}"
 
 
-def inverter(lines, name, source, target):
-    lines.append(f"MI{name}P pfet_01v8 D={target} G={source} S=dvdd B=dvdd W=0.42 L=1   # static, size for leakage")
-    lines.append(f"MI{name}N nfet_01v8_lvt D={target} G={source} S=vss B=vss W=0.42 L=4   # long against lvt leakage at dvdd")
+def words(text):
+    return dict(word.split("=", 1) for word in text.split())
 
 
-def listing():
+class Sheet:
+    """The devices in netlist order, their places, and the wires between them."""
+
+    def __init__(self):
+        self.ports, self.devices, self.labels, self.wires, self.texts = [], [], [], [], []
+
+    def port(self, kind, name, x, y, flip=0):
+        symbol = {"in": "ipin.sym", "out": "opin.sym", "inout": "iopin.sym"}[kind]
+        self.ports.append(f"C {{{symbol}}} {x} {y} 0 {flip} {{name=p{len(self.ports) + 1} lab={name}}}")
+        return (x, y)
+
+    def fet(self, name, model, params, x, y, flip=0):
+        values = dict(FET_DEFAULTS)
+        values.update(words(params))
+        hide = "text_size_5=0" + (" text_size_8=0" if model.startswith("nfet") else " text_size_7=0")
+        body = " ".join(f"{key}={value}" for key, value in values.items())
+        self.devices.append(f"C {{{SYMBOL[model]}}} {x} {y} 0 {flip} "
+                            f"{{name={name} {hide} {body} model={model} spiceprefix=X}}")
+        return {pin: (x - dx if flip else x + dx, y + dy) for pin, (dx, dy) in FET_PINS[model].items()}
+
+    def cap(self, name, value, x, y, rot=0):
+        self.devices.append(f"C {{capa.sym}} {x} {y} {rot} 0 {{name={name} text_size_6=0 m=1 value={value}}}")
+        turn = {0: lambda dx, dy: (dx, dy), 3: lambda dx, dy: (dy, -dx)}[rot]
+        return {pin: (x + turn(*d)[0], y + turn(*d)[1]) for pin, d in CAP_PINS.items()}
+
+    def label(self, point, net, flip=0):
+        self.labels.append(f"C {{lab_pin.sym}} {point[0]} {point[1]} 0 {flip} "
+                           f"{{name=l{len(self.labels) + 1} sig_type=std_logic lab={net}}}")
+
+    def wire_name(self, point, net):
+        self.labels.append(f"C {{lab_wire.sym}} {point[0]} {point[1]} 0 0 "
+                           f"{{name=l{len(self.labels) + 1} sig_type=std_logic lab={net}}}")
+
+    def rail(self, point, net):
+        symbol = "gnd.sym" if net == "vss" else "vdd.sym"
+        self.labels.append(f"C {{{symbol}}} {point[0]} {point[1]} 0 0 "
+                           f"{{name=l{len(self.labels) + 1} lab={net} global=false}}")
+
+    def wire(self, *points):
+        for (x1, y1), (x2, y2) in zip(points, points[1:]):
+            if (x1, y1) != (x2, y2):
+                self.wires.append(f"N {x1} {y1} {x2} {y2} {{}}")
+
+    def line(self, points):
+        """a straight line through taps, cut at each so that every tap is a wire end"""
+        self.wire(*sorted(set(points)))
+
+    def text(self, body, x, y, size=0.22, note=True):
+        self.texts.append(f"T {{{body}}} {x} {y} 0 0 {size} {size} {{{'layer=8' if note else ''}}}")
+
+    def write(self, path):
+        lines = ["v {xschem version=3.4.5 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
+        lines += self.texts + self.ports + self.devices + self.labels + self.wires
+        Path(path).write_text("\n".join(lines) + "\n")
+
+
+# ---------------------------------------------------------------- places
+PX = -1440                   # left edge: ports
+XT = -120                    # ibdac trunk down the left of the array
+XA, DXB = 0, 280             # column of bit 0, bit pitch
+XE = XA + BITS * DXB         # series switches
+XO = XE + 200                # iosc trunk
+XP = XE + 380                # output ports
+DYR = 300                    # row pitch, row 0 on y = 0
+INVERTER_COLUMNS = (-1240, -780, -320)
+INVERTER_TOP, INVERTER_PITCH = 560, 240
+
+
+def inverters(sheet):
+    """the code, trial, range and enable inverters on dvdd, one column each"""
+    columns = [[(f"C{k}", f"code{k}", f"codeb{k}") for k in range(BITS)],
+               [(f"T{k}", f"trial{k}", f"trialb{k}") for k in range(BITS)],
+               [("R0", "rng0", "rngb0"), ("R1", "rng1", "rngb1"), ("EN", "osc_en", "oscb")]]
+    placed = {}
+    for X, column in zip(INVERTER_COLUMNS, columns):
+        for row, (name, source, target) in enumerate(column):
+            y = INVERTER_TOP + INVERTER_PITCH * row
+            placed[name] = (X, y, source, target)
+    return placed
+
+
+def draw():
+    sheet = Sheet()
+    sheet.text("ligaf_dac: binary-weighted current DAC. Generated by tools/mkdac.py; edit that script, not this file.",
+               PX, -760, 0.4, note=False)
+    sheet.text("REFERENCE DIODE: the diode is split so that range sets how many units share the 0.5 nA from ibdac\n"
+               "(31 at x6, 62 at x3, 186 at x1). The outputs keep their sizes, so every copy scales together. The range\n"
+               "switches sit at the gate level and are nfets, because a pfet there would see only 0.3 V of gate drive at ss.",
+               PX, -680)
+    sheet.text("OUTPUT COPIES: every copy ends in a series switch: the oscillator copies use it as their enable, and the section\n"
+               "copies keep theirs on so that all six chains match. It also holds every bit node near the same voltage, which keeps\n"
+               "the MSB step within a fraction of an LSB, and leaves one drain a copy on iosc when it is off.\n"
+               "Each bit source is one kit instance of mult units (W=0.42 L=8): the kit scales the threshold spread by 1/sqrt(W L mult),\n"
+               "so one instance of mult units draws the spread of their sum; a wide device or fingers would not do (pfet_01v8 carries a\n"
+               "strong narrow-width effect, and W=53.76 draws a hundredth of the current of 128 units of 0.42).",
+               XA - 60, -680)
+
     codes = [f"code{k}" for k in range(BITS)]
     trials = [f"trial{k}" for k in range(BITS)]
-    lines = [
-        "inout avdd vss dvdd",
-        "in ibdac " + " ".join(codes) + " " + " ".join(trials) + " rng0 rng1 osc_en",
-        "out is1 is2 iosc",
-        "",
-        "# INVERTERS ON DVDD",
-    ]
-    for k in range(BITS):
-        inverter(lines, f"C{k}", f"code{k}", f"codeb{k}")
-    for k in range(BITS):
-        inverter(lines, f"T{k}", f"trial{k}", f"trialb{k}")
-    inverter(lines, "R0", "rng0", "rngb0")
-    inverter(lines, "R1", "rng1", "rngb1")
-    inverter(lines, "EN", "osc_en", "oscb")
+    placed_inverters = inverters(sheet)
 
-    lines += ["", "# REFERENCE DIODE",
-              "# The diode is split so that range sets how many units share the 0.5 nA from",
-              "# ibdac (31 at x6, 62 at x3, 186 at x1). The outputs keep their sizes, so every",
-              "# copy scales together. The range switches sit at the gate level and are nfets,",
-              "# because a pfet there would see only 0.3 V of gate drive at ss."]
+    # ports in the .subckt order: avdd vss dvdd ibdac code0-7 trial0-7 rng0 rng1 osc_en is1 is2 iosc
+    sheet.port("inout", "avdd", PX, -420, 1)
+    sheet.port("inout", "vss", PX, -380, 1)
+    sheet.port("inout", "dvdd", PX, -340, 1)
+    p_ibdac = sheet.port("in", "ibdac", PX, 350)
+    inputs = {}
+    for name in codes + trials + ["rng0", "rng1", "osc_en"]:
+        X, y, _, _ = next(v for v in placed_inverters.values() if v[2] == name)
+        inputs[name] = sheet.port("in", name, X - 200, y)
+    outputs = {}
+    for row, name in ((0, "is1"), (1, "is2"), (4, "iosc")):
+        outputs[name] = sheet.port("out", name, XP, DYR * row + 330)
+
+    # INVERTERS ON DVDD
+    for name, (X, y, source, target) in placed_inverters.items():
+        p = sheet.fet(f"MI{name}P", "pfet_01v8", "W=0.42 L=1", X - 20, y - 60)
+        n = sheet.fet(f"MI{name}N", "nfet_01v8_lvt", "W=0.42 L=4", X - 20, y + 60)
+        sheet.rail(p["S"], "dvdd"); sheet.wire(p["B"], p["S"])
+        sheet.rail(n["S"], "vss"); sheet.wire(n["B"], n["S"])
+        sheet.wire(p["G"], (X - 60, y - 60), (X - 60, y))
+        sheet.wire((X - 60, y), (X - 60, y + 60), n["G"])
+        sheet.wire(inputs[source], (X - 60, y))
+        sheet.wire(p["D"], (X, y))
+        sheet.wire((X, y), n["D"])
+        sheet.wire((X, y), (X + 60, y))
+        sheet.label((X + 60, y), target, 1)
+    sheet.text(f"INVERTERS ON DVDD\nMIxxP: {INVERTER_NOTE[0]}\nMIxxN: {INVERTER_NOTE[1]}",
+               INVERTER_COLUMNS[0] - 200, INVERTER_TOP - 170)
+
+    # REFERENCE DIODE AND RANGE SWITCHES
+    diode_x = {"ibdac": -300, "rangeb": -500, "rangec": -700}
+    riser = -820
+    gate_taps = [(riser, 0), (-200, 0), (XT, 0)]
+    bottom_taps = [p_ibdac, (riser, 350)]
     for index, (group, count, drain) in enumerate(DIODE_GROUPS, 1):
-        lines.append(f"MD{index} pfet_01v8 D={drain} G=ibdac S=avdd B=avdd {unit(count)}   # {count} units, {group}")
-    lines.append("MRB nfet_01v8_lvt D=rangeb G=rngb1 S=ibdac B=vss W=0.42 L=1   # on at x3 and x1")
-    lines.append("MRC1 nfet_01v8_lvt D=rangec G=rngb0 S=rangem B=vss W=0.42 L=1   # on at x1")
-    lines.append("MRC2 nfet_01v8_lvt D=rangem G=rngb1 S=ibdac B=vss W=0.42 L=1   # on at x1")
+        X = diode_x[drain]
+        d = sheet.fet(f"MD{index}", "pfet_01v8", unit(count), X - 20, 100)
+        sheet.rail(d["S"], "avdd"); sheet.wire(d["B"], d["S"])
+        sheet.wire(d["G"], (X - 60, 100), (X - 60, 0))
+        gate_taps.append((X - 60, 0))
+        sheet.text(f"MD{index}: {count} units,\n{group}", X - 20, -120 if index != 2 else -170)
+        if drain == "ibdac":
+            sheet.wire(d["D"], (X, 350))
+            bottom_taps.append((X, 350))
+    mrb = sheet.fet("MRB", "nfet_01v8_lvt", "W=0.42 L=1", -520, 200)
+    mrc1 = sheet.fet("MRC1", "nfet_01v8_lvt", "W=0.42 L=1", -720, 200)
+    mrc2 = sheet.fet("MRC2", "nfet_01v8_lvt", "W=0.42 L=1", -720, 290)
+    for device, gate in ((mrb, "rngb1"), (mrc1, "rngb0"), (mrc2, "rngb1")):
+        sheet.label(device["B"], "vss", 1)
+        sheet.wire(device["G"], (device["G"][0] - 20, device["G"][1]))
+        sheet.label((device["G"][0] - 20, device["G"][1]), gate)
+    sheet.wire((-500, 130), (-500, 150), mrb["D"])
+    sheet.wire(mrb["S"], (-500, 350))
+    sheet.wire((-700, 130), (-700, 150), mrc1["D"])
+    sheet.wire(mrc1["S"], (-700, 245), mrc2["D"])
+    sheet.wire(mrc2["S"], (-700, 350))
+    bottom_taps += [(-500, 350), (-700, 350)]
+    sheet.line(bottom_taps)
+    sheet.wire((riser, 350), (riser, 0))
+    sheet.wire_name((-1000, 350), "ibdac")
+    sheet.wire_name((-500, 150), "rangeb")
+    sheet.wire_name((-700, 150), "rangec")
+    sheet.wire_name((-700, 245), "rangem")
+    sheet.text("MRB: on at x3 and x1\nMRC1, MRC2: on at x1", -1000, 170)
 
-    lines += ["", "# OUTPUT COPIES",
-              "# Every copy ends in a series switch: the oscillator copies use it as their enable,",
-              "# and the section copies keep theirs on so that all six chains match. It also",
-              "# holds every bit node near the same voltage, which keeps the MSB step within",
-              "# a fraction of an LSB, and leaves one drain a copy on iosc when it is off."]
-    for prefix, output, enable, bitline in COPIES:
-        lines += ["", f"# COPY {prefix.upper()} TO {output.upper()}"]
+    # OUTPUT COPIES: one row per copy, one column per bit
+    trunk_taps = []
+    iosc_taps = []
+    for row, (prefix, output, enable, bitline) in enumerate(COPIES):
+        top = DYR * row
+        P = prefix.upper()
         join = f"{prefix}j"
+        gate_line = gate_taps if row == 0 else [(XT, top)]
+        trunk_taps.append((XT, top))
+        join_taps = []
         for k in range(BITS):
+            X = XA + DXB * k
             node = f"{prefix}b{k}"
-            lines.append(f"M{prefix.upper()}B{k} pfet_01v8 D={node} G=ibdac S=avdd B=avdd {unit(2 ** k)}   # bit {k}, {2 ** k} unit{'s' if k else ''}")
-            lines.append(f"M{prefix.upper()}S{k} pfet_01v8 D={join} G={bitline}{k} S={node} B=avdd {SWITCH}   # off hard with the gate at dvdd")
-            lines.append(f"C{prefix.upper()}B{k} capa p={node} m=vss value=1f   # bit node")
-        lines.append(f"M{prefix.upper()}E pfet_01v8 D={output} G={enable} S={join} B=avdd {SWITCH}   # {ENABLE_NOTE[enable]}")
-        lines.append(f"C{prefix.upper()}J capa p={join} m=vss value=3f   # join node")
+            b = sheet.fet(f"M{P}B{k}", "pfet_01v8", unit(2 ** k), X - 20, top + 100)
+            sheet.rail(b["S"], "avdd"); sheet.wire(b["B"], b["S"])
+            sheet.wire(b["G"], (X - 60, top + 100), (X - 60, top))
+            gate_line.append((X - 60, top))
+            s = sheet.fet(f"M{P}S{k}", "pfet_01v8", SWITCH, X - 20, top + 190)
+            sheet.label(s["B"], "avdd", 1)
+            sheet.wire(s["G"], (X - 60, top + 190))
+            sheet.label((X - 60, top + 190), f"{bitline}{k}")
+            sheet.wire(b["D"], (X, top + 145), s["S"])
+            c = sheet.cap(f"C{P}B{k}", "1f", X + 120, top + 145, rot=3)
+            sheet.wire((X, top + 145), c["p"])
+            sheet.rail(c["m"], "vss")
+            sheet.wire(s["D"], (X, top + 250))
+            join_taps.append((X, top + 250))
+            sheet.wire_name((X + 20, top + 145), node)
+        if row > 0:
+            sheet.line(gate_line)
+        e = sheet.fet(f"M{P}E", "pfet_01v8", SWITCH, XE - 20, top + 280)
+        sheet.label(e["B"], "avdd", 1)
+        sheet.wire(e["G"], (XE - 60, top + 280))
+        if enable == "vss":
+            sheet.rail((XE - 60, top + 280), "vss")
+        else:
+            sheet.label((XE - 60, top + 280), enable)
+        cj = sheet.cap(f"C{P}J", "3f", XE - 140, top + 310)
+        sheet.rail(cj["m"], "vss")
+        join_taps += [(XE - 140, top + 250), e["S"]]
+        sheet.line(join_taps)
+        sheet.wire((XE - 140, top + 250), cj["p"])
+        sheet.wire_name((XA + 60, top + 250), join)
+        out = (XE, top + 330)
+        sheet.wire(e["D"], out)
+        if output == "iosc":
+            sheet.wire(out, (XO, top + 330))
+            iosc_taps.append((XO, top + 330))
+        else:
+            sheet.wire(out, outputs[output])
+        sheet.text(f"{P}: to {output}, M{P}E {ENABLE_NOTE[enable]}", XE + 40, top + 200)
+    sheet.line(gate_taps)
+    sheet.line(trunk_taps)
+    sheet.line(iosc_taps + [(XO, outputs["iosc"][1])])
+    sheet.wire((XO, outputs["iosc"][1]), outputs["iosc"])
+    for k in range(BITS):
+        sheet.text(f"bit {k}\nM..B{k}: {2 ** k} unit{'s' if k else ''}", XA + DXB * k - 40, -100)
+    sheet.text("M..Sk: bit switches, off hard with the gate at dvdd (0.42/0.15)\n"
+               "C..Bk: bit nodes 1f, C..J: join nodes 3f", XA + 60, DYR * len(COPIES) + 20)
 
-    lines += ["", "# WIRE LOADS",
-              "CGATE capa p=ibdac m=vss value=50f   # gate line across the array",
-              "CRB capa p=rangeb m=vss value=2f     # range node",
-              "CRC capa p=rangec m=vss value=2f     # range node",
-              "CRM capa p=rangem m=vss value=1f     # range node"]
-    return "\n".join(lines) + "\n"
+    # WIRE LOADS
+    gate = sheet.cap("CGATE", "50f", -200, 60)
+    sheet.wire((-200, 0), gate["p"]); sheet.rail(gate["m"], "vss")
+    crb = sheet.cap("CRB", "2f", -370, 150, rot=3)
+    sheet.wire((-500, 150), crb["p"]); sheet.rail(crb["m"], "vss")
+    crc = sheet.cap("CRC", "2f", -570, 150, rot=3)
+    sheet.wire((-700, 150), crc["p"]); sheet.rail(crc["m"], "vss")
+    crm = sheet.cap("CRM", "1f", -570, 245, rot=3)
+    sheet.wire((-700, 245), crm["p"]); sheet.rail(crm["m"], "vss")
+    sheet.text("CGATE: gate line across the array\nCRB, CRC, CRM: range nodes", -1000, 420 - 30)
+    return sheet
 
 
 if __name__ == "__main__":
-    target = sys.argv[1] if len(sys.argv) > 1 else "cells/ligaf_dac.cell"
-    Path(target).write_text(listing())
+    target = sys.argv[1] if len(sys.argv) > 1 else "xschem/ligaf_dac.sch"
+    draw().write(target)

@@ -16,6 +16,7 @@ Fix
 ---
 
 The well is now the kit's parasitic p-well to deep n-well diode
-(model__parasitic__diode_pw2dn). Listings keep um2 and um, and tools/mksch.py
-converts them. The whole filter with bias and DAC then draws 11.6 nA from
+(model__parasitic__diode_pw2dn). The schematics give its area and perimeter
+in m2 and m (the listings, since removed, gave um2 and um and tools/mksch.py
+converted them). The whole filter with bias and DAC then draws 11.6 nA from
 avdd at tt, calibrated at 150 Hz (power bench, schematic).

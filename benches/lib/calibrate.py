@@ -6,8 +6,9 @@ draw. The code and the trial code enter as parameters.
 """
 import numpy as np
 
-from model import circuit, measure, search
-from model.ngspice import Simulator
+from benches.lib import circuit, measure
+from model import search
+from benches.lib.ngspice import Simulator
 
 RELEASE_S = 10e-6        # osc_run rises here; the operating point is the settled reset
 OSC_OVER_FC = 7          # low end of f_osc / fc over corners and iref, sizes the first trial

@@ -2,7 +2,7 @@
 import os
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 SETTINGS = {50: (0, 0), 150: (0, 1), 300: (1, 0)}   # fsel: (rng1, rng0)
 SOURCE_OHMS = 1e6        # input source impedance
 LOAD_FARADS = 1e-12      # gate load, a side

@@ -157,6 +157,19 @@ class Simulator:
             raise NgspiceError(f"no scalar value for {expression}: {reply}")
         return found["simulator_value"]
 
+    def values(self, expressions, chunk=50):
+        """Many scalar expressions, a chunk an exchange, in order."""
+        found = []
+        for start in range(0, len(expressions), chunk):
+            part = expressions[start:start + chunk]
+            names = [f"simulator_value_{i}" for i in range(len(part))]
+            self.command("\n".join(f"let {name} = {text}" for name, text in zip(names, part)))
+            reply = figures(self.command("print " + " ".join(names)))
+            if sorted(reply) != sorted(names):
+                raise NgspiceError(f"expected {len(names)} scalar values, got {sorted(reply)}")
+            found += [reply[name] for name in names]
+        return found
+
     def measure(self, text):
         """Run a meas command and return its result, which ngspice keeps to 7 digits."""
         words = text.split()

@@ -129,10 +129,9 @@ two steady periods, at 400 steps a period.
 
 | Path | Contents |
 |---|---|
-| `xschem/` | xschem schematics. ligaf_s1, ligaf_s2 and ligaf_cmfb are drawn and are their own source; the others are typed out from `cells/` |
-| `cells/` | Listings of the other leaf cells (one device a line, with the reason for its size) |
+| `xschem/` | xschem schematics, drawn as circuits; each is its own source, except ligaf_dac, which `tools/mkdac.py` writes |
 | `layout/` | `ligaf_s1.tcl`, the Magic script that draws the Q=2.94 section, and `build.sh` |
-| `tools/` | `mksch.py` (listing to schematic), `mkdac.py` (types out the DAC listing), `plot_layout.py` (layout picture) |
+| `tools/` | `mkdac.py` (draws the DAC's schematic), `plot_layout.py` (layout picture) |
 | `spice/` | Hand-written SPICE levels: `ligaf_filter`, `ligaf` |
 | `rtl/` | `ligaf_cal` and its d_cosim wrapper |
 | `model/` | Python: the race search, the measurements, the ngspice simulator, the bench circuit |
