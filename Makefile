@@ -31,7 +31,7 @@ targets: build
 
 # Runs kept outside CI, recorded in doc/records.rst and doc/crossings.rst
 records: build
-	signoff sim benches/records.toml calibrated_both --samples 30 --at fsel=150 --out build/records
+	signoff sim benches/records.toml calibrated_both -j 4 --samples 30 --at fsel=150 --out build/records
 
 crossings: build
 	signoff sim benches/records.toml osc cmfb power --corner ss_cold,ff_hot_low,ss_rc_low,ff_rc_high --out build/crossings/blocks
@@ -39,6 +39,11 @@ crossings: build
 
 mismatch-groups: build
 	signoff sim benches/records.toml mismatch_groups --corner tt --schematic --out build/mismatch_groups
+
+# datasheet curves and generated tables (doc/*.png, doc/error_terms.rst ...)
+.PHONY: datasheet
+datasheet: build
+	python3 tools/datasheet.py
 
 period-step: build
 	signoff sim benches/records.toml period_step --corner tt --out build/period_step

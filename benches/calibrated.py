@@ -4,6 +4,8 @@ import argparse
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches.lib import blocks, calibrate, circuit, measure, netlist  # noqa: E402
@@ -34,6 +36,8 @@ def main():
                 print(f"iref {iref}: the model's search saw no edge in its first step")
             freq, gain = calibrate.filter_response(simulator, result.code, fsel)
             fc, ripple = calibrate.cutoff_and_ripple(freq, gain)
+            np.savetxt(Path(env["dir"]) / f"response_{IREF[iref]}.txt", np.column_stack([freq, gain]),
+                       header="frequency_hz differential_gain")
 
             sections = blocks.filter_sections(simulator, cells, result.code)
             fc_model = section.cutoff(sections, fsel)

@@ -14,6 +14,21 @@ NOISE_BAND = (1, 10000)    # Hz, as the noise row
 THD_LIMIT_PCT = 1.0
 THD_OVER_FSEL = 1 / 3       # the thd row's 50 Hz at the 150 Hz setting
 SYNC_CYCLES = 4            # cal_en pin to the search's first edge (synchroniser and start)
+BLOCKS = {"bias": ("ligaf_bias", "xligaf.xbias"), "dac": ("ligaf_dac", "xligaf.xdac"),
+          "s1": ("ligaf_s1", "xligaf.xfilter.xs1"), "s2": ("ligaf_s2", "xligaf.xfilter.xs2"),
+          "cmfb1": ("ligaf_cmfb", "xligaf.xfilter.xcm1"), "cmfb2": ("ligaf_cmfb", "xligaf.xfilter.xcm2"),
+          "osc": ("ligaf_osc", "xligaf.xosc"), "comp": ("ligaf_comp", "xligaf.xcomp"),
+          "lvlup": ("ligaf_lvlup", "xligaf.xlvlup")}
+
+
+def supply_by_block(simulator, cells, vdd):
+    """Power from avdd of each block at the operating point, from its devices' currents on avdd."""
+    found = {}
+    for name, (cell, path) in BLOCKS.items():
+        devices = [e for e in cells[cell] if e.kind in ("nfet", "pfet") and "avdd" in (e.nodes[0], e.nodes[2])]
+        currents = simulator.values([f"{netlist.mosfet(path, e)}[id]" for e in devices]) if devices else []
+        found[name] = vdd * sum(abs(current) for current in currents)
+    return found
 
 
 def main():
@@ -24,6 +39,8 @@ def main():
 
     with calibrate.open_simulator(env, fsel, "model") as simulator:
         sections = blocks.filter_sections(simulator, cells, typical)
+        for name, power in supply_by_block(simulator, cells, float(env["vdd"])).items():
+            print(f"power_{name}_nw = {1e9 * power:.3f}")
         fc = section.cutoff(sections, fsel)
         print(f"fc_typical_err_pct = {measure.fc_err_pct(fc, fsel):.3f}")
         for k, part in enumerate(sections, 1):

@@ -4,6 +4,8 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches.lib import blocks, calibrate, circuit, measure, netlist  # noqa: E402
@@ -36,6 +38,8 @@ def main():
         simulator.command(f"setplot {spectrum_plot(simulator)}")
         wave = simulator.vectors("onoise_spectrum")
         noise = measure.noise_uvrms(wave["frequency"], wave["onoise_spectrum"], passband, f_lo, f_hi)
+        np.savetxt(Path(env["dir"]) / "noise_density.txt", np.column_stack([wave["frequency"], wave["onoise_spectrum"]]),
+                   header="frequency_hz output_v_per_root_hz")
         print(f"code = {result.code}")
         print(f"passband_gain = {passband:.4f}")
         print(f"noise_uvrms = {noise:.2f}")

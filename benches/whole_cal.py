@@ -39,8 +39,15 @@ def search_deck(env):
         raise circuit.BenchError("whole_step.sp no longer has one d_cosim model and one iref parameter")
 
     bits = [f"code{k}" for k in range(8)]
-    control = ["save v(dvdd) v(cal_done) v(cal_err) " + " ".join(f"v({bit})" for bit in bits),
+    trials = [f"trial{k}" for k in range(8)]
+    control = ["save v(dvdd) v(cal_done) v(cal_err) v(osc_run) " + " ".join(f"v({bit})" for bit in bits + trials),
                f"tran 1u {STOP_S:g} 0 2u",
+               "let trial_code = " + " + ".join(f"{2 ** k}*(v({bit}) gt v(dvdd)/2)" for k, bit in enumerate(trials)),
+               "let filter_code = " + " + ".join(f"{2 ** k}*(v({bit}) gt v(dvdd)/2)" for k, bit in enumerate(bits)),
+               "let done_level = v(cal_done) gt v(dvdd)/2",
+               "let run_level = v(osc_run) gt v(dvdd)/2",
+               "set wr_singlescale",
+               "wrdata whole_trace.txt trial_code filter_code run_level done_level",
                "let half = v(dvdd)[0]/2",
                "let last = length(time) - 1",
                "let whole_code = " + " + ".join(f"{2 ** k}*(v({bit})[last] gt half)" for k, bit in enumerate(bits)),

@@ -153,9 +153,12 @@ of the plan for corners, layout, model and logic.
    * - E1
      - 90 transistor searches in every CI run keep CI over 30 minutes.
      - high
-     - Not fixed here: the model's search takes over when the model exists.
-       Until then the CPU time by bench is recorded.
-     - the README's CI figures
+     - calibrated, noise, thd and power take the code from the model's
+       search, with the model's parameters measured in the same simulator
+       (same netlist and mismatch sample) just before. The transistor search
+       stays in whole_step, whole_cal and the 30-sample records, which print
+       both searches' codes.
+     - the README's CI figures, make records
    * - E2
      - Swapping the CMFB's sensed outputs gives the same circuit, so a fault
        built on it is never caught.
@@ -164,6 +167,14 @@ of the plan for corners, layout, model and logic.
        instead; cmfb_pm falls to -14.8 deg at ff under it (signoff sim of
        cmfb on a patched copy).
      - the fault s2_no_grounded_cint
+   * - E3
+     - model_fc cannot catch a slip in a block that the model measures,
+       since the model reads the patched netlist too.
+     - medium
+     - The planted fault leaves one 1.82 pF unit out of C_osc. Under it
+       (signoff sim calibrated at tt, 150 Hz, two samples, on a patched copy)
+       fc_cal misses at -17.3 and -17.9%, while model_fc stays met at +0.3%.
+     - the fault osc_unit_left_out
    * - E4
      - 30-sample records at tt and ff alone would hide a fix that moves ss.
      - medium

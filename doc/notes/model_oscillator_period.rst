@@ -1,0 +1,22 @@
+Model: the oscillator's period
+==============================
+
+A period of C_osc V_th / I plus the comparator delay and a reset measured as
+the switch's closed time read 3.1% short at the typical code and 5.9% short
+at twice that code (tt, 150 Hz, lab runs against the transistor oscillator).
+
+Cause: about 17 us of each period do not scale with the current. After each
+reset, bot and vth recover from the charge that the reset dumps on them, the
+comparator's input load grows near the threshold, and its offset and own
+delay move the decision. A linear fit of the ramp does not find these, since
+the ramp is not straight at either end.
+
+Fix: the model's reset time is the period less the straight ramp and the
+delay, measured on two periods of the transistor oscillator at the typical
+code. The model then reads +0.39%, 0.00% and +0.09% at half, one and two
+times the typical code.
+
+A second slip: the delay was first timed from the ramp's crossing of vth. At
+ss and 50 Hz with 0.75 nA the comparator decided a few mV below vth, the ramp
+never crossed it, and the run failed. The delay is now timed from the
+comparator's own output edge.

@@ -30,53 +30,62 @@ powered down and the filter keeps the code.
 
 ## Results
 
-Each figure comes from `signoff sim signoff/ligaf.toml BENCH` at the corners
-of the locked limits (tt 1.0 V 27 C; ss 0.9 V 0 C; ff 1.1 V 70 C), run on
-2026-12-25 without mismatch samples. In the extracted runs (ext) the Q=2.94
-section ligaf_s1 is simulated from its layout, extracted with capacitance,
-and every other block from its schematic; the schematic runs (sch) add
-`--schematic`. The whole list of open items is `signoff/pending`.
+Each figure below comes from `signoff run signoff/ligaf.toml` of 2026-12-25
+at the corners of the locked limits (tt 1.0 V 27 C; ss 0.9 V 0 C; ff 1.1 V
+70 C), with the Q=2.94 section ligaf_s1 extracted from its layout with
+capacitance and every other block from its schematic. It ends SIGNOFF PASS:
+all 17 binding rows and the three planted faults of that configuration pass.
+`doc/datasheet.rst` has the full table with each figure's source, the
+spread before calibration, the model's error terms, power and area by block,
+and the curves.
 
-| Row | Limit | tt sch / ext | ss sch / ext | ff sch / ext | Bench |
+| Row | Limit | tt | ss | ff | Source, bench |
 |---|---|---|---|---|---|
-| fc_cal, cutoff error after calibration (50/150/300 Hz, iref 0.75/1/1.25 nA) | ±8% | +1.2 to +2.3% / -0.7 to +0.3% | -1.2 to -0.2% / -2.8 to -1.8% | +2.7 to +4.2% / +0.8 to +3.0% | calibrated |
-| ripple | 0.2 to 1.2 dB | 0.58 to 0.80 / 0.76 to 0.92 dB | 0.61 to 0.81 / 0.62 to 0.89 dB | 0.62 to 0.76 / 0.74 to 0.83 dB | calibrated |
-| noise, 1 Hz to 10 kHz, 150 Hz | 160 uVrms | 57.3 / 57.4 | 51.3 / 51.4 | 65.3 / 65.4 | noise |
-| thd, 15 mV peak at 50 Hz | 1% | 0.30 / 0.30% | 0.35 / 0.35% | 0.23 / 0.23% | thd |
-| power, 150 Hz, 1.0 V, 27 C | 25 nW | 11.5 / 11.5 nW | 12.6 / 12.6 nW | 10.6 / 10.6 nW | power |
-| whole_tt, whole circuit and logic from power-up, iref 0.75 nA | ±8% | ext: -0.70% (code 131, cal_done, 69.4 ms) | | | whole_cal |
-| whole_step, first search step decided as the oscillator says | 1 | ext: 1 | ext: 1 | ext: 1 | whole_step |
-| cmfb_pm, both CM loops, every setting, codes 62/100/178 | 45 deg | 63.1 / 59.4 deg | 66.8 / 63.3 deg | 59.4 / 55.4 deg | cmfb |
-| osc_start, first period after release in steady periods | 2 | 1.00 | 0.99 | 1.00 | osc |
+| fc_cal, cutoff error after calibration (50/150/300 Hz, iref 0.75/1/1.25 nA) | ±8% | -0.64 to +1.11% | -2.76 to -1.07% | +0.86 to +3.55% | transistors at the model's code, calibrated |
+| fc_cal, 54 mismatch samples (6 a corner and setting) | ±8% | | | -4.48 to +4.30% in all | calibrated |
+| ripple | 0.2 to 1.2 dB | 0.76 to 0.92 dB | 0.62 to 0.89 dB | 0.74 to 0.82 dB | calibrated |
+| noise, 1 Hz to 10 kHz, 150 Hz | 160 uVrms | 57.4 | 51.4 | 65.4 | noise |
+| thd, 15 mV peak at 50 Hz | 1% | 0.30% | 0.35% | 0.23% | thd |
+| dr, 1% THD over the noise | 36 dB | 58.3 | 58.2 | 60.7 | model |
+| power, 150 Hz, 1.0 V, 27 C | 25 nW | 11.5 | 12.5 | 10.6 | power |
+| cal_time, 50 Hz | 100 ms | 70.8 | 72.0 | 69.2 | model |
+| model_fc, model's cutoff against the transistors' | ±3% | +0.29 to +0.48% | +1.04 to +1.36% | -0.12 to +0.27% | calibrated |
+| whole_tt, whole circuit and logic from power-up, iref 0.75 nA | ±8% | -0.70% (code 131, 69.4 ms) | | | whole_cal |
+| whole_step, first search step decided as the oscillator says | 1 | 1 | 1 | 1 | whole_step |
+| cmfb_pm, both CM loops, every setting | 45 deg | 59.4 | 63.3 | 55.4 | cmfb |
+| osc_start, first period in steady periods | 2 | 1.00 | 0.99 | 1.00 | osc |
+| logic_bench, logic_reset | 0, 0 | 0, 0 | | | logic_tb (Icarus, the model's oscillator at tt, ss and ff) |
+| flow_setup, flow_hold, flow_route | 0 ns, 0 ns, 0 | 9997.5 ns, 0.095 ns, 0 | | | flow (ORFS sky130hd, slow and fast Liberty, 5% derate) |
 
-The extracted section runs about 1.9% lower in natural frequency and 1.4%
-lower in Q than its schematic at a fixed bias (the s1_drawn row of
-`signoff/ligaf_s1.toml`). The oscillator does not see it, so the calibrated
-cutoff moves down by about 2%. The RTL's race targets are set from the
-extracted section at tt (`make targets`), which centres tt again. The
-schematic of ligaf_s1 carries no estimated wire loads any more, since the
-extraction brings the real ones.
+The stretch row on the cutoff (±4%) is missed by two mismatch samples (ss
+-4.48%, ff +4.30%); the noise stretch row (120 uVrms) is met.
 
-With 30 mismatch samples at 150 Hz (`make records`, doc/records.rst) the
-calibrated cutoff spreads by 1.0 to 1.2% sigma and every sample lies within
--3.6% and +3.8%, though the ss and ff tails reach -5.7% and +4.8% at 3
-sigma. Ripple spreads by 0.10 to 0.12 dB sigma and stays within its window
-at 3 sigma. The model rows (dr, cal_time, model_fc) and the logic's bench and
-flow rows are not built yet and are listed in `signoff/pending`.
+The model (`model/`) takes its parameters in each run from block
+measurements in the same simulator, on the same netlist and mismatch sample:
+each DAC bit's oscillator copy, C_osc with its device and wire loads, the
+threshold, the delay and reset time of the oscillator, and each section's
+gm, drain conductances and capacitances at its bias. calibrated, noise, thd
+and power take the code from the model's search; the search on the
+transistor oscillator stays in whole_step, whole_cal and the 30-sample
+records. In those records (`make records`, doc/records.rst) the two
+searches end on the same code in 68 of 90 samples and never more than one
+code apart, and the cutoff after the model's search spreads by 1.1 to 1.3%
+sigma. One sample of 90 (ss) puts the model's cutoff +3.28% from the
+transistors', outside the model_fc window that CI judges on the nominal runs;
+it is on the open list.
 
-Both sections and both of the DAC's filter copies share one bias line, so
-that no copy ratio sets the first section against the second; that halved
-the ripple's spread with mismatch (doc/notes/ripple_mismatch.rst).
+Before calibration, at each setting's typical code, the cutoff lies 11 to
+19% low at ss and 11 to 21% high at ff (model, doc/datasheet.rst).
 
-The drawn section is 260 x 265 um (68,888 um2, `signoff run
-signoff/ligaf_s1.toml`), of which the MIM array with its dummy ring takes the
-upper left. `signoff run signoff/ligaf_s1.toml` passes DRC (KLayout and
-Magic), LVS (60 devices) and its own row, and catches its planted fault.
+The logic ligaf_cal routes on sky130hd in 105 x 105 um: 483 cells of 4,274
+um2 (63 flip-flops), not counting taps and fill (`make flow`).
+
+The drawn section is 260 x 265 um (68,888 um2). `signoff run
+signoff/ligaf_s1.toml` passes DRC (KLayout and Magic), LVS (60 devices), its
+own row (extracted Q and f0 within 3% of the schematic's) and its planted
+layout fault.
 
 ![ligaf_s1 layout](doc/ligaf_s1_layout.png)
-
-Before calibration, at code 100, the oscillator runs at 10.5 fc (tt), 9.2 fc
-(ss) and 11.6 fc (ff) at the 150 Hz setting (osc bench).
 
 ## Use
 
@@ -91,7 +100,9 @@ Longer runs stay outside CI. Their results are kept in `doc/`:
 
 | Command | What it does |
 |---|---|
-| `make records` | 30 mismatch samples of calibrated at tt, ss and ff, 150 Hz (doc/records.rst) |
+| `make records` | 30 mismatch samples at tt, ss and ff, 150 Hz, each searched by the model and on the transistor oscillator (doc/records.rst) |
+| `make datasheet` | the datasheet's own runs, its curves and its generated tables (doc/datasheet.rst) |
+| `make flow` | the stock OpenROAD flow of ligaf_cal on sky130hd into build/flow |
 | `make crossings` | each block's shortest bench at the corner crossings of `benches/records.toml` (doc/crossings.rst) |
 | `make period-step` | the oscillator's periods at the search's time step and at one four times finer |
 | `make mismatch-groups` | cutoff, ripple and period at the typical code with mismatch on one group of devices at a time |
@@ -131,11 +142,12 @@ two steady periods, at 400 steps a period.
 |---|---|
 | `xschem/` | xschem schematics, drawn as circuits; each is its own source, except ligaf_dac, which `tools/mkdac.py` writes |
 | `layout/` | `ligaf_s1.tcl`, the Magic script that draws the Q=2.94 section, and `build.sh` |
-| `tools/` | `mkdac.py` (draws the DAC's schematic), `plot_layout.py` (layout picture) |
+| `tools/` | `mkdac.py` (draws the DAC's schematic), `plot_layout.py` (layout picture), `datasheet.py` (the datasheet's runs, curves and generated tables) |
 | `spice/` | Hand-written SPICE levels: `ligaf_filter`, `ligaf` |
 | `rtl/` | `ligaf_cal` and its d_cosim wrapper |
-| `model/` | Python: the race search, the measurements, the ngspice simulator, the bench circuit |
-| `benches/` | ngspice decks, the command benches, and `records.toml` for the runs kept outside CI |
+| `model/` | The model of errors and noise: sections, DAC and oscillator, the race search, noise, distortion and the error terms |
+| `flow/` | The stock OpenROAD flow of ligaf_cal on sky130hd (`run.sh`, its configuration and constraints) |
+| `benches/` | ngspice decks, the command benches, `lib/` (ngspice pipe, bench circuit, block measurements for the model, transistor search), and `records.toml` for the runs kept outside CI |
 | `signoff/` | Sign-off configurations (`ligaf.toml`, `ligaf_s1.toml`), the locked limits, the open list |
 | `tests/` | pytest, the logic's Icarus bench, the planted faults (`tests/faults/`) |
 | `doc/` | Design review table, records, corner crossings, cutoff budget, design notes, pictures |
