@@ -114,27 +114,26 @@ signed off. `SIGNOFF OPEN` means that everything that failed is listed in
 `signoff/pending`, which holds every figure not yet met and every part not yet
 built, with its reason. CI (`.ci/run`) installs the Python packages, runs
 `make test` and prints that list. On a clean clone with 8 cores and an empty
-HOME it took 15.1 minutes of wall time and 79 CPU-minutes on 2026-12-25,
-ending SIGNOFF OPEN for `signoff/ligaf.toml` (9 of the 17 rows met, every
-other one on the open list) and SIGNOFF PASS for `signoff/ligaf_s1.toml`. In
-that run fc_cal's 54 sampled runs lie within -3.6% and +3.7%, so the +-4% stretch row is met as well, and both
-planted faults are caught. Its time by bench, summed over each bench's
-single-threaded runs (so about its CPU-minutes):
+HOME it took 19.0 minutes on 2026-12-25 and ended SIGNOFF PASS for both
+`signoff/ligaf.toml` (17 of 17 binding rows, three planted faults caught)
+and `signoff/ligaf_s1.toml` (DRC, LVS, its own rows and the layout fault).
+The rows took 688 s and the faults' reruns 398 s. Time by bench, summed over
+each bench's single-threaded runs, so about its CPU-minutes with the
+contention of eight runs at once:
 
-| Bench | Runs | CPU-minutes |
+| Bench | Runs | Minutes |
 |---|---|---|
-| calibrated | 63 | 57.2 |
-| whole_cal | 1 | 6.6 |
-| whole_step | 3 | 4.9 |
-| osc | 3 | 3.9 |
-| thd | 3 | 2.4 |
-| noise | 3 | 2.2 |
-| power | 3 | 1.8 |
-| cmfb | 3 | 0.6 |
+| calibrated | 63 | 26.0 |
+| whole_step | 3 | 22.6 |
+| whole_cal | 1 | 12.2 |
+| osc | 3 | 7.0 |
+| logic_tb | 1 | 4.5 |
+| model | 6 | 2.9 |
+| flow | 1 | 1.7 |
+| thd, power, cmfb, noise | 12 | 3.7 |
 
-The rest is pytest (0.5 minutes), the builds, the layout checks and the two
-faults' reruns. Each trial of the transistor search stops after the first and
-two steady periods, at 400 steps a period.
+The ecg bench is not run by `signoff run`, since no row of the specification
+uses it; `make datasheet` runs it with the datasheet's other runs.
 
 ## Layout of the repository
 
