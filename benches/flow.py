@@ -41,7 +41,7 @@ def worst_slack(metrics, kind, source):
                  for corner in CORNERS}
     worst = min(by_corner.values())
     overall = number(metrics, f"finish__timing__{kind}__ws", source)
-    # the overall figure is the worst over the session's corners; metrics keep 6 digits
+    # the merged figure is the worst over the flow's corners, to the metrics' 6 digits
     if overall < worst - max(1e-4, 1e-5 * abs(worst)):
         raise FlowReportError(f"{source}: {kind} slack {overall} overall is below both corners' {by_corner}")
     return worst, by_corner
