@@ -16,3 +16,7 @@ transistors' 0.30%, because it leaves out the tail nodes, which move with the
 input's common mode in this pair wiring, and the loads' nonlinearity, so its
 dynamic range is optimistic by about 8 dB (58 dB against about 50 dB from the
 transistor THD and noise).
+
+Reproduced with ``signoff sim signoff/ligaf.toml model --corner tt --at
+fsel=150`` on a copy of the project with the exponential back in place of
+sinh: thd_15mv_model_pct 2.80% and dr_db 39.1 dB, against 0.13% and 58.3 dB.

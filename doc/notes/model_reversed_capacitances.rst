@@ -15,3 +15,7 @@ Fix: the model reads each transistor's vds and swaps the drain and source
 rows and columns of a device in reverse mode. The peak then falls on the
 transistors' (139.9 Hz) and model_err_pct is -0.1 to +1.4% over the corners
 (signoff sim calibrated, nominal runs).
+
+Reproduced with ``signoff sim signoff/ligaf.toml calibrated --corner tt
+--samples 0 --at fsel=150`` on a copy of the project with the swap taken out:
+model_err_pct -1.47 to -1.45%, against +0.42 to +0.44% with it.
