@@ -4,7 +4,7 @@ Model: the oscillator's period
 A period of C_osc V_th / I plus the comparator delay and a reset measured as
 the switch's closed time read 3.1% short at the typical code and 5.9% short
 at twice that code (tt, 150 Hz). These figures come from lab scripts that
-ran the model's blocks and the transistor search in one ngspice session, not
+ran the model's blocks and the transistor search in one ngspice process, not
 from signoff sim.
 
 Cause: about 17 us of each period do not scale with the current. After each
