@@ -6,7 +6,7 @@ NETLISTS := $(sort $(patsubst xschem/%.sch,build/xschem/%.spice,$(wildcard xsche
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build netlists schematics demo targets test clean crossings records period-step mismatch-groups
+.PHONY: all build netlists schematics demo targets test clean crossings records period-step mismatch-groups pictures
 .DELETE_ON_ERROR:
 
 all: build demo
@@ -30,12 +30,18 @@ targets: build
 	signoff sim signoff/ligaf.toml targets --corner tt
 
 # Runs kept outside CI, recorded in doc/records.rst and doc/crossings.rst
+# RECORDS_50_CORNER is the corner whose calibrated cutoff at 50 Hz and the
+# lowest reference lies furthest from the setting in the crossings.
+RECORDS_50_CORNER ?= fs
+CROSSINGS := ss_cold,ff_hot_low,ss_rc_low,ff_rc_high,sf,fs
+
 records: build
 	signoff sim benches/records.toml calibrated_both -j 4 --samples 30 --at fsel=150 --out build/records
+	signoff sim benches/records.toml calibrated_both -j 4 --samples 30 --at fsel=50 --corner $(RECORDS_50_CORNER) --out build/records_50
 
 crossings: build
-	signoff sim benches/records.toml osc cmfb power --corner ss_cold,ff_hot_low,ss_rc_low,ff_rc_high --out build/crossings/blocks
-	signoff sim benches/records.toml calibrated --corner ss_cold,ff_hot_low,ss_rc_low,ff_rc_high --samples 0 --at fsel=150 --out build/crossings/calibrated
+	signoff sim benches/records.toml osc cmfb power --corner $(CROSSINGS) --out build/crossings/blocks
+	signoff sim benches/records.toml calibrated --corner $(CROSSINGS) --samples 0 --at fsel=50,150 --out build/crossings/calibrated
 
 mismatch-groups: build
 	signoff sim benches/records.toml mismatch_groups --corner tt --schematic --out build/mismatch_groups
@@ -51,6 +57,14 @@ period-step: build
 test: build
 	python3 -m pytest -q tests
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# schematic pictures for the docs, headless; CI does not need them
+PICTURES := ligaf_s1 ligaf_osc
+pictures: $(patsubst %,doc/%_schematic.png,$(PICTURES))
+
+doc/%_schematic.png: xschem/%.sch
+	@mkdir -p $(HOME)/.xschem
+	xvfb-run -a xschem -q --rcfile $(XSCHEMRC) --tcl 'set dark_colorscheme 0' --png --plotfile $(abspath $@) $<
 
 schematics: $(SCHEMATICS)
 netlists: $(NETLISTS)

@@ -11,7 +11,8 @@ class Section(NamedTuple):
     for a unit differential step at X (ground, floating and bridge parts),
     c_xo the charge at X for a unit step at the output, and so on.
     """
-    gm1: float    # pair device, S
+    gm1: float    # pair, from the output into X, S
+    gm1_in: float  # pair, from the input into X
     gm2: float    # follower
     g_x: float    # drain conductance at X (pair and load drains)
     g_out: float  # drain conductance at the output (follower drain, sink stack)
@@ -41,7 +42,7 @@ def response(section, freq):
     """Output over input of one section: the drain-conductance and bridge terms included."""
     s = 2j * np.pi * np.asarray(freq, dtype=float)
     y11, y12, y21, y22 = matrix(section, s)
-    into_x = section.gm1 + s * section.c_xi
+    into_x = section.gm1_in + s * section.c_xi
     into_out = s * section.c_oi
     return (y11 * into_out - y21 * into_x) / (y11 * y22 - y12 * y21)
 

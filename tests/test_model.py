@@ -12,7 +12,7 @@ CHEBYSHEV = ((1.0313, 2.94), (0.5970, 0.705))   # natural frequency over the rip
 
 def biquad(f0, q, c=1e-12, **extra):
     w0 = 2 * math.pi * f0
-    values = dict(gm1=w0 * q * c, gm2=w0 * c / q, g_x=0.0, g_out=0.0, c_x=c, c_xo=0.0, c_ox=0.0,
+    values = dict(gm1=w0 * q * c, gm1_in=w0 * q * c, gm2=w0 * c / q, g_x=0.0, g_out=0.0, c_x=c, c_xo=0.0, c_ox=0.0,
                   c_out=c, c_xi=0.0, c_oi=0.0, i_pair=1e-9, i_follower=1e-9, noise_x=0.0, noise_out=0.0)
     values.update(extra)
     return section.Section(**values)
@@ -48,6 +48,39 @@ def test_drain_conductance_lowers_dc_gain_and_q():
 def test_a_response_that_never_falls_fails():
     with pytest.raises(ValueError):
         section.cutoff(chebyshev(1e6), 150.0)
+
+
+def pair_devices(gm_in, gm_fb, tail_gds=0.0):
+    device = netlist.Element
+    elements = [device("m4", "nfet", ("xn", "inp", "tailp", "vss"), 0.0),
+                device("m5", "nfet", ("xp", "outp", "tailp", "vss"), 0.0),
+                device("m6", "nfet", ("xp", "inn", "tailn", "vss"), 0.0),
+                device("m7", "nfet", ("xn", "outn", "tailn", "vss"), 0.0),
+                device("m2p", "nfet", ("tailp", "ib", "vss", "vss"), 0.0),
+                device("m2n", "nfet", ("tailn", "ib", "vss", "vss"), 0.0)]
+    figures = {name: {"gm": gm, "gmbs": 0.2 * gm, "gds": 0.0}
+               for name, gm in (("m4", gm_in), ("m5", gm_fb), ("m6", gm_in), ("m7", gm_fb))}
+    figures.update({name: {"gm": 1e-8, "gmbs": 0.0, "gds": tail_gds} for name in ("m2p", "m2n")})
+    pairs = [[elements[0]], [elements[1]], [elements[2]], [elements[3]]]
+    return elements, figures, pairs
+
+
+def test_equal_pair_devices_give_their_gm_from_both_gates():
+    assert blocks._pair(*pair_devices(1e-8, 1e-8, tail_gds=1e-10)) == pytest.approx((1e-8, 1e-8), rel=1e-12)
+
+
+@pytest.mark.parametrize("gm_in, gm_fb", [(1.3e-8, 1e-8), (1e-8, 1.3e-8)])
+def test_unequal_pair_devices_on_an_ideal_tail_give_twice_the_harmonic_mean(gm_in, gm_fb):
+    # G proportional to gm: both paths carry 2 gm_in gm_fb / (gm_in + gm_fb)
+    expected = 2 * gm_in * gm_fb / (gm_in + gm_fb)
+    assert blocks._pair(*pair_devices(gm_in, gm_fb, tail_gds=1e-24)) == pytest.approx((expected, expected), rel=1e-9)
+
+
+def test_pair_devices_on_two_tails_fail():
+    elements, figures, pairs = pair_devices(1e-8, 1e-8)
+    pairs[1] = [elements[2]]
+    with pytest.raises(blocks.BlockError):
+        blocks._pair(elements, figures, pairs)
 
 
 # OSCILLATOR

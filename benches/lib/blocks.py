@@ -160,8 +160,8 @@ def section(simulator, cells, cell, bench_load=0.0):
         return found
 
     pairs = [role("inp", "xn"), role("outp", "xp"), role("inn", "xp"), role("outn", "xn")]
-    gm1 = np.mean([sum(figures[e.name]["gm"] for e in group) for group in pairs])
     i_pair = np.mean([sum(abs(figures[e.name]["id"]) for e in group) for group in pairs])
+    gm1_in, gm1 = _pair(elements, figures, pairs)
 
     def conductance_at(net):
         return sum(figures[e.name]["gds"] for e in _touching(elements, net) if e.nodes[1] != net)
@@ -180,9 +180,39 @@ def section(simulator, cells, cell, bench_load=0.0):
     noise_x = mean(*(sum(noise.shot(figures[e.name]["id"]) for e in _touching(elements, net) if e.nodes[1] != net)
                      for net in ("xp", "xn")))
     noise_out = 2 * noise.shot(i_follower)
-    return Section(gm1=gm1, gm2=gm2, g_x=g_x, g_out=g_out, c_x=c_x, c_xo=c_xo, c_ox=c_ox, c_out=c_out,
+    return Section(gm1=gm1, gm1_in=gm1_in, gm2=gm2, g_x=g_x, g_out=g_out, c_x=c_x, c_xo=c_xo, c_ox=c_ox, c_out=c_out,
                    c_xi=c_xi, c_oi=c_oi,
                    i_pair=i_pair, i_follower=i_follower, noise_x=noise_x, noise_out=noise_out)
+
+
+def _pair(elements, figures, pairs):
+    """Transconductance of the pair from the input and from the output, with its tails.
+
+    Each tail carries an input device and a feedback device whose gates sit
+    at two common modes (vcm and the section's own output), so the two share
+    the tail unequally and the tail moves with the differential signal. With
+    G = gm + gmbs + gds of a device and g_t the tail's own conductance,
+    D = G_in + G_fb + g_t, the currents into X are
+    gm_in (1 - (G_in - G_fb)/D) from the input and gm_fb (1 + (G_in - G_fb)/D)
+    from the output. Equal devices give gm from both.
+    """
+    def total(group, figure):
+        return sum(figures[e.name][figure] for e in group)
+
+    paths = []
+    for into, back in ((pairs[0], pairs[1]), (pairs[2], pairs[3])):
+        tails = {_source(e) for e in into} | {_source(e) for e in back}
+        if len(tails) != 1:
+            raise BlockError(f"the pair devices {[e.name for e in into + back]} share no single tail: {sorted(tails)}")
+        g_in, g_fb = (total(group, "gm") + total(group, "gmbs") + total(group, "gds") for group in (into, back))
+        spread = (g_in - g_fb) / (g_in + g_fb + _stack_conductance(elements, figures, tails.pop()))
+        paths.append((total(into, "gm") * (1 - spread), total(back, "gm") * (1 + spread)))
+    return tuple(float(np.mean(values)) for values in zip(*paths))
+
+
+def _source(device):
+    """The pair device's terminal that is not on X."""
+    return device.nodes[2] if device.nodes[0] in ("xp", "xn") else device.nodes[0]
 
 
 def _gate_load(simulator, path, elements, gates):

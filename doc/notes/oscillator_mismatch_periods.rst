@@ -13,8 +13,8 @@ Trapezoidal integration at the oscillator reset. The reset shorts C_osc in
 about a microsecond, a few time steps at 1.58 us, and trapezoidal integration
 is not L-stable, so the voltage across C_osc rang to -0.26 V instead of 0 V.
 The next ramp then took two periods. Our first reading of the case came from
-reruns of the deck by hand, without signoff's ngspice start-up file, which
-draw another mismatch sample from the same seed, so they studied another
+ngspice run directly on the deck, without signoff's ngspice start-up file,
+which draws another mismatch sample from the same seed, so they studied another
 circuit and blamed the comparator.
 
 Fix

@@ -21,7 +21,7 @@ lower plate (bot) moves by tens of millivolts between periods, so the ramp
 node alone against ground is no reference.
 
 An earlier version of this note gave readings of ff mismatch sample 5 (463 us
-at trial 128, 606 us at trial 96) as evidence for this fix. Those came from a
-rerun by hand without signoff's start-up file, which draws another mismatch
-sample, and they were read under trapezoidal integration, which rings at the
+at trial 128, 606 us at trial 96) as evidence for this fix. Those came from
+ngspice run directly on the kept deck, without signoff's start-up file, which
+draws another mismatch sample, and they were read under trapezoidal integration, which rings at the
 reset (doc/notes/oscillator_mismatch_periods.rst). They are withdrawn.
