@@ -30,10 +30,11 @@ def pwl(t, v):
     return "pwl(\n" + "\n".join("+ " + " ".join(pairs[k:k + 8]) for k in range(0, len(pairs), 8)) + " )"
 
 
-def ideal(t, v, fc, dc_gain):
-    """The fourth-order 0.5 dB Chebyshev whose -3 dB point is fc, at the filter's own DC gain."""
-    edge = fc / measure.RIPPLE_EDGE_RATIO
-    b, a = signal.cheby1(ORDER, RIPPLE_DB, 2 * np.pi * edge, analog=True)
+def ideal(t, v, fc, dc_gain, ripple_db=RIPPLE_DB):
+    """The fourth-order Chebyshev whose -3 dB point is fc, at the filter's own DC gain."""
+    epsilon = np.sqrt(10 ** (ripple_db / 10) - 1)
+    edge = fc / np.cosh(np.arccosh(1 / epsilon) / ORDER)
+    b, a = signal.cheby1(ORDER, ripple_db, 2 * np.pi * edge, analog=True)
     b = b * dc_gain / (b[-1] / a[-1])
     return signal.lsim((b, a), v, t)[1]
 
@@ -62,6 +63,13 @@ def main():
     print(f"code = {code}")
     print(f"fc_hz = {fc:.2f}")
     print(f"rms_diff_pct = {100 * difference / np.sqrt(np.mean(out[kept] ** 2)):.3f}")
+
+    # The same against a Chebyshev with the filter's own ripple tells the
+    # response's shape from the simulator's error.
+    ripple = measure.ripple_db(freq, gain, fc)
+    own = ideal(t, v, fc, dc_gain, ripple)
+    print(f"ripple_db = {ripple:.3f}")
+    print(f"rms_diff_own_ripple_pct = {100 * np.sqrt(np.mean((out[kept] - own[kept]) ** 2)) / np.sqrt(np.mean(out[kept] ** 2)):.3f}")
 
 
 if __name__ == "__main__":
