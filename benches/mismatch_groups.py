@@ -22,7 +22,7 @@ DEVICES = ("sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8")
 # group number: (cell, instance pattern); 0 keeps every draw
 GROUPS = {
     0: None,
-    1: ("ligaf_s1", r"XM[12][PN]?[A-D]$"),   # s1 reference diode and tails
+    1: ("ligaf_s1", r"XM[12][PN]?[A-H]$"),   # s1 reference diode and tails
     2: ("ligaf_s1", r"XMS"),             # s1 follower sinks
     3: ("ligaf_s1", r"X"),
     4: ("ligaf_s2", r"X"),
@@ -31,7 +31,7 @@ GROUPS = {
     7: ("ligaf_bias", r"X"),
     8: ("ligaf_osc", r"X"),
     9: ("ligaf_comp", r"X"),
-    10: ("ligaf_s2", r"XM[12][PN]?[A-D]$"),  # s2 reference diode and tails
+    10: ("ligaf_s2", r"XM[12][PN]?[A-H]$"),  # s2 reference diode and tails
     11: ("ligaf_s2", r"XMS"),               # s2 follower sinks
     12: ("ligaf_s2", r"XM[4-7]$"),          # s2 gm1 pairs
     13: ("ligaf_s2", r"XM([89]|1[01])$"),   # s2 loads

@@ -1,8 +1,9 @@
 # FLOOR PLAN
 # A channel of horizontal metal3 tracks, one a net, runs across the cell, and
 # every block reaches it with vertical metal2 stubs. Below it sit the mirror
-# array and the gm1 quad, above it the MIM array (left), the pfet loads and
-# the two followers (right). Port labels sit on the tracks' left ends.
+# array and, under the mirror's right end, the gm1 quad; above it the MIM
+# array (left), the pfet loads and the two followers (right). Port labels sit
+# on the tracks' left ends.
 
 set outdir build/layout
 file mkdir $outdir
@@ -112,31 +113,39 @@ proc rowx {x0 nets} {
 }
 
 # ------------------------------------------------------------ mirror array
-# Seven rows on six shared poly columns (all gates ib), dummy columns 0 and 5
-# (poly beside the rows' ends), and dummy diffusion rows 0 and 8 on vss beyond
-# the poly bars (diffusion only: a dummy gate on ib would load ib with its
-# junction leakage, 3.8% of f0 at ff 70 C).  Rows: sinkP-A, sinkN-A, tails P|N, reference,
-# tails N|P, sinkN-B, sinkP-B, so that p and n alternate about the reference.
+# Seven rows on eleven shared poly columns (all gates ib), dummy columns 0
+# and 10 (poly beside the rows' ends), and dummy diffusion rows 0 and 8 on vss
+# beyond the poly bars (diffusion only: a dummy gate on ib would load ib with
+# its junction leakage, 3.8% of f0 at ff 70 C).  Rows: sinkP-A, sinkN-A,
+# tails P|N|N, reference, tails N|P|P, sinkN-B, sinkP-B, so that p and n
+# alternate about the reference.  Each row holds nine units: a tail or
+# reference row three strings of three, and the two rows of one sink three
+# strings of six, the middle string split between them at sink3.
 set L 16.0
 set W 4.0
 set RP 5.0
+set NC 11
 set mrows {
-    {vss vss vss vss vss vss vss}
-    {outp outp sinkp1 sinkp2 sinkp3 vss vss}
-    {outn outn sinkn1 sinkn2 sinkn3 vss vss}
-    {tailp tailp tailpm vss tailnm tailn tailn}
-    {ib ib refm vss refm ib ib}
-    {tailn tailn tailnm vss tailpm tailp tailp}
-    {vss vss sinkn3 sinkn2 sinkn1 outn outn}
-    {vss vss sinkp3 sinkp2 sinkp1 outp outp}
-    {vss vss vss vss vss vss vss}
+    {vss vss vss vss vss vss vss vss vss vss vss vss}
+    {outp outp sinkp1 sinkp2 sinkp3 sinkp4 sinkp5 vss sinkp5 sinkp4 sinkp3 sinkp3}
+    {outn outn sinkn1 sinkn2 sinkn3 sinkn4 sinkn5 vss sinkn5 sinkn4 sinkn3 sinkn3}
+    {tailp tailp tailpm1 tailpm2 vss tailnm2 tailnm1 tailn tailnm1 tailnm2 vss vss}
+    {ib ib refm1 refm2 vss refm2 refm1 ib refm1 refm2 vss vss}
+    {tailn tailn tailnm1 tailnm2 vss tailpm2 tailpm1 tailp tailpm1 tailpm2 vss vss}
+    {vss vss sinkn5 sinkn4 sinkn3 sinkn2 sinkn1 outn sinkn1 sinkn2 sinkn3 sinkn3}
+    {vss vss sinkp5 sinkp4 sinkp3 sinkp2 sinkp1 outp sinkp1 sinkp2 sinkp3 sinkp3}
+    {vss vss vss vss vss vss vss vss vss vss vss vss}
 }
 set mglobal {vss outp outn tailp tailn ib}
-set mbusnets {vss ib outp outn tailp tailn sinkp1 sinkp2 sinkp3 sinkn1 sinkn2 sinkn3 tailpm tailnm refm}
+set mbusnets {vss ib outp outn tailp tailn
+    sinkp1 sinkp2 sinkp3 sinkp4 sinkp5 sinkn1 sinkn2 sinkn3 sinkn4 sinkn5
+    tailpm1 tailpm2 tailnm1 tailnm2 refm1 refm2}
+# metal2 track of a row's t-th net: a sink row has seven
+proc mtrack {yr t} { expr {$yr + 0.35 + 0.6*$t} }
 set BP 1.2
 set mx0 [expr {3.0 + [llength $mbusnets]*$BP + 1.5}]
 set my0 3.0
-set mxe [expr {[gxd $mx0 5] + $L + $G}]
+set mxe [expr {[gxd $mx0 [expr {$NC-1}]] + $L + $G}]
 set nrow [llength $mrows]
 # Three poly sections (rows 0-3, row 4, rows 5-8) with a p-tap strip between
 # them, so that no diffusion lies over 15 um from a tap (LU.2).
@@ -166,13 +175,11 @@ for {set r 0} {$r < $nrow} {incr r} {
         set n [lindex $nets $k]
         set xc [sdxd $mx0 $k]
         SD ndc $xc $yr [expr {$yr+$W}]
-        set t [lsearch $uniq $n]
-        set yt [expr {$yr + 0.5 + 0.75*$t}]
+        set yt [mtrack $yr [lsearch $uniq $n]]
         V1 $xc $yt
     }
     foreach n $uniq {
-        set t [lsearch $uniq $n]
-        set yt [expr {$yr + 0.5 + 0.75*$t}]
+        set yt [mtrack $yr [lsearch $uniq $n]]
         set xr -1e9
         foreach k [rowks $nets] { if {[lindex $nets $k] eq $n} { set xr [sdxd $mx0 $k] } }
         HW m2 $mbx($n) [expr {$xr+0.2}] $yt 0.4
@@ -184,14 +191,14 @@ for {set r 0} {$r < $nrow} {incr r} {
 # poly columns and lvt channels by section; each section has a poly bar with
 # the ib contact at its left end
 set xb1 [gxd $mx0 0]
-set xb2 [expr {[gxd $mx0 5] + $L}]
+set xb2 [expr {[gxd $mx0 [expr {$NC-1}]] + $L}]
 set sections [list \
     [list [expr {$rowy_m(1)-1.5}] [expr {$rowy_m(3)+$W+0.3}] [expr {$rowy_m(1)-1.5}]] \
     [list [expr {$rowy_m(4)-1.5}] [expr {$rowy_m(4)+$W+0.3}] [expr {$rowy_m(4)-1.5}]] \
     [list [expr {$rowy_m(5)-0.3}] [expr {$rowy_m(7)+$W+1.5}] [expr {$rowy_m(7)+$W+0.5}]]]
 foreach sec $sections {
     lassign $sec ya yb ybar
-    for {set k 0} {$k < 6} {incr k} {
+    for {set k 0} {$k < $NC} {incr k} {
         set x [gxd $mx0 $k]
         R poly $x $ya [expr {$x+$L}] $yb
     }
@@ -204,11 +211,11 @@ foreach sec $sections {
     if {$yib > $mhi(ib)} { set mhi(ib) $yib }
     if {$yib < $mlo(ib)} { set mlo(ib) $yib }
 }
-for {set k 0} {$k < 6} {incr k} {
+for {set k 0} {$k < $NC} {incr k} {
     set x [gxd $mx0 $k]
     for {set r 1} {$r < $nrow-1} {incr r} {
         set yr $rowy_m($r)
-        if {($k == 0 || $k == 5) && [llength [rowks [lindex $mrows $r]]] < 7} continue
+        if {($k == 0 || $k == $NC-1) && [llength [rowks [lindex $mrows $r]]] <= $NC} continue
         R nfetlvt $x $yr [expr {$x+$L}] [expr {$yr+$W}]
     }
 }
@@ -223,7 +230,7 @@ foreach n $mbusnets {
     }
 }
 # substrate ring
-set mrx1 [expr {$mbx(refm) - 1.7}]
+set mrx1 [expr {$mbx([lindex $mbusnets end]) - 1.7}]
 set mrx2 [expr {$mxe + 1.5}]
 set mry1 [expr {$my0 - 3.2}]
 set mry2 [expr {$mtop + 3.0}]
@@ -245,14 +252,19 @@ STUB vss [expr {$mrx2-0.45}] [expr {$mry2-0.45}]
 # so that each pair (M4/M5 on tailp, M6/M7 on tailn) has its two devices on
 # a diagonal and both pairs share the array's centre.  Dummy poly columns at
 # both ends of both rows, on vss.
+# The quad sits under the mirror, right-aligned with it and sharing the
+# bottom edge of its substrate ring; its metal3 buses rise over the mirror's
+# devices, which use metal2 and below, to the channel.
 set NC 4
 set gW 8.0
-set gx0base [expr {$mrx2 + 2.0}]
 set gbusnets {vss xn xp tailp tailn inp inn outp outn}
+set gwidth [expr {1.5 + [llength $gbusnets]*$BP + 1.5 + [gxd 0 3] + $L + $G + 1.5}]
+set gx0base [expr {$mrx2 - $gwidth}]
 set gx0 [expr {$gx0base + 1.5 + [llength $gbusnets]*$BP + 1.5}]
 set gxe [expr {[gxd $gx0 3] + $L + $G}]
-set gyB [expr {$my0 + 5.0}]
-set gyA [expr {$gyB + $gW + 1.0}]
+set gry2 [expr {$mry1 + 0.9}]
+set gyA [expr {$gry2 - 1.0 - 0.75*4 - 1.7 - $gW}]
+set gyB [expr {$gyA - $gW - 1.0}]
 set grows [list \
     [list $gyA {tailp tailp xn tailn tailn} {vss inp outn vss} up] \
     [list $gyB {tailn tailn xp tailp tailp} {vss inn outp vss} down]]
@@ -312,8 +324,7 @@ foreach key [array names gtx] {
     if {$yt < $glo($n)} { set glo($n) $yt }
     if {$yt > $ghi($n)} { set ghi($n) $yt }
 }
-set gblocktop [expr {$gyA + $gW + 1.7 + 0.75*4 + 1.5}]
-if {$gblocktop < $mblocktop} { set gblocktop $mblocktop }
+set gblocktop $mblocktop
 foreach n $gbusnets {
     VW m3 $gbx($n) [expr {$glo($n)-0.3}] [expr {$gblocktop+0.3}] 0.5
     V2 $gbx($n) $gblocktop
@@ -322,10 +333,7 @@ foreach n $gbusnets {
 set grx1 [expr {$gbx(outn) - 1.7}]
 set grx2 [expr {$gxe + 1.5}]
 set gry1 [expr {$gyB - 1.7 - 3.0 - 2.0}]
-set gry2 [expr {$gyA + $gW + 1.7 + 0.75*4 + 1.0}]
 RING p $grx1 $gry1 $grx2 $gry2
-V1 [expr {$grx2-0.45}] [expr {$gry2-0.45}]
-STUB vss [expr {$grx2-0.45}] [expr {$gry2-0.45}]
 
 # ----------------------------------------------------------- global channel
 # track order: xp and xn at the top, each beside its own output, with a free

@@ -19,5 +19,5 @@ Each top plate has one 2 x 2 um contact near its left edge, and metal4 only
 there and in its tab to the bus. The bus channels also carry only the nets
 their column uses, as far up as the last unit, and xp and xn run beside
 their own outputs (bootstrapped by the followers) rather than beside vss.
-The extracted section is then within 1.5% of the schematic's Q and 2.1% of
+The extracted section is then within 1.5% of the schematic's Q and 2.2% of
 its f0 at the three corners.
