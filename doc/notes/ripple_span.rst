@@ -18,20 +18,43 @@ The ripple moves about 0.14 dB for 1% of that ratio and 0.05 dB for 1% of
 either Q. The cascades of the nine fitted pairs give 0.67 to 0.90 dB, close
 to the 0.62 to 0.92 dB of the calibrated runs.
 
-Over the settings the ratio falls 0.65% and s2's Q 1.2% from 50 to 300 Hz
-(tt), and over the corners the ratio moves by +-1.3% (0.574 at ff to 0.594 at
-ss). The pairs' and followers' gm/I, read in the same runs, fall alike in both
-sections (s1 and s2 within 0.5% of each other from 50 to 300 Hz), so the
-inversion level is not what moves the ratio. The remaining mechanism is not
-yet found.
+Over the settings the ripple falls from 50 to 300 Hz by about 0.07 dB at
+every corner. The cause is the inversion level. Each section's pair devices
+(W/L = 8/16) run at eight times the inversion coefficient of its followers
+(8/2), so as the bias current rises with the setting the pair leaves weak
+inversion first. From 50 to 300 Hz at ss, gm/I of s1's pair falls 6.0%
+(34.8 to 32.7) and of its follower 1.5% (34.7 to 34.2), and s1's Q, which
+rests on the ratio of the two, falls 2.0% (2.84 to 2.78). s2 moves alike but
+less. The model carries the same gm/I and follows this within 0.3% of Q at
+150 and 300 Hz. At 50 Hz the model's s1 Q reads 2.5% above the transistors'
+at every corner, which points to a conductance at X that does not scale with
+the current; it is left open. Over the corners the ratio of the sections'
+natural frequencies moves by +-1.3% (0.574 at ff to 0.594 at ss).
 
 Fix
 ---
 
-s2's floating C_int is trimmed from 16.0 to 16.35 pF (C13 and C14, 21.05 um
-square), which raises its C_x by 2%. That lowers its natural frequency by 1%
-and its Q by 1%, and the fitted cascades then read 0.60 to 0.73 dB over the
-nine cases (span 0.13 dB, middle 0.66 dB). The trim was chosen by scaling the
-fitted biquads over a grid of C_x and C_out steps, and the rerun of the same
-bench with the trimmed s2 confirmed it. The calibrated ripple rows at every
-corner and the records carry the check with the calibrated code.
+s2's floating C_int is trimmed from 16.0 pF (first circuit) to 16.62 pF (C13
+and C14, 22.6 um square), which raises its C_x by 3.5%, lowers its natural
+frequency and its Q by about 1.7% each, and brings the ratio of natural
+frequencies to the Chebyshev's 0.579 at tt. The trim was chosen from the
+fitted biquads of ``signoff sim benches/records.toml section_fit --corner
+tt,ss,ff --at fsel=50,150,300`` (2026-12-25, s1 extracted, with the section
+mirrors at 3 x 3 units), scaled over a grid of C_x and C_out steps. A trim of
+s1's Q alone cannot centre the span, because once s1's peak falls the lower
+peak, which s2 and the ratio set, holds the ripple.
+
+The same bench with the trimmed s2 (run ``section_fit6``, same command and
+date) gives these cascades of the fitted sections at the typical code:
+
+=========  ======  ======  ======
+Corner     50 Hz   150 Hz  300 Hz
+=========  ======  ======  ======
+tt         0.680   0.666   0.604
+ss         0.677   0.633   0.590
+ff         0.701   0.670   0.637
+=========  ======  ======  ======
+
+The span is 0.11 dB and its middle 0.645 dB, so every case lies within 0.55
+to 0.75 dB. The calibrated ripple rows at every corner and the records carry
+the check with the calibrated code and mismatch.
