@@ -238,7 +238,7 @@ dvdd, is in the table of electrical characteristics.
 Area
 ----
 
-ligaf_s1 is drawn (260 x 265 um). The other blocks are not drawn yet, so
+ligaf_s1 is drawn (260 x 293 um). The other blocks are not drawn yet, so
 their area is an estimate: the MIM and gate area of each schematic times the
 ratio of the drawn s1 to its own MIM and gate area. The MIM arrays dominate,
 so the estimate is fair for the sections and the oscillator and rough for

@@ -7,7 +7,9 @@ into the design and the test or run that covers it. Findings R1 to R10 are from
 the first review of the architecture. C1 to C3 are from a second reading of the
 plan and the specification. D1 to D5 are from a review of the first whole
 circuit, read as netlists and waveforms, and E1, E2, E4 and E5 from a review
-of the plan for corners, layout, model and logic.
+of the plan for corners, layout, model and logic. F1 to F5 are from a review
+of the plan for the next release (two ramps in alternation, driven DAC gate
+lines, the ripple centred, every leaf drawn).
 
 .. list-table::
    :header-rows: 1
@@ -187,3 +189,45 @@ of the plan for corners, layout, model and logic.
      - The two junctions sit in ligaf_filter (and in the benches that place
        s1 alone) with the drawn wells' area (136 um2) and perimeter (47.2 um).
      - LVS of ligaf_s1, signoff/ligaf_s1.toml
+   * - F1
+     - Make-before-break steering lets the banks equalise through both
+       switches (tau 15 to 30 ns), so the new bank starts 3.3 mV (ff) to
+       6.4 mV (ss) above zero, 1.6 to 3.2% of the threshold, and only the
+       first ramp after osc_run starts clean.
+     - high
+     - A fixed order on one dvdd sequencer: the new bank's steering switch
+       closes while its reset holds it, the old bank's steering switch
+       opens, then the new bank's reset opens and the old one's closes.
+     - osc bench, each ramp's start against its bank's reset level at ss and ff
+   * - F2
+     - At ss, 0.9 V, 0 C and 0.75 nA the 13.4 um2 units' gate line settles
+       near 0.1 V and must fall from avdd at power-up; a pfet follower has no
+       headroom and the diode alone needs about 100 ms.
+     - high
+     - A pull-down driver on the line that needs one lvt Vgs, on while
+       osc_en is high, off while filtering.
+     - dac_line bench, whole_step at ss
+   * - F3
+     - Each flip steps the oscillator copies' drains and kicks the larger
+       gate line through their gate-drain capacitance, so the period drifts
+       1 to 2.5% over eleven periods at 300 Hz.
+     - high
+     - The line stays driven while osc_en is high.
+     - period_step with the larger units
+   * - F4
+     - Nominal ripple spans 0.62 to 0.92 dB with a sigma of 0.10 to
+       0.12 dB; a trim moves every case alike, so the span and three sigma
+       need 1.02 dB of a 1.0 dB window.
+     - medium
+     - The span's causes found and the middle of the span centred near
+       0.65 dB with s2's floating C_int, and the sections' bias diodes and
+       tails at 2.25 times their area.
+     - section_fit, records_ripple at tt, ss, ff and fs
+   * - F5
+     - The kit's Magic rules extract no p-well diode, so LVS of a drawn
+       oscillator with its three threshold cells' wells would fail, and
+       deleting the diodes would drop 1,900 um2 of junction.
+     - medium
+     - Every drawn cell with an isolated p-well hands its junctions, with
+       the drawn wells' area and perimeter, to the level above.
+     - LVS of the oscillator when it is drawn

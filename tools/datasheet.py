@@ -20,7 +20,7 @@ CORNERS = ("tt", "ss", "ff")
 SETTINGS = (50, 150, 300)
 IREFS = {"075": "0.75 nA", "100": "1 nA", "125": "1.25 nA"}
 TERMS = ["dac", "drain_conductance", "threshold", "comparator_delay", "reset", "clock_quantisation"]
-S1_LAYOUT_UM2 = 68888   # the drawn ligaf_s1, as signoff run signoff/ligaf_s1.toml reports it
+S1_LAYOUT_UM2 = 76301   # the drawn ligaf_s1, as signoff run signoff/ligaf_s1.toml reports it
 FIGURE = re.compile(r"^([A-Za-z_]\w*) = ([-+0-9.eE]+)$")
 
 

@@ -80,8 +80,8 @@ Before calibration, at each setting's typical code, the cutoff lies 11 to
 The logic ligaf_cal routes on sky130hd in 105 x 105 um: 483 cells of 4,274
 um2 (63 flip-flops), not counting taps and fill (`make flow`).
 
-The drawn section is 260 x 265 um (68,888 um2). `signoff run
-signoff/ligaf_s1.toml` passes DRC (KLayout and Magic), LVS (60 devices), its
+The drawn section is 260 x 293 um (76,301 um2). `signoff run
+signoff/ligaf_s1.toml` passes DRC (KLayout and Magic), LVS (95 devices, matched uniquely), its
 own row (extracted Q and f0 within 3% of the schematic's) and its planted
 layout fault.
 
