@@ -34,10 +34,11 @@ T {C1, C2: grounded part of C_int, 3.0 pF,
 gives the CM loop its dominant pole} 1420 -440 0 0 0.22 0.22 {layer=8}
 T {C3, C4: as C1, C2 (xn side); C28, C27: wiring} 560 -320 0 0 0.22 0.22 {layer=8}
 T {C5-C12: floating C_int, 4 + 4 units of 1.82 pF, plates swapped;
-C13, C14 trim the floating part to 16.62 pF,
+C13, C14 trim the floating part to 16.84 pF,
 which puts the ripple of every setting and corner near 0.65 dB} 380 -625 0 0 0.22 0.22 {layer=8}
-T {C_out, floating 18.2 pF: 5 + 5 units of 1.82 pF, plates
-alternate; sets Q of 0.705 with the 1 pF gate load} 2010 -250 0 0 0.22 0.22 {layer=8}
+T {C_out, floating 18.6 pF: 5 + 5 units of 1.82 pF, plates
+alternate, and C32, C33 of 0.19 pF; with C13, C14 they set
+the ratio to s1 and Q that centre the ripple near 0.65 dB} 2010 -250 0 0 0.22 0.22 {layer=8}
 T {C25-C31: estimated wiring and MIM bottom plates
 (1% of 9 pF at out, 1% of 8 pF at x)} 2010 -170 0 0 0.22 0.22 {layer=8}
 T {ligaf_s2: second gm-C section (C_int 35 pF a side)} -800 -900 0 0 0.4 0.4 {}
@@ -65,10 +66,16 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 640 -390 0 0 {name=C3 text_size_2=0 text_size_
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -390 0 0 {name=C4 text_size_2=0 text_size_5=0 model=cap_mim_m3_1 W=24.1 L=24.1 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -505 0 0 {name=C5,C7,C9,C11 text_size_2=0 text_size_5=0 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 580 -505 2 1 {name=C6,C8,C10,C12 text_size_2=0 text_size_5=0 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 760 -505 0 0 {name=C13 text_size_2=0 text_size_5=0 model=cap_mim_m3_1 W=22.6 L=22.6 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 920 -505 2 1 {name=C14 text_size_2=0 text_size_5=0 model=cap_mim_m3_1 W=22.6 L=22.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 760 -505 0 0 {name=C13 text_size_2=0 text_size_5=0 model=cap_mim_m3_1 W=23.55 L=23.55 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 920 -505 2 1 {name=C14 text_size_2=0 text_size_5=0 model=cap_mim_m3_1 W=23.55 L=23.55 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2020 -325 2 1 {name=C15,C17,C19,C21,C23 text_size_2=0 text_size_5=0 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2220 -325 0 0 {name=C16,C18,C20,C22,C24 text_size_2=0 text_size_5=0 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2300 -325 2 1 {name=C32 text_size_2=0 text_size_5=0 model=cap_mim_m3_1 W=9.55 L=9.55 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2380 -325 0 0 {name=C33 text_size_2=0 text_size_5=0 model=cap_mim_m3_1 W=9.55 L=9.55 MF=1 spiceprefix=X}
+N 2300 -295 2300 -280 {}
+N 2300 -355 2300 -370 {}
+N 2380 -355 2380 -370 {}
+N 2380 -295 2380 -280 {}
 C {capa.sym} 2420 -230 0 0 {name=C25 m=1 value=110f}
 C {capa.sym} 1500 -320 0 0 {name=C26 m=1 value=110f}
 C {capa.sym} 1700 -500 0 0 {name=C27 m=1 value=90f}

@@ -12,7 +12,7 @@ from model import noise
 from model.section import Section
 
 TERMINALS = "dgsb"
-DEVICE_FIGURES = ["id", "gm", "gds", "gmbs", "vds", "capbd", "capbs"] + [f"c{a}{b}" for a in TERMINALS for b in TERMINALS]
+DEVICE_FIGURES = ["id", "gm", "gds", "gmbs", "vds", "capbd", "capbs", "gbd", "gbs"] + [f"c{a}{b}" for a in TERMINALS for b in TERMINALS]
 
 SECTIONS = {"ligaf_s1": "xligaf.xfilter.xs1", "ligaf_s2": "xligaf.xfilter.xs2"}
 CMFB = {"ligaf_s1": "xligaf.xfilter.xcm1", "ligaf_s2": "xligaf.xfilter.xcm2"}
@@ -163,8 +163,11 @@ def section(simulator, cells, cell, bench_load=0.0):
     i_pair = np.mean([sum(abs(figures[e.name]["id"]) for e in group) for group in pairs])
     gm1_in, gm1 = _pair(elements, figures, pairs)
 
+    # the junctions count too: at 50 Hz X carries only about 60 pS of channel
     def conductance_at(net):
-        return sum(figures[e.name]["gds"] for e in _touching(elements, net) if e.nodes[1] != net)
+        channels = sum(figures[e.name]["gds"] for e in _touching(elements, net) if e.nodes[1] != net)
+        junctions = sum(figures[e.name]["gbd" if e.nodes[0] == net else "gbs"] for e in _touching(elements, net))
+        return channels + junctions
     g_x = mean(conductance_at("xp"), conductance_at("xn"))
 
     followers = {side: [e for e in elements if e.kind == "nfet" and e.nodes[1] == gate and side in (e.nodes[0], e.nodes[2])]
