@@ -31,17 +31,26 @@ cfsel0 fsel0_a 0 100f
 bramp 0 ramp i={iunit*(128*v(trial7) + 64*v(trial6) + 32*v(trial5) + 16*v(trial4)
 + + 8*v(trial3) + 4*v(trial2) + 2*v(trial1) + v(trial0))/dvdd}
 cramp ramp 0 {cramp}
-sfire ramp 0 osc_out_a 0 fire_switch
+sfire ramp 0 fire_a 0 fire_switch
 shold ramp 0 0 osc_run sw_hold
 .model fire_switch sw vt={dvdd/2} vh=0.1 ron=1k roff=1e12
 .model sw_hold sw vt={-dvdd/2} vh=0.1 ron=1k roff=1e12
 
-* The comparator's fall delay stretches osc_out to about 2 us.
+* The comparator's fall delay holds the ramp for about 2 us. osc_out toggles
+* on each decision and is cleared while osc_run is low, as the latch of the
+* two ramps does.
 acomp [ramp] [fire] comparator
 .model comparator adc_bridge in_low={vth} in_high={vth} rise_delay=100n fall_delay=2u
 afire [fire] [fire_a] to_analog
-rfire fire_a osc_out_a 10k
-cfire osc_out_a 0 100f
+vlevels high_a 0 {dvdd}
+alevels [high_a 0] [d_high d_low] to_logic
+arunb d_osc_run d_runb run_inverter
+.model run_inverter d_inverter rise_delay=1n fall_delay=1n
+atoggle d_high fire d_low d_runb d_osc d_oscb toggle
+.model toggle d_tff clk_delay=10n set_delay=10n reset_delay=10n rise_delay=1n fall_delay=1n
+aosc [d_osc] [osc_a] to_analog
+rosc osc_a osc_out_a 10k
+cosc osc_out_a 0 100f
 
 * LOGIC
 ainputs [clk_a rst_a cal_en_a fsel1_a fsel0_a osc_out_a] [clk rst_n cal_en fsel1 fsel0 osc_out] to_logic

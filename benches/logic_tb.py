@@ -24,7 +24,6 @@ COMPILED = "ligaf_cal_model_tb.vvp"
 LOG = "vvp.log"
 
 FORMAT_VERSION = 1
-PULSE_S = 3e-6          # osc_out pulse width in the testbench
 COMPILE_TIMEOUT_S = 120
 RUN_TIMEOUT_S = 900
 NEVER = -1.0            # period written for an edge that never comes
@@ -73,8 +72,10 @@ def _pair(value, where: str) -> Tuple[float, float]:
         x = float(x)
         if math.isnan(x) or x <= 0:
             raise BenchError(f"{where}: period {x!r} is not positive")
-        if math.isfinite(x) and x <= 2 * PULSE_S:
-            raise BenchError(f"{where}: period {x:.3e} s is not longer than two {PULSE_S * 1e6:g} us pulses")
+        # The synchroniser samples osc_out on the clock, so a toggle must last
+        # more than two clock periods to be counted.
+        if math.isfinite(x) and x <= 2 * search.CLOCK_S:
+            raise BenchError(f"{where}: period {x:.3e} s is not longer than two clock periods")
         pair.append(x)
     return pair[0], pair[1]
 

@@ -17,8 +17,9 @@ SYNC_CYCLES = 4            # cal_en pin to the search's first edge (synchroniser
 BLOCKS = {"bias": ("ligaf_bias", "xligaf.xbias"), "dac": ("ligaf_dac", "xligaf.xdac"),
           "s1": ("ligaf_s1", "xligaf.xfilter.xs1"), "s2": ("ligaf_s2", "xligaf.xfilter.xs2"),
           "cmfb1": ("ligaf_cmfb", "xligaf.xfilter.xcm1"), "cmfb2": ("ligaf_cmfb", "xligaf.xfilter.xcm2"),
-          "osc": ("ligaf_osc", "xligaf.xosc"), "comp": ("ligaf_comp", "xligaf.xcomp"),
-          "lvlup": ("ligaf_lvlup", "xligaf.xlvlup")}
+          "osc": ("ligaf_osc", "xligaf.xosc"), "compa": ("ligaf_comp", "xligaf.xcompa"),
+          "compb": ("ligaf_comp", "xligaf.xcompb"), "lvlupa": ("ligaf_lvlup", "xligaf.xlvlupa"),
+          "lvlupb": ("ligaf_lvlup", "xligaf.xlvlupb")}
 
 
 def supply_by_block(simulator, cells, vdd):

@@ -1,4 +1,4 @@
-LIGAF replica oscillator, comparator and level shifter: start-up after osc_run and steady period
+LIGAF replica oscillator, comparators and level shifters: start-up after osc_run, steady period, ramp starts
 
 .include $ROOT/spice/ligaf_filter.spice
 .include $ROOT/spice/ligaf.spice
@@ -80,25 +80,72 @@ coutn outn 0 1p
 xligaf avdd dvdd 0 iref inp inn outp outn vcm code0 code1 code2 code3 code4 code5 code6 code7
 + trial0 trial1 trial2 trial3 trial4 trial5 trial6 trial7 rng0 rng1 osc_en osc_run osc_out ligaf
 
-* The reset lasts about a microsecond, so the step is held under 0.2 us.
-.tran 0.1u {tstop} 0 0.2u
-.save v(osc_run) v(osc_out)
+* the control section reads these as vectors
+.csparam tstop={tstop}
+.csparam trun={trun}
+.csparam fsel={fsel}
+
+.control
+set num_threads=1
+* Each flip holds the new bank in reset for under a microsecond, so the step
+* is held under 0.2 us.
+save v(dvdd) v(osc_run) v(osc_out) v(xligaf.rampa) v(xligaf.rampb) v(xligaf.xosc.bot)
++ v(xligaf.xosc.reseta) v(xligaf.xosc.resetb)
+tran 0.1u $&tstop 0 0.2u
 
 * EDGES AFTER THE RAMP IS RELEASED
-* Counting starts at trun, so edges that osc_out may give while the threshold
-* cells come up under a held ramp are not counted.
-.meas tran released when v(osc_run)={dvdd/2} rise=1
-.meas tran rise1 when v(osc_out)={dvdd/2} rise=1 td={trun}
-.meas tran rise2 when v(osc_out)={dvdd/2} rise=2 td={trun}
-.meas tran rise8 when v(osc_out)={dvdd/2} rise=8 td={trun}
-.meas tran fall2 when v(osc_out)={dvdd/2} fall=2 td={trun}
+* osc_out toggles once a ramp: it rises as bank A's ramps end and falls as bank
+* B's end. Counting starts at the release, so nothing before it is counted.
+let half = v(dvdd)[0]/2
+meas tran released when v(osc_run)=half rise=1
+meas tran rise1 when v(osc_out)=half rise=1 td=trun
+meas tran fall1 when v(osc_out)=half fall=1 td=trun
+meas tran rise2 when v(osc_out)=half rise=2 td=trun
+meas tran rise4 when v(osc_out)=half rise=4 td=trun
 
 * FIGURES
-.meas tran steady param='(rise8 - rise2)/6'
-.meas tran start_periods param='(rise1 - released)/steady'
-.meas tran first_over_steady param='(rise1 - released)/steady'
-.meas tran f_osc_hz param='1/steady'
-.meas tran fosc_over_fc param='1/(steady*fsel)'
-.meas tran pulse_us param='1e6*(fall2 - rise2)'
+let steady = (rise4 - rise1)/6
+let start_periods = (rise1 - released)/steady
+let ramp_a_over_b = (fall1 - rise1)/(rise2 - fall1)
+let f_osc_hz = 1/steady
+let fosc_over_fc = 1/(steady*fsel)
+
+* EACH RAMP'S START AGAINST ITS BANK'S RESET LEVEL
+* A bank's reset opens on a falling edge of its reset line. The level is the
+* voltage across the bank 1 us before that edge, and the start is the ramp's
+* straight line through 10 and 20 us after it, taken back to the edge. Ramp 1
+* is bank A's first ramp after the release, ramp 2 bank B's, ramp 3 bank A's
+* second.
+let across_a = v(xligaf.rampa) - v(xligaf.xosc.bot)
+let across_b = v(xligaf.rampb) - v(xligaf.xosc.bot)
+let early = trun - 1u
+meas tran open1 when v(xligaf.xosc.reseta)=half fall=1 td=early
+meas tran open2 when v(xligaf.xosc.resetb)=half fall=1 td=early
+meas tran open3 when v(xligaf.xosc.reseta)=half fall=2 td=early
+let before1 = open1 - 1u
+let before2 = open2 - 1u
+let before3 = open3 - 1u
+let near1 = open1 + 10u
+let near2 = open2 + 10u
+let near3 = open3 + 10u
+let far1 = open1 + 20u
+let far2 = open2 + 20u
+let far3 = open3 + 20u
+meas tran held1 find across_a at=before1
+meas tran held2 find across_b at=before2
+meas tran held3 find across_a at=before3
+meas tran v_near1 find across_a at=near1
+meas tran v_near2 find across_b at=near2
+meas tran v_near3 find across_a at=near3
+meas tran v_far1 find across_a at=far1
+meas tran v_far2 find across_b at=far2
+meas tran v_far3 find across_a at=far3
+let start1_mv = 1e3*(2*v_near1 - v_far1 - held1)
+let start2_mv = 1e3*(2*v_near2 - v_far2 - held2)
+let start3_mv = 1e3*(2*v_near3 - v_far3 - held3)
+let start_max_mv = max(abs(start1_mv), max(abs(start2_mv), abs(start3_mv)))
+print steady start_periods ramp_a_over_b f_osc_hz fosc_over_fc
+print held1 held2 held3 start1_mv start2_mv start3_mv start_max_mv
+.endc
 
 .end

@@ -122,9 +122,9 @@ meas tran released when v(osc_run)=half rise=1
 let window_end = released + 188/32768
 let points = length(time)
 let high = v(osc_out) gt half
-let rising = (high[1,points-1] - high[0,points-2]) gt 0
+let flipped = abs(high[1,points-1] - high[0,points-2]) gt 0
 let inside = (time[1,points-1] gt released) * (time[1,points-1] lt window_end)
-let race_edges = mean(rising*inside)*(points-1)
+let race_edges = mean(flipped*inside)*(points-1)
 let race_lost = race_edges ge 9
 let decided_at = window_end + 6/32768
 meas tran trial7_after find v(trial7) at=decided_at

@@ -15,19 +15,18 @@ class Dac(NamedTuple):
 
 
 class Oscillator(NamedTuple):
-    """Relaxation oscillator: C_osc charged by the trial code's copy to the threshold.
+    """Relaxation oscillator: two banks of C_osc in turn, each charged by the trial code's copy to the threshold.
 
-    The ramp starts from zero across C_osc as the reset opens and crosses the
-    threshold after C V / I. The level shifter then takes delay_s from the
-    comparator's decision to close the reset, and reset_s holds what else a
-    period takes: the reset itself, the recovery of bot and vth from the
-    charge it dumps, the comparator's input load growing near the threshold,
-    and its offset and own delay.
+    Each ramp starts from zero across its bank as that bank's reset opens and
+    crosses the threshold after C V / I. delay_s runs from the comparator's
+    decision to the flip of osc_out, and reset_s holds what else a period
+    takes: the new bank's hold after each flip, the comparator's input load
+    growing near the threshold, and the mean of the two comparators' offsets.
     """
     dac: Dac
     c_osc: float       # F, capacitors and device loads on the ramp
     threshold: float   # V across C_osc
-    delay_s: float     # comparator decision to the reset
+    delay_s: float     # comparator decision to the flip of osc_out
     reset_s: float     # the rest of a period beyond the straight ramp and the delay
     release_s: float   # the rest of the first period
 

@@ -114,26 +114,21 @@ module ligaf_cal (
 
   assign cal_start = cal_en_sync[2] & ~cal_en_sync[3];
 
-  // OSCILLATOR DIVIDER
-  // The divider is clocked by osc_out itself and cleared while the ramp is
-  // held. A pulse much shorter than a clock period then still leaves a level.
-  logic                 osc_div;
-  logic [SYNC_STAGES:0] div_sync;  // last stage holds the previous sample
-  logic                 div_edge;
-
-  always_ff @(posedge osc_out or negedge osc_run)
-    if (!osc_run) osc_div <= 1'b0;
-    else          osc_div <= ~osc_div;
+  // OSCILLATOR
+  // osc_out toggles once a ramp and stays low while the ramp is held, so each
+  // of its edges after the synchroniser is one period.
+  logic [SYNC_STAGES:0] osc_sync;  // last stage holds the previous sample
+  logic                 osc_edge;
 
   always_ff @(posedge clk or negedge rst_sync_n)
-    if (!rst_sync_n) div_sync <= '0;
-    else             div_sync <= {div_sync[SYNC_STAGES-1:0], osc_div};
+    if (!rst_sync_n) osc_sync <= '0;
+    else             osc_sync <= {osc_sync[SYNC_STAGES-1:0], osc_out};
 
-  assign div_edge = div_sync[SYNC_STAGES] ^ div_sync[SYNC_STAGES-1];
+  assign osc_edge = osc_sync[SYNC_STAGES] ^ osc_sync[SYNC_STAGES-1];
 
   // SEARCH
   // The race window stays open SYNC_STAGES cycles past the target to count an
-  // edge that reached the divider before the target cycle.
+  // edge that reached the synchroniser before the target cycle.
   state_t                state;
   logic [1:0]            setting;
   logic [7:0]            trial_bit;
@@ -145,7 +140,7 @@ module ligaf_cal (
   logic                  race_held;
   logic [7:0]            trial_decided;
 
-  assign edges_next    = edges + EDGE_BITS'(div_edge);
+  assign edges_next    = edges + EDGE_BITS'(osc_edge);
   assign race_lost     = edges_next >= edges_of(setting);
   assign race_held     = timer == target_of(setting) + TIMER_BITS'(SYNC_STAGES - 1);
   assign trial_decided = race_lost ? (trial & ~trial_bit) : trial;

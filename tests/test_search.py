@@ -56,8 +56,7 @@ module race_tb;
     forever begin
       #(next - $realtime);
       if (run != release_count || !osc_run) return;
-      osc_out = 1'b1;
-      #50 osc_out = 1'b0;
+      osc_out = ~osc_out;
       if (period_ns[code_now] < 0.0) return;
       next = next + period_ns[code_now];
     end
@@ -76,6 +75,9 @@ module race_tb;
 
   always @(negedge osc_run)
     if (release_count > 0) $display("decide %0d", $rtoi(($realtime - released) / CLOCK_NS + 0.5));
+
+  // osc_out toggles once a period and falls while the ramp is held
+  always @(negedge osc_run) osc_out = 1'b0;
 
   initial begin
     string table_file;

@@ -17,11 +17,14 @@ DEVICE_FIGURES = ["id", "gm", "gds", "gmbs", "vds", "capbd", "capbs"] + [f"c{a}{
 SECTIONS = {"ligaf_s1": "xligaf.xfilter.xs1", "ligaf_s2": "xligaf.xfilter.xs2"}
 CMFB = {"ligaf_s1": "xligaf.xfilter.xcm1", "ligaf_s2": "xligaf.xfilter.xcm2"}
 OSC = "xligaf.xosc"
-COMP = "xligaf.xcomp"
+COMPS = {"rampa": "xligaf.xcompa", "rampb": "xligaf.xcompb"}   # each bank's comparator
 DAC = "xligaf.xdac"
-ACROSS = "v(xligaf.ramp)-v(xligaf.xosc.bot)"
+# The bank that ramps, since the other is held at zero across it.
+ACROSS = "v(xligaf.rampa)+v(xligaf.rampb)-2*v(xligaf.xosc.bot)"
 THRESHOLD = "v(xligaf.vth)-v(xligaf.xosc.bot)"
-DECISION = "v(xligaf.fire)"
+DECISION = "v(xligaf.firea)"   # bank A's comparator, which ends the first ramp
+FLIP = "v(osc_out)"            # toggles once a ramp
+SUPPLY = "v(dvdd)"
 EVENT_STEPS = 1000   # maximum step of the event transient, a fraction of the period
 
 
@@ -228,48 +231,62 @@ def dac_bits(simulator, typical, dvdd):
 
 
 def ramp_capacitance(simulator, cells):
-    """C_osc with every device and wire on the ramp and on the DAC's copy line behind the enable switch."""
-    total = 0.0
-    for cell, path, nets in (("ligaf_osc", OSC, ("ramp", "iosc")), ("ligaf_comp", COMP, ("inp",)),
-                             ("ligaf_dac", DAC, ("iosc",))):
-        elements = [e for e in cells[cell] if set(e.nodes) & set(nets)]
-        figures = devices(simulator, path, elements)
-        matrix = capacitance(elements, figures, mims(simulator, path, elements), list(nets))
-        total += matrix.sum()
-    return total
+    """C_osc with every device and wire on a ramp and on the DAC's copy line behind the enable switch.
+
+    Each bank carries the copy line while it ramps, and the period is the mean
+    of one ramp on each, so the two banks' values are averaged.
+    """
+    banks = []
+    for ramp, comp in COMPS.items():
+        total = 0.0
+        for cell, path, nets in (("ligaf_osc", OSC, (ramp, "feed", "iosc")), ("ligaf_comp", comp, ("inp",)),
+                                 ("ligaf_dac", DAC, ("iosc",))):
+            elements = [e for e in cells[cell] if set(e.nodes) & set(nets)]
+            figures = devices(simulator, path, elements)
+            matrix = capacitance(elements, figures, mims(simulator, path, elements), list(nets))
+            total += matrix.sum()
+        banks.append(total)
+    return sum(banks) / len(banks)
+
+
+def flips(t, output, supply):
+    """Times at which osc_out toggles, either way."""
+    half = supply / 2
+    return np.sort(np.concatenate([measure.crossings(t, output, half), measure.crossings(t, output, half, rising=False)]))
 
 
 def oscillator_events(simulator, trial, straight_ramp):
-    """Comparator delay, reset and release times from two periods of the transistor oscillator.
+    """Comparator delay, and the rest of the steady and first periods, from the transistor oscillator.
 
-    The delay runs from the comparator's decision to the reset. The ramp is
-    not straight after a reset, while bot and vth recover, nor near the
-    threshold, where the comparator's input load grows, and the comparator's
-    offset moves its decision off vth. All of that is held in the reset time,
-    the period less the straight ramp's C V / I and the delay.
+    The delay runs from bank A's comparator decision to the flip of osc_out
+    that ends the first ramp. The steady period is the mean of one ramp on
+    each bank, so the two comparators' offsets average. The ramp is not
+    straight near the threshold, where the comparator's input load grows, and
+    the new bank ramps only once its reset opens after each flip. All of that
+    is held in the reset time, the period less the straight ramp's C V / I and
+    the delay.
     """
     simulator.alter("trial", trial)
     simulator.alter("en", 1)
     simulator.alter("run", 1)
     simulator.reset()
     step = straight_ramp / EVENT_STEPS
-    stop = calibrate.RELEASE_S + 2.3 * straight_ramp
+    stop = calibrate.RELEASE_S + 3.3 * straight_ramp
     simulator.command(f"tran {step:g} {stop:g} 0 {step:g}")
-    wave = simulator.vectors(ACROSS, DECISION)
-    t, across, decision = wave["time"], wave[ACROSS], wave[DECISION]
+    wave = simulator.vectors(FLIP, SUPPLY, DECISION)
+    t, output, decision = wave["time"], wave[FLIP], wave[DECISION]
 
-    running = t > calibrate.RELEASE_S
-    resets = measure.crossings(t, across, np.percentile(across[running], 95) / 2, rising=False)
-    resets = resets[resets > calibrate.RELEASE_S]
-    if resets.size < 2:
-        raise BlockError(f"trial {trial}: {resets.size} resets in {stop:g} s, two needed")
+    edges = flips(t, output, wave[SUPPLY][0])
+    edges = edges[edges > calibrate.RELEASE_S]
+    if edges.size < 3:
+        raise BlockError(f"trial {trial}: {edges.size} flips of osc_out in {stop:g} s, three needed")
     decisions = measure.crossings(t, decision, decision.max() / 2)
-    decisions = decisions[(decisions > calibrate.RELEASE_S) & (decisions < resets[0])]
+    decisions = decisions[(decisions > calibrate.RELEASE_S) & (decisions < edges[0])]
     if decisions.size == 0:
-        raise BlockError(f"trial {trial}: no comparator decision before the first reset")
-    delay = resets[0] - decisions[-1]
-    period = resets[1] - resets[0]
-    return delay, period - straight_ramp - delay, resets[0] - calibrate.RELEASE_S - straight_ramp - delay
+        raise BlockError(f"trial {trial}: no comparator decision before the first flip")
+    delay = edges[0] - decisions[-1]
+    period = (edges[2] - edges[0]) / 2
+    return delay, period - straight_ramp - delay, edges[0] - calibrate.RELEASE_S - straight_ramp - delay
 
 
 def oscillator(simulator, cells, fsel, dvdd):

@@ -65,7 +65,7 @@ def oscillator_periods(simulator, fsel, trial, expected=None, steps=STEPS_PER_PE
         if found != "short":
             return found
         span *= 2
-    raise circuit.BenchError(f"trial {trial}: fewer than {STEADY_COUNT + 1} resets in {RELEASE_S + span / 2:g} s")
+    raise circuit.BenchError(f"trial {trial}: fewer than {STEADY_COUNT + 1} flips in {RELEASE_S + span / 2:g} s")
 
 
 def _run_trial(simulator, trial, estimate, stop, step):
@@ -75,25 +75,25 @@ def _run_trial(simulator, trial, estimate, stop, step):
     simulator.reset()
     simulator.command(f"tran {step:g} {stop:g} 0 {step:g}")
 
-    # A reset pulse can be narrower than a time step, so osc_out's samples may
-    # miss one. The voltage across C_osc rises for the whole period and the
-    # reset shorts it to zero, so its fall through half its swing cannot be
-    # missed; the plate node bot moves with the bias and is no reference.
-    across = "v(xligaf.ramp)-v(xligaf.xosc.bot)"
-    wave = simulator.vectors(across)
+    # osc_out is a level that toggles once a ramp, so no sample can miss a
+    # flip. The ramp's swing tells a stopped oscillator from a slow one.
+    across = "v(xligaf.rampa)+v(xligaf.rampb)-2*v(xligaf.xosc.bot)"
+    wave = simulator.vectors(across, "v(osc_out)", "v(dvdd)")
     t, ramp = wave["time"], wave[across]
     running = t > RELEASE_S
     if not running.any():
         raise circuit.BenchError(f"trial {trial}: the transient stops before the release")
     swing = np.percentile(ramp[running], 95)
-    resets = measure.crossings(t, ramp, swing / 2, rising=False)
-    resets = resets[resets > RELEASE_S]
-    if resets.size == 0 and (swing < 0.05 or t[-1] - RELEASE_S > 4 * estimate):
+    half = wave["v(dvdd)"][0] / 2
+    flips = np.sort(np.concatenate([measure.crossings(t, wave["v(osc_out)"], half),
+                                    measure.crossings(t, wave["v(osc_out)"], half, rising=False)]))
+    flips = flips[flips > RELEASE_S]
+    if flips.size == 0 and (swing < 0.05 or t[-1] - RELEASE_S > 4 * estimate):
         return None
-    if resets.size < STEADY_COUNT + 1:
+    if flips.size < STEADY_COUNT + 1:
         return "short"
-    steady = float((resets[STEADY_COUNT] - resets[0]) / STEADY_COUNT)
-    first = float(resets[0] - RELEASE_S)
+    steady = float((flips[STEADY_COUNT] - flips[0]) / STEADY_COUNT)
+    first = float(flips[0] - RELEASE_S)
     return steady, first
 
 

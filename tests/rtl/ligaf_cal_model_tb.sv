@@ -5,7 +5,6 @@
 module ligaf_cal_model_tb;
 
   localparam real CLOCK_NS       = 1.0e9 / 32768.0;
-  localparam real PULSE_NS       = 3000.0;
   localparam int  TIMEOUT_CYCLES = 6554;     // 200 ms for one search
   localparam real WATCHDOG_NS    = 20.0e9;   // the whole bench
   localparam int  MAX_TABLES     = 64;
@@ -17,7 +16,7 @@ module ligaf_cal_model_tb;
   logic       rst_n = 1'b1;
   logic       cal_en = 1'b0;
   logic [1:0] fsel = 2'd1;
-  logic       osc_pulse = 1'b0;
+  logic       osc_level = 1'b0;
   wire        osc_out;
   logic [7:0] code;
   logic [7:0] trial;
@@ -136,7 +135,11 @@ module ligaf_cal_model_tb;
   int      table_now = 0;
   int      release_count = 0;
 
-  assign osc_out = osc_pulse & osc_run & osc_en;
+  // osc_out toggles once a period and falls while the ramp is held, as the
+  // latch of the two ramps does.
+  assign osc_out = osc_level & osc_run & osc_en;
+
+  always @(negedge osc_run) osc_level = 1'b0;
 
   // (No return in tasks: Icarus 12 refuses it.)
   task automatic oscillate(input int run, input int index, input realtime released);
@@ -149,8 +152,7 @@ module ligaf_cal_model_tb;
       #(next - $realtime);
       going = run == release_count && osc_run && osc_en;
       if (going) begin
-        osc_pulse = 1'b1;
-        #(PULSE_NS) osc_pulse = 1'b0;
+        osc_level = ~osc_level;
         going = steady_ns[index] >= 0.0;
         next  = next + steady_ns[index];
       end
@@ -498,7 +500,7 @@ module ligaf_cal_model_tb;
     count_unknowns("8 clock edges after rst_n rose");
     check_idle(fsel, "first reset, 8 clock edges after rst_n rose");
 
-    // FULL SEARCHES FROM THE TABLES, 3 US PULSES
+    // FULL SEARCHES FROM THE TABLES
     for (int t = 0; t < n_tables; t++) run_table(t, 1'b1, $sformatf("table %0d", t));
 
     // SEQUENCES

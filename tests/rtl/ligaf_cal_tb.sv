@@ -62,12 +62,12 @@ module ligaf_cal_tb;
   endfunction
 
   // BEHAVIOURAL OSCILLATOR
-  // The period follows T = K / trial + delay, and the first pulse comes one
+  // The period follows T = K / trial + delay, and the first flip comes one
   // period after the ramp is released, a fixed delay after osc_run rises.
+  // osc_out toggles once a period and falls while the ramp is held.
   real osc_k_ns       = 1.0e8;
   real osc_delay_ns   = 2000.0;
   real osc_release_ns = 1000.0;
-  real osc_pulse_ns   = 10000.0;
   bit  osc_stuck      = 1'b0;
   int  osc_release_count = 0;
 
@@ -75,24 +75,21 @@ module ligaf_cal_tb;
     realtime start;
     realtime next;
     real     period;
-    int      pulses;
+    int      flips;
 
     start  = $realtime;
     period = osc_k_ns / trial + osc_delay_ns;
-    pulses = 0;
-    check(period > 2.0 * osc_pulse_ns, "bench oscillator period longer than two pulses");
+    flips  = 0;
     #(osc_release_ns);
     while (osc_run && run == osc_release_count && !osc_stuck) begin
-      pulses++;
-      next = start + osc_release_ns + pulses * period;
+      flips++;
+      next = start + osc_release_ns + flips * period;
       #(next - $realtime);
-      if (osc_run && run == osc_release_count) begin
-        osc_out = 1'b1;
-        #(osc_pulse_ns);
-        osc_out = 1'b0;
-      end
+      if (osc_run && run == osc_release_count) osc_out = ~osc_out;
     end
   endtask
+
+  always @(negedge osc_run) osc_out = 1'b0;
 
   always @(posedge osc_run) begin
     osc_release_count++;
@@ -242,14 +239,6 @@ module ligaf_cal_tb;
     // FSEL 3 AS 300 HZ
     osc_k_ns = k_for_code(2'd2, 120.5);
     run_search(2'd3, "fsel 3");
-
-    // SHORT PULSES
-    osc_pulse_ns = 3000.0;
-    for (int pins = 0; pins < 3; pins++) begin
-      osc_k_ns = k_for_code(pins[1:0], 99.5);
-      run_search(pins[1:0], $sformatf("3 us pulses at fsel %0d", pins));
-    end
-    osc_pulse_ns = 10000.0;
 
     // FSEL CHANGE AFTER A SEARCH
     check(code != typical_of(2'd2), "calibrated code differs from typical before the fsel change");
