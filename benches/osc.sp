@@ -8,6 +8,7 @@ LIGAF replica oscillator, comparators and level shifters: start-up after osc_run
 .param iref=1n edge=100n trun=2m code=100
 .param rng0={fsel == 150 ? 1 : 0} rng1={fsel == 300 ? 1 : 0}
 .param tstop={trun + 9/(8*fsel)}
+.param maxstep=0.2u
 
 * SUPPLIES AND REFERENCE
 vavdd avdd 0 {vdd}
@@ -84,14 +85,16 @@ xligaf avdd dvdd 0 iref inp inn outp outn vcm code0 code1 code2 code3 code4 code
 .csparam tstop={tstop}
 .csparam trun={trun}
 .csparam fsel={fsel}
+.csparam maxstep={maxstep}
 
 .control
 set num_threads=1
-* Each flip holds the new bank in reset for under a microsecond, so the step
-* is held under 0.2 us.
+* The new bank's reset drains the overlap charge in under a microsecond after
+* each flip, so the step is held at 0.2 us or finer.
 save v(dvdd) v(osc_run) v(osc_out) v(xligaf.rampa) v(xligaf.rampb) v(xligaf.xosc.bot)
-+ v(xligaf.xosc.reseta) v(xligaf.xosc.resetb)
-tran 0.1u $&tstop 0 0.2u
++ v(xligaf.xosc.reseta) v(xligaf.xosc.resetb) v(xligaf.xosc.steera) v(xligaf.xosc.steerb)
+option trtol=1
+tran 0.1u $&tstop 0 $&maxstep
 
 * EDGES AFTER THE RAMP IS RELEASED
 * osc_out toggles once a ramp: it rises as bank A's ramps end and falls as bank
@@ -110,41 +113,55 @@ let ramp_a_over_b = (fall1 - rise1)/(rise2 - fall1)
 let f_osc_hz = 1/steady
 let fosc_over_fc = 1/(steady*fsel)
 
+* SWITCHING ORDER AT EACH FLIP
+* Flip 1 hands the ramp from bank A to B, flip 2 back to A. The overlap runs
+* from the new steering switch closing to the old one opening, and the hold
+* from there to the new bank's reset opening. The skew is the old bank's reset
+* closing after the new one opens.
+meas tran close_b1 when v(xligaf.xosc.steerb)=half rise=1 td=trun
+meas tran open_a1 when v(xligaf.xosc.steera)=half fall=1 td=trun
+meas tran release_b1 when v(xligaf.xosc.resetb)=half fall=1 td=trun
+meas tran reset_a1 when v(xligaf.xosc.reseta)=half rise=1 td=trun
+meas tran close_a2 when v(xligaf.xosc.steera)=half rise=1 td=trun
+meas tran open_b2 when v(xligaf.xosc.steerb)=half fall=1 td=trun
+meas tran release_a2 when v(xligaf.xosc.reseta)=half fall=2 td=trun
+meas tran reset_b2 when v(xligaf.xosc.resetb)=half rise=1 td=trun
+let overlap1_ns = 1e9*(open_a1 - close_b1)
+let overlap2_ns = 1e9*(open_b2 - close_a2)
+let hold1_us = 1e6*(release_b1 - open_a1)
+let hold2_us = 1e6*(release_a2 - open_b2)
+let skew1_ns = 1e9*(reset_a1 - release_b1)
+let skew2_ns = 1e9*(reset_b2 - release_a2)
+let order_ok = (overlap1_ns gt 0)*(overlap2_ns gt 0)*(hold1_us gt 0)*(hold2_us gt 0)*(skew1_ns ge 0)*(skew2_ns ge 0)
+
 * EACH RAMP'S START AGAINST ITS BANK'S RESET LEVEL
-* A bank's reset opens on a falling edge of its reset line. The level is the
-* voltage across the bank 1 us before that edge, and the start is the ramp's
-* straight line through 10 and 20 us after it, taken back to the edge. Ramp 1
-* is bank A's first ramp after the release, ramp 2 bank B's, ramp 3 bank A's
-* second.
+* The reset level is the voltage across the bank 1 us before the flip that
+* hands it the ramp, before any steering switch moves. The start is the
+* voltage across it as its reset line falls through a tenth of dvdd, when the
+* switch is off. Ramp 1 is bank A's first after the release, ramp 2 bank B's,
+* ramp 3 bank A's second.
 let across_a = v(xligaf.rampa) - v(xligaf.xosc.bot)
 let across_b = v(xligaf.rampb) - v(xligaf.xosc.bot)
+let low = v(dvdd)[0]/10
 let early = trun - 1u
-meas tran open1 when v(xligaf.xosc.reseta)=half fall=1 td=early
-meas tran open2 when v(xligaf.xosc.resetb)=half fall=1 td=early
-meas tran open3 when v(xligaf.xosc.reseta)=half fall=2 td=early
-let before1 = open1 - 1u
-let before2 = open2 - 1u
-let before3 = open3 - 1u
-let near1 = open1 + 10u
-let near2 = open2 + 10u
-let near3 = open3 + 10u
-let far1 = open1 + 20u
-let far2 = open2 + 20u
-let far3 = open3 + 20u
+let before1 = released - 1u
+let before2 = rise1 - 1u
+let before3 = fall1 - 1u
+meas tran open1 when v(xligaf.xosc.reseta)=low fall=1 td=early
+meas tran open2 when v(xligaf.xosc.resetb)=low fall=1 td=early
+meas tran open3 when v(xligaf.xosc.reseta)=low fall=2 td=early
 meas tran held1 find across_a at=before1
 meas tran held2 find across_b at=before2
 meas tran held3 find across_a at=before3
-meas tran v_near1 find across_a at=near1
-meas tran v_near2 find across_b at=near2
-meas tran v_near3 find across_a at=near3
-meas tran v_far1 find across_a at=far1
-meas tran v_far2 find across_b at=far2
-meas tran v_far3 find across_a at=far3
-let start1_mv = 1e3*(2*v_near1 - v_far1 - held1)
-let start2_mv = 1e3*(2*v_near2 - v_far2 - held2)
-let start3_mv = 1e3*(2*v_near3 - v_far3 - held3)
+meas tran begin1 find across_a at=open1
+meas tran begin2 find across_b at=open2
+meas tran begin3 find across_a at=open3
+let start1_mv = 1e3*(begin1 - held1)
+let start2_mv = 1e3*(begin2 - held2)
+let start3_mv = 1e3*(begin3 - held3)
 let start_max_mv = max(abs(start1_mv), max(abs(start2_mv), abs(start3_mv)))
 print steady start_periods ramp_a_over_b f_osc_hz fosc_over_fc
+print overlap1_ns overlap2_ns hold1_us hold2_us skew1_ns skew2_ns order_ok
 print held1 held2 held3 start1_mv start2_mv start3_mv start_max_mv
 .endc
 

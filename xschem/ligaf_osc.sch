@@ -168,13 +168,13 @@ C {gnd.sym} -1280 -1010 0 0 {name=l142 lab=vss global=false}
 C {lab_pin.sym} -1280 -1160 0 1 {name=l143 sig_type=std_logic lab=dvdd}
 C {lab_pin.sym} -1280 -1040 0 1 {name=l144 sig_type=std_logic lab=vss}
 C {lab_wire.sym} -1240 -1100 0 0 {name=l145 sig_type=std_logic lab=d1}
-C {sky130_fd_pr/pfet_01v8.sym} -1150 -1160 0 0 {name=MD3P text_size_7=0 text_size_5=0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=0.42 L=10 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -1150 -1160 0 0 {name=MD3P text_size_7=0 text_size_5=0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=0.42 L=3.5 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -1150 -1040 0 0 {name=MD3N text_size_8=0 text_size_5=0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=0.42 L=20 model=nfet_01v8_lvt spiceprefix=X}
 C {vdd.sym} -1130 -1190 0 0 {name=l146 lab=dvdd global=false}
 C {gnd.sym} -1130 -1010 0 0 {name=l147 lab=vss global=false}
 C {lab_pin.sym} -1130 -1160 0 1 {name=l148 sig_type=std_logic lab=dvdd}
 C {lab_pin.sym} -1130 -1040 0 1 {name=l149 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -1070 -1070 0 0 {name=CD3 text_size_2=0 text_size_5=0 text_size_6=0 model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -1070 -1070 0 0 {name=CD3 text_size_2=0 text_size_5=0 text_size_6=0 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {gnd.sym} -1070 -1040 0 0 {name=l150 lab=vss global=false}
 C {sky130_fd_pr/pfet_01v8.sym} -950 -1160 0 0 {name=MD4P text_size_7=0 text_size_5=0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=0.42 L=0.5 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -950 -1040 0 0 {name=MD4N text_size_8=0 text_size_5=0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=0.42 L=1 model=nfet_01v8_lvt spiceprefix=X}
