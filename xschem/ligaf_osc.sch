@@ -27,10 +27,11 @@ which toggles once a ramp} -460 -1650 0 0 0.22 0.22 {layer=8}
 T {MD1P, MD1N, CD1: about 40 to 150 ns from
 q to d1, long devices into 0.2 pF; the
 steering switches overlap for this time} -1640 -1340 0 0 0.22 0.22 {layer=8}
-T {MD3P, MD3N, CD3: about 0.2 to 0.7 us
+T {MD3P, MD3N, CD3: about 0.3 to 1 us
 from d1 to d2; the new bank's reset holds it
 this long after the old steering switch opens,
-while the charge of the overlap drains} -1160 -1340 0 0 0.22 0.22 {layer=8}
+while the charge of the overlap drains;
+MD3P shorter so both edges take as long} -1160 -1340 0 0 0.22 0.22 {layer=8}
 T {MD2, MD4 to MD6: sharpen
 the slow edges} -780 -1340 0 0 0.22 0.22 {layer=8}
 T {steera = NAND(q, d1), steerb = NAND(qb, d1b): the new side closes at once, the old opens at d1
