@@ -90,7 +90,9 @@ xligaf avdd dvdd 0 iref inp inn outp outn vcm code0 code1 code2 code3 code4 code
 .control
 set num_threads=1
 * The new bank's reset drains the overlap charge in under a microsecond after
-* each flip, so the step is held at 0.2 us or finer.
+* each flip, so the step is held at 0.2 us or finer. A tighter truncation
+* tolerance places points on the nanosecond edges of the sequencer, which the
+* order and ramp start measures need.
 save v(dvdd) v(osc_run) v(osc_out) v(xligaf.rampa) v(xligaf.rampb) v(xligaf.xosc.bot)
 + v(xligaf.xosc.reseta) v(xligaf.xosc.resetb) v(xligaf.xosc.steera) v(xligaf.xosc.steerb)
 option trtol=1

@@ -302,6 +302,7 @@ def oscillator_events(simulator, trial, straight_ramp):
     simulator.reset()
     step = straight_ramp / EVENT_STEPS
     stop = calibrate.RELEASE_S + 3.3 * straight_ramp
+    simulator.command(f"option trtol={calibrate.TRUNCATION_TOLERANCE}")
     simulator.command(f"tran {step:g} {stop:g} 0 {step:g}")
     wave = simulator.vectors(FLIP, SUPPLY, DECISION)
     t, output, decision = wave["time"], wave[FLIP], wave[DECISION]

@@ -14,6 +14,7 @@ RELEASE_S = 10e-6        # osc_run rises here; the operating point is the settle
 OSC_OVER_FC = 7          # low end of f_osc / fc over corners and iref, sizes the first trial
 STEADY_COUNT = 2         # steady periods after the first
 STEPS_PER_PERIOD = 400   # maximum step, a fraction of the expected period
+TRUNCATION_TOLERANCE = 1  # ngspice trtol for the oscillator's transients
 
 
 def osc_run_source():
@@ -73,6 +74,10 @@ def _run_trial(simulator, trial, estimate, stop, step):
     simulator.alter("en", 1)
     simulator.alter("run", 1)
     simulator.reset()
+    # Each flip moves the DAC copies' drains by the threshold in nanoseconds.
+    # At the default truncation tolerance the search's step resolves that
+    # differently and the period moved 0.8% against a step four times finer.
+    simulator.command(f"option trtol={TRUNCATION_TOLERANCE}")
     simulator.command(f"tran {step:g} {stop:g} 0 {step:g}")
 
     # osc_out is a level that toggles once a ramp, so no sample can miss a
