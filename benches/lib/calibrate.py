@@ -15,6 +15,7 @@ OSC_OVER_FC = 7          # low end of f_osc / fc over corners and iref, sizes th
 STEADY_COUNT = 2         # steady periods after the first
 STEPS_PER_PERIOD = 400   # maximum step, a fraction of the expected period
 TRUNCATION_TOLERANCE = 1  # ngspice trtol for the oscillator's transients
+LONGEST_STEP_S = 2e-6    # cap on the step at STEPS_PER_PERIOD, scaled for finer runs
 
 
 def osc_run_source():
@@ -61,8 +62,11 @@ def oscillator_periods(simulator, fsel, trial, expected=None, steps=STEPS_PER_PE
     """
     estimate = expected or expected_period(fsel, trial)
     span = (STEADY_COUNT + 1.5) * estimate
+    # The flips and the comparator take microseconds whatever the period, so
+    # the longest periods (50 Hz) get a shorter step than their share.
+    step = min(estimate, STEPS_PER_PERIOD * LONGEST_STEP_S) / steps
     for attempt in range(3):
-        found = _run_trial(simulator, trial, estimate, RELEASE_S + span, estimate / steps)
+        found = _run_trial(simulator, trial, estimate, RELEASE_S + span, step)
         if found != "short":
             return found
         span *= 2

@@ -22,8 +22,9 @@ Fix
 ---
 
 The hold stage has a pfet of L = 3.5 um, so that both directions take about
-the same time, and CD3 grows from 15 x 15 to 30 x 30 um. The hold is now
-0.48 and 0.28 us at ff (1.0 and 0.7 us at ss), five to twelve time constants
-of the reset. The time is outside the ramp and enters every period, about
+the same time, and CD3 grows from 15 x 15 to 30 x 30 um. The hold on the two
+flips is now 0.48 and 0.28 us at ff, 0.60 and 0.41 us at tt, and 0.88 and
+0.75 us at ss (runs osc_trtol_ff and osc_ttss), four to eleven time constants
+of the reset, and every ramp starts within 0.09 mV of its bank's reset level. The time is outside the ramp and enters every period, about
 0.1% of T at 150 Hz, and the model takes it with the rest of reset_s from the
 transistor oscillator.
