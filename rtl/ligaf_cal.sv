@@ -17,15 +17,15 @@ module ligaf_cal (
 
   // SETTINGS
   // model/search.py reads these lines, so keep each one as NAME = VALUE;
-  // Typical codes and targets are from `make targets` (benches/targets.py at tt,
-  // s1 extracted, the rest schematic, 2026-12-25): codes 90.34, 99.59 and
-  // 103.57, targets 188.27, 187.65 and 188.67 cycles.
-  localparam logic [7:0] TYPICAL_CODE_50  = 8'd90;
+  // Typical codes and targets are from the targets bench at tt with two ramps
+  // in alternation (s1 extracted, the rest schematic, run targets_tt): codes
+  // 91.06, 100.42 and 104.45, targets 187.11, 186.75 and 188.03 cycles.
+  localparam logic [7:0] TYPICAL_CODE_50  = 8'd91;
   localparam logic [7:0] TYPICAL_CODE_150 = 8'd100;
   localparam logic [7:0] TYPICAL_CODE_300 = 8'd104;
-  localparam int TARGET_CYCLES_50  = 188;
-  localparam int TARGET_CYCLES_150 = 188;
-  localparam int TARGET_CYCLES_300 = 189;
+  localparam int TARGET_CYCLES_50  = 187;
+  localparam int TARGET_CYCLES_150 = 187;
+  localparam int TARGET_CYCLES_300 = 188;
   localparam int EDGES_50  = 3;
   localparam int EDGES_150 = 9;
   localparam int EDGES_300 = 18;
