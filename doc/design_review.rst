@@ -7,7 +7,8 @@ into the design and the test or run that covers it. Findings R1 to R10 are from
 the first review of the architecture. C1 to C3 are from a second reading of the
 plan and the specification. D1 to D5 are from a review of the first whole
 circuit, read as netlists and waveforms, and E1, E2, E4 and E5 from a review
-of the plan for corners, layout, model and logic.
+of the plan for corners, layout, model and logic. F1 is from the review of the
+plan for the next release, whose two ramps in alternation are built.
 
 .. list-table::
    :header-rows: 1
@@ -63,7 +64,8 @@ of the plan for corners, layout, model and logic.
        ten, and the code runs to 255.
      - medium
      - Divide-by-two flop on osc_out cleared by osc_run, two synchroniser
-       flops, both edges counted.
+       flops, both edges counted. With two ramps in alternation osc_out is
+       the latch itself and toggles once a ramp, so the flop is gone.
      - logic bench with 3 us pulses, whole_step
    * - R8
      - A stuck oscillator keeps every bit and ends at code 255 with cal_done.
@@ -171,9 +173,10 @@ of the plan for corners, layout, model and logic.
      - model_fc cannot catch a slip in a block that the model measures,
        since the model reads the patched netlist too.
      - medium
-     - The planted fault leaves one 1.82 pF unit out of C_osc. Under it
-       (signoff sim calibrated at tt, 150 Hz, two samples, on a patched copy)
-       fc_cal misses at -17.3 and -17.9%, while model_fc stays met at +0.3%.
+     - The planted fault leaves one 1.82 pF unit out of C_osc, and with two
+       banks one out of each. On the single-bank oscillator (signoff sim
+       calibrated at tt, 150 Hz, two samples, on a patched copy) fc_cal
+       missed at -17.3 and -17.9%, while model_fc stayed met at +0.3%.
      - the fault osc_unit_left_out
    * - E4
      - 30-sample records at tt and ff alone would hide a fix that moves ss.
@@ -187,3 +190,15 @@ of the plan for corners, layout, model and logic.
      - The two junctions sit in ligaf_filter (and in the benches that place
        s1 alone) with the drawn wells' area (136 um2) and perimeter (47.2 um).
      - LVS of ligaf_s1, signoff/ligaf_s1.toml
+   * - F1
+     - With both steering switches closed at a flip, the old bank at the
+       threshold and the new one at zero share charge through them, so every
+       ramp but the first starts 3.3 mV (ff) to 6.4 mV (ss) high, 1.6 to 3.2%
+       of the threshold.
+     - high
+     - One sequencer on dvdd: the new bank's steering switch closes while its
+       reset holds it, the old steering switch opens, then the new bank's
+       reset opens as the old one closes. The hold lasts 0.3 to 0.9 us, so
+       the overlap's charge drains first. Each ramp starts within 0.09 mV of
+       its bank's reset level at tt, ss and ff.
+     - osc bench, rows osc_ramp_start (0.2 mV) and osc_order
