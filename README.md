@@ -22,9 +22,12 @@ powered down and the filter keeps the code.
                        v      \
   inp/inn --->[ligaf_s1 Q=2.94]--->[ligaf_s2 Q=0.705]---> outp/outn (1 pF gate load a side)
               [ligaf_cmfb]         [ligaf_cmfb]
-                                   [ligaf_osc] -> [ligaf_comp] -> [ligaf_lvlup] -> osc_out
-  osc_run ------------------------------^                                          |
-  clk, rst_n, cal_en, fsel[1:0] --> [ligaf_cal, dvdd] <----------------------------+
+                                   [ligaf_osc] -> [ligaf_comp] -> [ligaf_lvlup] x 2, one a bank
+  osc_run ------------------------------^  latch <----------------------------'
+                                            |
+                                            +--> osc_out, toggles once a ramp --+
+                                                                                |
+  clk, rst_n, cal_en, fsel[1:0] --> [ligaf_cal, dvdd] <-------------------------+
                                      code, trial, rng, osc_en, osc_run, cal_done, cal_err
 ```
 
