@@ -35,3 +35,8 @@ skew between the two resets, and prints order_ok. The transient runs at
 trtol = 1, which puts points on every edge of the sequencer. With both
 changes the three starts lie within 0.09 mV at tt, ss and ff, and the order
 holds at both flips (runs osc_trtol_ff and osc_ttss).
+
+The bench's period is converged at its step. At tt, 150 Hz the steady period
+reads 635.19 us at a maximum step of 0.2 us and 635.27 us at 0.05 us
+(``--at maxstep=0.05u``, runs osc_ttss and osc_tt_fine), 0.011% apart, and
+the starts and the order hold at both steps.
