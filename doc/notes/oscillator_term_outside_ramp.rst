@@ -1,0 +1,52 @@
+Oscillator term outside the ramp with two banks
+===============================================
+
+The two banks in alternation were meant to take the reset and the recovery of
+bot and vth out of the period. The new bank's hold after a flip is now the
+only time outside the ramp, 0.3 to 0.9 us or about 0.1% of T at 150 Hz. The
+model's reset term did not fall with it.
+
+Measured
+--------
+
+Nominal calibrated runs with the two-bank oscillator (runs
+calibrated_tt_150 and calibrated_fs_50):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, setting
+     - iref
+     - term_reset
+     - fc_err_pct
+   * - tt, 150 Hz
+     - 0.75 / 1.0 / 1.25 nA
+     - 4.36 / 3.24 / 2.59%
+     - -1.15 to -0.04%
+   * - fs, 50 Hz
+     - 0.75 / 1.0 nA
+     - 9.59 / 6.51%
+     - +6.80 / +3.93%
+
+With one bank the same term read 4.6% at tt and 9.1% at fs (50 Hz, 0.75 nA).
+
+Cause
+-----
+
+Not found yet. The term is the period less the straight ramp C V / I and the
+comparator delay, so it holds every error of the block runs' C_osc, threshold
+and copy current as well as the time outside the ramp. At tt it scales as
+1/I_osc (the term times iref is 3.27, 3.24 and 3.24), which a constant
+current of about 0.1 nA lost from the ramp, or a copy current read that much
+high in the operating point, would give. The first is a leak from the ramp or
+feed node, and the second a bias difference between the held ramp of the
+operating point and the moving ramp. A fixed time per period would instead
+grow with iref.
+
+Fix
+---
+
+None yet. The hold has no share in it, and neither did the single-bank reset
+to the extent that the architecture assumed. The term still tracks the
+corners, so the replica against the filter stays as in the first release
+(fs, 50 Hz, 0.75 nA at +6.8% against +6.2%).
