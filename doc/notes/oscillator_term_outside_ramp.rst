@@ -24,9 +24,9 @@ calibrated_tt_150 and calibrated_fs_50):
      - 4.36 / 3.24 / 2.59%
      - -1.15 to -0.04%
    * - fs, 50 Hz
-     - 0.75 / 1.0 nA
-     - 9.59 / 6.51%
-     - +6.80 / +3.93%
+     - 0.75 / 1.0 / 1.25 nA
+     - 9.59 / 6.51 / 4.76%
+     - +6.80 / +3.94 / +2.20%
 
 With one bank the same term read 4.6% at tt and 9.1% at fs (50 Hz, 0.75 nA).
 
@@ -36,7 +36,8 @@ Cause
 Not found yet. The term is the period less the straight ramp C V / I and the
 comparator delay, so it holds every error of the block runs' C_osc, threshold
 and copy current as well as the time outside the ramp. At tt it scales as
-1/I_osc (the term times iref is 3.27, 3.24 and 3.24), which a constant
+1/I_osc (the term times iref is 3.27, 3.24 and 3.24, and at fs 7.2, 6.5 and
+6.0), which a constant
 current of about 0.1 nA lost from the ramp, or a copy current read that much
 high in the operating point, would give. The first is a leak from the ramp or
 feed node, and the second a bias difference between the held ramp of the
