@@ -173,10 +173,11 @@ plan for the next release, whose two ramps in alternation are built.
      - model_fc cannot catch a slip in a block that the model measures,
        since the model reads the patched netlist too.
      - medium
-     - The planted fault leaves one 1.82 pF unit out of C_osc, and with two
-       banks one out of each. On the single-bank oscillator (signoff sim
-       calibrated at tt, 150 Hz, two samples, on a patched copy) fc_cal
-       missed at -17.3 and -17.9%, while model_fc stayed met at +0.3%.
+     - The planted fault leaves one 1.82 pF unit out of each bank of C_osc.
+       Under it (signoff sim calibrated at tt, 150 Hz, nominal, on a patched
+       copy, run fault_osc_unit_tt) the cutoff after calibration reads -17.8
+       to -17.9% at the three reference currents, while model_fc stays met
+       at -0.08%.
      - the fault osc_unit_left_out
    * - E4
      - 30-sample records at tt and ff alone would hide a fix that moves ss.
