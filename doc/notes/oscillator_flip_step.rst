@@ -20,6 +20,11 @@ Fix
 
 The oscillator's transients in the search and in the block runs that feed the
 model use trtol = 1 (TRUNCATION_TOLERANCE in benches/lib/calibrate.py), as
-the osc bench does. period_step at tt then gives 0.20% (50 Hz), 0.11%
-(150 Hz) and 0.003% (300 Hz) (runs period_step_150_trtol and
-period_step_50_300_trtol).
+the osc bench does. That brought 150 Hz to 0.11%, but 50 Hz, whose step of
+4.8 us is three times that of 150 Hz, read 0.199%. The flips and the
+comparator take the same microseconds at every setting, so the search's step
+is also capped at 2 us (LONGEST_STEP_S, scaled with the number of steps for
+the finer run). period_step at tt then gives 0.011% (50 Hz), 0.005%
+(150 Hz) and 0.003% (300 Hz) (runs period_step_50_cap and
+period_step_150_300_cap). The cap lengthens only the 50 Hz runs of the
+transistor search, by about 2.4 times.
