@@ -26,5 +26,5 @@ comparator take the same microseconds at every setting, so the search's step
 is also capped at 2 us (LONGEST_STEP_S, scaled with the number of steps for
 the finer run). period_step at tt then gives 0.011% (50 Hz), 0.005%
 (150 Hz) and 0.003% (300 Hz) (runs period_step_50_cap and
-period_step_150_300_cap). The cap lengthens only the 50 Hz runs of the
+period_step_150_300_cap). The cap lengthens mainly the 50 Hz runs of the
 transistor search, by about 2.4 times.
