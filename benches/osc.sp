@@ -119,7 +119,9 @@ let fosc_over_fc = 1/(steady*fsel)
 * Flip 1 hands the ramp from bank A to B, flip 2 back to A. The overlap runs
 * from the new steering switch closing to the old one opening, and the hold
 * from there to the new bank's reset opening. The skew is the old bank's reset
-* closing after the new one opens.
+* closing after the new one opens. The two resets are driven from the two
+* sides of one inverter, so either may lead by a gate delay; 20 ns is a third
+* of the reset's time constant.
 meas tran close_b1 when v(xligaf.xosc.steerb)=half rise=1 td=trun
 meas tran open_a1 when v(xligaf.xosc.steera)=half fall=1 td=trun
 meas tran release_b1 when v(xligaf.xosc.resetb)=half fall=1 td=trun
@@ -134,7 +136,7 @@ let hold1_us = 1e6*(release_b1 - open_a1)
 let hold2_us = 1e6*(release_a2 - open_b2)
 let skew1_ns = 1e9*(reset_a1 - release_b1)
 let skew2_ns = 1e9*(reset_b2 - release_a2)
-let order_ok = (overlap1_ns gt 0)*(overlap2_ns gt 0)*(hold1_us gt 0)*(hold2_us gt 0)*(skew1_ns ge 0)*(skew2_ns ge 0)
+let order_ok = (overlap1_ns gt 0)*(overlap2_ns gt 0)*(hold1_us gt 0)*(hold2_us gt 0)*(abs(skew1_ns) lt 20)*(abs(skew2_ns) lt 20)
 
 * EACH RAMP'S START AGAINST ITS BANK'S RESET LEVEL
 * The reset level is the voltage across the bank 1 us before the flip that
