@@ -44,6 +44,43 @@ feed node, and the second a bias difference between the held ramp of the
 operating point and the moving ramp. A fixed time per period would instead
 grow with iref.
 
+The ramp is not straight. At ff, 150 Hz, code 100 (osc bench, run
+osc_dbg_ff) the slope across bank B after a flip reads:
+
+.. list-table::
+   :header-rows: 1
+
+   * - After the flip
+     - Across
+     - Slope
+     - feed
+   * - 5 us
+     - 3.5 mV
+     - 0.497 mV/us
+     - 0.252 V
+   * - 20 us
+     - 10.5 mV
+     - 0.442 mV/us
+     - 0.248 V
+   * - 100 us
+     - 44.8 mV
+     - 0.422 mV/us
+     - 0.267 V
+   * - 300 us
+     - 127.8 mV
+     - 0.410 mV/us
+     - 0.347 V
+   * - 560 us
+     - 233.5 mV
+     - 0.406 mV/us
+     - 0.453 V
+
+The fall in the first 100 us comes at an almost constant feed, so it is a
+recovery after the flip (bot falls back by 15 mV in that time, which accounts
+for about a third of it). The rest follows feed, which is the copies' drain,
+and points at their drain conductance. The block runs read the copy current
+with the ramp held at bot, so both parts land in the reset term.
+
 Fix
 ---
 
