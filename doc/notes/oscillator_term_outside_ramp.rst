@@ -45,7 +45,8 @@ operating point and the moving ramp. A fixed time per period would instead
 grow with iref.
 
 The ramp is not straight. At ff, 150 Hz, code 100 (osc bench, run
-osc_dbg_ff) the slope across bank B after a flip reads:
+osc_dbg_ff, first cut with the shorter hold) the slope across bank B after a
+flip reads:
 
 .. list-table::
    :header-rows: 1
