@@ -34,7 +34,11 @@ overlap of the steering switches, the hold of the new bank in reset and the
 skew between the two resets, and prints order_ok. The transient runs at
 trtol = 1, which puts points on every edge of the sequencer. With both
 changes the three starts lie within 0.09 mV at tt, ss and ff, and the order
-holds at both flips (runs osc_trtol_ff and osc_ttss).
+holds at both flips (runs osc_trtol_ff and osc_ttss). At the crossings the
+largest start is -0.156 mV (ff, 0.9 V, 70 C, dvdd 1.6 V), -0.111 mV at sf and
+0.084 mV at fs (run osc_crossings). What remains is mostly the reset's
+channel charge as it opens, about 0.1 mV on 10 pF by hand, which every ramp
+gets alike, the first included.
 
 The bench's period is converged at its step. At tt, 150 Hz the steady period
 reads 635.19 us at a maximum step of 0.2 us and 635.27 us at 0.05 us
