@@ -20,8 +20,10 @@ class Oscillator(NamedTuple):
     Each ramp starts from zero across its bank as that bank's reset opens and
     crosses the threshold after C V / I. delay_s runs from the comparator's
     decision to the flip of osc_out, and reset_s holds what else a period
-    takes: the new bank's hold after each flip, the comparator's input load
-    growing near the threshold, and the mean of the two comparators' offsets.
+    takes: the new bank's hold after each flip, the copy current's recovery
+    after a flip and its fall as the ramp lifts the copies' drains, the
+    comparator's input load growing near the threshold, and the mean of the
+    two comparators' offsets.
     """
     dac: Dac
     c_osc: float       # F, capacitors and device loads on the ramp
