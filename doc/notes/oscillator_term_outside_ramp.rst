@@ -10,7 +10,7 @@ Measured
 --------
 
 Nominal calibrated runs with the two-bank oscillator (runs
-calibrated_tt_150 and calibrated_fs_50):
+calibrated_tt_150, calibrated_ssff_150 and calibrated_fs_50):
 
 .. list-table::
    :header-rows: 1
@@ -23,6 +23,14 @@ calibrated_tt_150 and calibrated_fs_50):
      - 0.75 / 1.0 / 1.25 nA
      - 4.36 / 3.24 / 2.59%
      - -1.15 to -0.04%
+   * - ss, 150 Hz
+     - 0.75 / 1.0 / 1.25 nA
+     - 4.18 / 3.13 / 2.55%
+     - -1.44 / -2.20 / -2.31%
+   * - ff, 150 Hz
+     - 0.75 / 1.0 / 1.25 nA
+     - 6.31 / 4.88 / 4.13%
+     - +2.47 / +1.64 / +1.38%
    * - fs, 50 Hz
      - 0.75 / 1.0 / 1.25 nA
      - 9.59 / 6.51 / 4.76%
