@@ -1,4 +1,4 @@
-LIGAF replica oscillator, comparator and level shifter: start-up after osc_run and steady period
+LIGAF replica oscillator, comparators and level shifters: start-up after osc_run, steady period, ramp starts
 
 .include $ROOT/spice/ligaf_filter.spice
 .include $ROOT/spice/ligaf.spice
@@ -8,6 +8,7 @@ LIGAF replica oscillator, comparator and level shifter: start-up after osc_run a
 .param iref=1n edge=100n trun=2m code=100
 .param rng0={fsel == 150 ? 1 : 0} rng1={fsel == 300 ? 1 : 0}
 .param tstop={trun + 9/(8*fsel)}
+.param maxstep=0.2u
 
 * SUPPLIES AND REFERENCE
 vavdd avdd 0 {vdd}
@@ -80,25 +81,92 @@ coutn outn 0 1p
 xligaf avdd dvdd 0 iref inp inn outp outn vcm code0 code1 code2 code3 code4 code5 code6 code7
 + trial0 trial1 trial2 trial3 trial4 trial5 trial6 trial7 rng0 rng1 osc_en osc_run osc_out ligaf
 
-* The reset lasts about a microsecond, so the step is held under 0.2 us.
-.tran 0.1u {tstop} 0 0.2u
-.save v(osc_run) v(osc_out)
+* the control section reads these as vectors
+.csparam tstop={tstop}
+.csparam trun={trun}
+.csparam fsel={fsel}
+.csparam maxstep={maxstep}
+
+.control
+set num_threads=1
+* The new bank's reset drains the overlap charge in under a microsecond after
+* each flip, so the step is held at 0.2 us or finer. A tighter truncation
+* tolerance places points on the nanosecond edges of the sequencer, which the
+* order and ramp start measures need.
+save v(dvdd) v(osc_run) v(osc_out) v(xligaf.rampa) v(xligaf.rampb) v(xligaf.xosc.bot)
++ v(xligaf.xosc.reseta) v(xligaf.xosc.resetb) v(xligaf.xosc.steera) v(xligaf.xosc.steerb)
+option trtol=1
+tran 0.1u $&tstop 0 $&maxstep
 
 * EDGES AFTER THE RAMP IS RELEASED
-* Counting starts at trun, so edges that osc_out may give while the threshold
-* cells come up under a held ramp are not counted.
-.meas tran released when v(osc_run)={dvdd/2} rise=1
-.meas tran rise1 when v(osc_out)={dvdd/2} rise=1 td={trun}
-.meas tran rise2 when v(osc_out)={dvdd/2} rise=2 td={trun}
-.meas tran rise8 when v(osc_out)={dvdd/2} rise=8 td={trun}
-.meas tran fall2 when v(osc_out)={dvdd/2} fall=2 td={trun}
+* osc_out toggles once a ramp: it rises as bank A's ramps end and falls as bank
+* B's end. Counting starts at the release, so nothing before it is counted.
+let half = v(dvdd)[0]/2
+meas tran released when v(osc_run)=half rise=1
+meas tran rise1 when v(osc_out)=half rise=1 td=trun
+meas tran fall1 when v(osc_out)=half fall=1 td=trun
+meas tran rise2 when v(osc_out)=half rise=2 td=trun
+meas tran rise4 when v(osc_out)=half rise=4 td=trun
 
 * FIGURES
-.meas tran steady param='(rise8 - rise2)/6'
-.meas tran start_periods param='(rise1 - released)/steady'
-.meas tran first_over_steady param='(rise1 - released)/steady'
-.meas tran f_osc_hz param='1/steady'
-.meas tran fosc_over_fc param='1/(steady*fsel)'
-.meas tran pulse_us param='1e6*(fall2 - rise2)'
+let steady = (rise4 - rise1)/6
+let start_periods = (rise1 - released)/steady
+let ramp_a_over_b = (fall1 - rise1)/(rise2 - fall1)
+let f_osc_hz = 1/steady
+let fosc_over_fc = 1/(steady*fsel)
+
+* SWITCHING ORDER AT EACH FLIP
+* Flip 1 hands the ramp from bank A to B, flip 2 back to A. The overlap runs
+* from the new steering switch closing to the old one opening, and the hold
+* from there to the new bank's reset opening. The skew is the old bank's reset
+* closing after the new one opens. The two resets are driven from the two
+* sides of one inverter, so either may lead by a gate delay; 20 ns is a third
+* of the reset's time constant.
+meas tran close_b1 when v(xligaf.xosc.steerb)=half rise=1 td=trun
+meas tran open_a1 when v(xligaf.xosc.steera)=half fall=1 td=trun
+meas tran release_b1 when v(xligaf.xosc.resetb)=half fall=1 td=trun
+meas tran reset_a1 when v(xligaf.xosc.reseta)=half rise=1 td=trun
+meas tran close_a2 when v(xligaf.xosc.steera)=half rise=1 td=trun
+meas tran open_b2 when v(xligaf.xosc.steerb)=half fall=1 td=trun
+meas tran release_a2 when v(xligaf.xosc.reseta)=half fall=2 td=trun
+meas tran reset_b2 when v(xligaf.xosc.resetb)=half rise=1 td=trun
+let overlap1_ns = 1e9*(open_a1 - close_b1)
+let overlap2_ns = 1e9*(open_b2 - close_a2)
+let hold1_us = 1e6*(release_b1 - open_a1)
+let hold2_us = 1e6*(release_a2 - open_b2)
+let skew1_ns = 1e9*(reset_a1 - release_b1)
+let skew2_ns = 1e9*(reset_b2 - release_a2)
+let order_ok = (overlap1_ns gt 0)*(overlap2_ns gt 0)*(hold1_us gt 0)*(hold2_us gt 0)*(abs(skew1_ns) lt 20)*(abs(skew2_ns) lt 20)
+
+* EACH RAMP'S START AGAINST ITS BANK'S RESET LEVEL
+* The reset level is the voltage across the bank 1 us before the flip that
+* hands it the ramp, before any steering switch moves. The start is the
+* voltage across it as its reset line falls through a tenth of dvdd, when the
+* switch is off. Ramp 1 is bank A's first after the release, ramp 2 bank B's,
+* ramp 3 bank A's second.
+let across_a = v(xligaf.rampa) - v(xligaf.xosc.bot)
+let across_b = v(xligaf.rampb) - v(xligaf.xosc.bot)
+let low = v(dvdd)[0]/10
+let early = trun - 1u
+let before1 = released - 1u
+let before2 = rise1 - 1u
+let before3 = fall1 - 1u
+meas tran open1 when v(xligaf.xosc.reseta)=low fall=1 td=early
+meas tran open2 when v(xligaf.xosc.resetb)=low fall=1 td=early
+meas tran open3 when v(xligaf.xosc.reseta)=low fall=2 td=early
+meas tran held1 find across_a at=before1
+meas tran held2 find across_b at=before2
+meas tran held3 find across_a at=before3
+meas tran begin1 find across_a at=open1
+meas tran begin2 find across_b at=open2
+meas tran begin3 find across_a at=open3
+let start1_mv = 1e3*(begin1 - held1)
+let start2_mv = 1e3*(begin2 - held2)
+let start3_mv = 1e3*(begin3 - held3)
+let start_max_mv = max(abs(start1_mv), max(abs(start2_mv), abs(start3_mv)))
+print steady start_periods ramp_a_over_b f_osc_hz fosc_over_fc
+print overlap1_ns overlap2_ns hold1_us hold2_us skew1_ns skew2_ns order_ok
+print held1 held2 held3 start1_mv start2_mv start3_mv start_max_mv
+.endc
 
 .end

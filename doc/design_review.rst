@@ -65,7 +65,8 @@ lines, the ripple centred, every leaf drawn).
        ten, and the code runs to 255.
      - medium
      - Divide-by-two flop on osc_out cleared by osc_run, two synchroniser
-       flops, both edges counted.
+       flops, both edges counted. With two ramps in alternation osc_out is
+       the latch itself and toggles once a ramp, so the flop is gone.
      - logic bench with 3 us pulses, whole_step
    * - R8
      - A stuck oscillator keeps every bit and ends at code 255 with cal_done.
@@ -173,9 +174,11 @@ lines, the ripple centred, every leaf drawn).
      - model_fc cannot catch a slip in a block that the model measures,
        since the model reads the patched netlist too.
      - medium
-     - The planted fault leaves one 1.82 pF unit out of C_osc. Under it
-       (signoff sim calibrated at tt, 150 Hz, two samples, on a patched copy)
-       fc_cal misses at -17.3 and -17.9%, while model_fc stays met at +0.3%.
+     - The planted fault leaves one 1.82 pF unit out of each bank of C_osc.
+       Under it (signoff sim calibrated at tt, 150 Hz, nominal, on a patched
+       copy, run fault_osc_unit_tt) the cutoff after calibration reads -17.8
+       to -17.9% at the three reference currents, while model_fc stays met
+       at -0.08%.
      - the fault osc_unit_left_out
    * - E4
      - 30-sample records at tt and ff alone would hide a fix that moves ss.
@@ -190,15 +193,17 @@ lines, the ripple centred, every leaf drawn).
        s1 alone) with the drawn wells' area (136 um2) and perimeter (47.2 um).
      - LVS of ligaf_s1, signoff/ligaf_s1.toml
    * - F1
-     - Make-before-break steering lets the banks equalise through both
-       switches (tau 15 to 30 ns), so the new bank starts 3.3 mV (ff) to
-       6.4 mV (ss) above zero, 1.6 to 3.2% of the threshold, and only the
-       first ramp after osc_run starts clean.
+     - With both steering switches closed at a flip, the old bank at the
+       threshold and the new one at zero share charge through them, so every
+       ramp but the first starts 3.3 mV (ff) to 6.4 mV (ss) high, 1.6 to 3.2%
+       of the threshold.
      - high
-     - A fixed order on one dvdd sequencer: the new bank's steering switch
-       closes while its reset holds it, the old bank's steering switch
-       opens, then the new bank's reset opens and the old one's closes.
-     - osc bench, each ramp's start against its bank's reset level at ss and ff
+     - One sequencer on dvdd: the new bank's steering switch closes while its
+       reset holds it, the old steering switch opens, then the new bank's
+       reset opens as the old one closes. The hold lasts 0.3 to 0.9 us, so
+       the overlap's charge drains first. Each ramp starts within 0.09 mV of
+       its bank's reset level at tt, ss and ff.
+     - osc bench, rows osc_ramp_start (0.2 mV) and osc_order
    * - F2
      - At ss, 0.9 V, 0 C and 0.75 nA the 13.4 um2 units' gate line settles
        near 0.1 V and must fall from avdd at power-up; a pfet follower has no

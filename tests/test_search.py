@@ -56,8 +56,7 @@ module race_tb;
     forever begin
       #(next - $realtime);
       if (run != release_count || !osc_run) return;
-      osc_out = 1'b1;
-      #50 osc_out = 1'b0;
+      osc_out = ~osc_out;
       if (period_ns[code_now] < 0.0) return;
       next = next + period_ns[code_now];
     end
@@ -76,6 +75,9 @@ module race_tb;
 
   always @(negedge osc_run)
     if (release_count > 0) $display("decide %0d", $rtoi(($realtime - released) / CLOCK_NS + 0.5));
+
+  // osc_out toggles once a period and falls while the ramp is held
+  always @(negedge osc_run) osc_out = 1'b0;
 
   initial begin
     string table_file;
@@ -268,9 +270,9 @@ def test_constants_read_from_rtl():
 
 
 @pytest.mark.parametrize("old, new", [
-    ("localparam int TARGET_CYCLES_150 = 188;", ""),
-    ("TARGET_CYCLES_150 = 188;", "TARGET_CYCLES_150 = 18x8;"),
-    ("TYPICAL_CODE_50  = 8'd90;", "TYPICAL_CODE_50  = 8'h5a;"),
+    ("localparam int TARGET_CYCLES_150 = 187;", ""),
+    ("TARGET_CYCLES_150 = 187;", "TARGET_CYCLES_150 = 18x7;"),
+    ("TYPICAL_CODE_50  = 8'd91;", "TYPICAL_CODE_50  = 8'h5b;"),
     ("TYPICAL_CODE_300 = 8'd104;", "TYPICAL_CODE_300 = 8'd300;"),
     ("localparam int EDGES_50  = 3;", "localparam int EDGES_50  = 3;\n  localparam int EDGES_50  = 4;"),
     ("localparam int SYNC_STAGES   = 2;", "localparam int SYNC_STAGES   = TWO;"),
