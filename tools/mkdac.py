@@ -3,9 +3,10 @@
 import sys
 from pathlib import Path
 
-UNIT_WIDTH = 0.42            # every mirror finger, diode and outputs alike
-UNIT_LENGTH = 8
+UNIT_WIDTH = 0.84            # 13.4 um2 a unit, every mirror finger, diode and outputs alike
+UNIT_LENGTH = 16
 SWITCH = "W=0.42 L=0.15"     # bit and series switches alike
+CASCODE = "W=10 L=1 mult=10" # 100 squares, well under the reference's density at x1
 BITS = 8
 DIODE_GROUPS = [             # units per group and the drain node it joins
     ("always", 31, "ibdac"),
@@ -25,6 +26,24 @@ ENABLE_NOTE = {
     "oscb": "enable, one drain a copy on iosc",
 }
 INVERTER_NOTE = ("static, size for leakage", "long against lvt leakage at dvdd")
+BIAS_UNIT = "W=1 L=4"        # driver bias mirror, 0.25 nA a unit from ibdrv
+DRIVER = {                   # name: model, size, note
+    "MBD": ("pfet_01v8", "W=1 L=4 mult=2", "ibdrv diode,\n2 units at 1 nA"),
+    "MBL": ("pfet_01v8", "W=1 L=4 mult=8", "limit of MG1, 2 nA:\nsets the slew"),
+    "MG1": ("pfet_01v8", "W=0.84 L=2 mult=10", "near the reference's\ndensity, so ibdac\nsits at pgate's level"),
+    "MG3": ("nfet_01v8_lvt", "W=0.42 L=1", "mirror input"),
+    "MG2": ("nfet_01v8_lvt", "W=0.42 L=1 mult=8", "line sink, 8 x MG3"),
+    "MGS": ("nfet_01v8_lvt", "W=0.42 L=1", "opens the sink while\nosc_en is low, against\nMG2's leakage"),
+    "MBH": ("pfet_01v8", "W=1 L=10", "hold bias,\nabout 0.1 nA"),
+    "MH1": ("nfet_01v8_lvt", "W=0.42 L=1 mult=2", "hold stack, twice\nMK and MG4"),
+    "MH2": ("nfet_01v8_lvt", "W=0.42 L=1 mult=2", "as MH1"),
+    "MK": ("nfet_01v8_lvt", "W=0.42 L=1", "lead pull-up,\nclamps the fall"),
+    "MG4": ("nfet_01v8_lvt", "W=0.42 L=1", "lead diode"),
+    "MG5": ("nfet_01v8_lvt", "W=0.42 L=1 mult=8", "lead gain, 8 x MG4"),
+    "MBU": ("pfet_01v8", "W=0.42 L=0.5", "pull-up, about 2 nA,\nnarrow against GIDL\ninto the line"),
+    "MSW": ("nfet_01v8_lvt", "W=0.42 L=1", "closes the diode\nwhile osc_en is low"),
+}
+LEAD_CAP = "W=24 L=24"       # 1.2 pF MIM from ibdac to the lead node
 
 FET_DEFAULTS = (
     ("nf", "1"), ("mult", "1"),
@@ -33,7 +52,7 @@ FET_DEFAULTS = (
     ("nrd", "\"'0.29 / W'\""), ("nrs", "\"'0.29 / W'\""), ("sa", "0"), ("sb", "0"), ("sd", "0"),
 )
 SYMBOL = {"nfet_01v8_lvt": "sky130_fd_pr/nfet_01v8_lvt.sym", "pfet_01v8": "sky130_fd_pr/pfet_01v8.sym",
-          "capa": "capa.sym"}
+          "capa": "capa.sym", "mim": "sky130_fd_pr/cap_mim_m3_1.sym"}
 FET_PINS = {"nfet_01v8_lvt": {"D": (20, -30), "G": (-20, 0), "S": (20, 30), "B": (20, 0)},
             "pfet_01v8": {"D": (20, 30), "G": (-20, 0), "S": (20, -30), "B": (20, 0)}}
 CAP_PINS = {"p": (0, -30), "m": (0, 30)}
@@ -78,6 +97,12 @@ class Sheet:
         self.devices.append(f"C {{capa.sym}} {x} {y} {rot} 0 {{name={name} text_size_6=0 m=1 value={value}}}")
         turn = {0: lambda dx, dy: (dx, dy), 3: lambda dx, dy: (dy, -dx)}[rot]
         return {pin: (x + turn(*d)[0], y + turn(*d)[1]) for pin, d in CAP_PINS.items()}
+
+    def mim(self, name, params, x, y, rot=0):
+        self.devices.append(f"C {{{SYMBOL['mim']}}} {x} {y} {rot} 0 {{name={name} text_size_2=0 text_size_5=0 "
+                            f"text_size_6=0 model=cap_mim_m3_1 {params} MF=1 spiceprefix=X}}")
+        turn = {0: lambda dx, dy: (dx, dy), 3: lambda dx, dy: (dy, -dx)}[rot]
+        return {pin: (x + turn(*d)[0], y + turn(*d)[1]) for pin, d in {"c0": (0, -30), "c1": (0, 30)}.items()}
 
     def label(self, point, net, flip=0):
         self.labels.append(f"C {{lab_pin.sym}} {point[0]} {point[1]} 0 {flip} "
@@ -135,6 +160,127 @@ def inverters(sheet):
     return placed
 
 
+DRIVER_ROWS = (-560, -440, -320)   # bias pfets, MG1, nfets
+
+
+def driver(sheet, p_ibdrv):
+    """the gate line's driver, from the reference's drain ibdac to a sink on pgate"""
+    top, middle, bottom = DRIVER_ROWS
+    placed = {}
+
+    def fet(name, X, y, flip=0):
+        model, params, note = DRIVER[name]
+        pins = sheet.fet(name, model, params, X + 20 if flip else X - 20, y, flip)
+        placed[name] = pins
+        sheet.text(f"{name}: {note}", X + (60 if not flip else -200), y - 70 if y == top else y + 40)
+        return pins
+
+    def source(pins, rail):
+        sheet.rail(pins["S"], rail)
+        sheet.wire(pins["B"], pins["S"])
+
+    def gate_label(pins, net, flip=0):
+        x, y = pins["G"]
+        end = (x + 20, y) if flip else (x - 20, y)
+        sheet.wire(pins["G"], end)
+        sheet.label(end, net, flip)
+
+    # IBDRV DIODE
+    X = -1240
+    d = fet("MBD", X, top)
+    source(d, "avdd")
+    sheet.wire(d["G"], (X - 40, top + 60), (X, top + 60))
+    sheet.wire(d["D"], (X, top + 60))
+    sheet.wire(p_ibdrv, (X - 40, top + 60))
+
+    # LIMITED INVERTING STAGE
+    X = -1080
+    limit = fet("MBL", X, top)
+    source(limit, "avdd")
+    gate_label(limit, "ibdrv")
+    stage = fet("MG1", X, middle)
+    sheet.label(stage["B"], "avdd", 1)
+    sheet.wire(limit["D"], stage["S"])
+    gate_label(stage, "ibdac")
+    mirror = fet("MG3", X, bottom, flip=1)
+    source(mirror, "vss")
+    join = bottom - 75
+    sheet.wire(stage["D"], (X, join), mirror["D"])
+    sheet.wire(mirror["G"], (X + 40, join), (X, join))
+    sheet.wire_name((X, stage["D"][1] + 5), "drive")
+
+    # LINE SINK
+    sink = fet("MG2", -1000, bottom)
+    source(sink, "vss")
+    sheet.wire(sink["D"], (-1000, bottom - 50))
+    sheet.label((-1000, bottom - 50), "sink", 1)
+
+    # LEAD PATH
+    X = -760
+    follower = fet("MK", X, top)
+    sheet.rail(follower["D"], "avdd")
+    sheet.label(follower["B"], "vss", 1)
+    gate_label(follower, "hold")
+    lead = fet("MG4", X, bottom)
+    source(lead, "vss")
+    gain = fet("MG5", -920, bottom, flip=1)
+    source(gain, "vss")
+    sheet.wire(gain["D"], (-920, join), (-1040, join))
+    sheet.wire(gain["G"], lead["G"])
+    tap_cap, tap_diode = top + 90, top + 140
+    sheet.wire(follower["S"], (X, tap_cap), (X, tap_diode), lead["D"])
+    sheet.wire(lead["G"], (X - 40, tap_diode), (X, tap_diode))
+    sheet.wire_name((X, tap_cap - 20), "lead")
+    cap = sheet.mim("CL", LEAD_CAP, -640, tap_cap, rot=3)
+    sheet.wire((X, tap_cap), cap["c0"])
+    sheet.wire(cap["c1"], (-560, tap_cap))
+    sheet.label((-560, tap_cap), "ibdac", 1)
+    plate = sheet.cap("CLB", "120f", -580, tap_cap + 60)
+    sheet.wire((-580, tap_cap), plate["p"])
+    sheet.rail(plate["m"], "vss")
+    sheet.text("CL: 1.2 pF, sets the lead's zero\nCLB: CL's bottom plate, estimate", -700, tap_cap - 90)
+
+    # HOLD STACK
+    X = -440
+    bias = fet("MBH", X, top)
+    source(bias, "avdd")
+    gate_label(bias, "ibdrv")
+    upper = fet("MH1", X, middle)
+    sheet.label(upper["B"], "vss", 1)
+    lower = fet("MH2", X, bottom)
+    source(lower, "vss")
+    sheet.wire(bias["D"], (X, top + 45), upper["D"])
+    sheet.wire(upper["G"], (X - 40, top + 45), (X, top + 45))
+    sheet.wire_name((X, top + 45), "hold")
+    sheet.wire(upper["S"], (X, bottom - 45), lower["D"])
+    sheet.wire(lower["G"], (X - 40, bottom - 45), (X, bottom - 45))
+
+    # PULL-UP AND DIODE SWITCH
+    X = -280
+    up = fet("MBU", X, top)
+    source(up, "avdd")
+    gate_label(up, "ibdrv")
+    sheet.wire(up["D"], (X, top + 60))
+    sheet.label((X, top + 60), "pgate", 1)
+    switch = fet("MSW", X, bottom, flip=1)
+    sheet.label(switch["B"], "vss")
+    gate_label(switch, "oscb", 1)
+    sheet.wire(switch["D"], (X, bottom - 50))
+    sheet.label((X, bottom - 50), "ibdac", 1)
+    sheet.wire(switch["S"], (X, bottom + 50))
+    sheet.label((X, bottom + 50), "pgate", 1)
+
+    # SINK SWITCH
+    X = -140
+    gate = fet("MGS", X, middle, flip=1)
+    sheet.label(gate["B"], "vss")
+    gate_label(gate, "osc_en", 1)
+    sheet.wire(gate["D"], (X, middle - 50))
+    sheet.label((X, middle - 50), "pgate", 1)
+    sheet.wire(gate["S"], (X, middle + 50))
+    sheet.label((X, middle + 50), "sink", 1)
+
+
 def draw():
     sheet = Sheet()
     sheet.text("ligaf_dac: binary-weighted current DAC. Generated by tools/mkdac.py; edit that script, not this file.",
@@ -155,11 +301,12 @@ def draw():
     trials = [f"trial{k}" for k in range(BITS)]
     placed_inverters = inverters(sheet)
 
-    # ports in the .subckt order: avdd vss dvdd ibdac code0-7 trial0-7 rng0 rng1 osc_en is1 is2 iosc
+    # ports in the .subckt order: avdd vss dvdd ibdac ibdrv code0-7 trial0-7 rng0 rng1 osc_en is1 is2 iosc
     sheet.port("inout", "avdd", PX, -420, 1)
     sheet.port("inout", "vss", PX, -380, 1)
     sheet.port("inout", "dvdd", PX, -340, 1)
     p_ibdac = sheet.port("in", "ibdac", PX, 350)
+    p_ibdrv = sheet.port("in", "ibdrv", PX, DRIVER_ROWS[0] + 60)
     inputs = {}
     for name in codes + trials + ["rng0", "rng1", "osc_en"]:
         X, y, _, _ = next(v for v in placed_inverters.values() if v[2] == name)
@@ -186,9 +333,8 @@ def draw():
 
     # REFERENCE DIODE AND RANGE SWITCHES
     diode_x = {"ibdac": -300, "rangeb": -500, "rangec": -700}
-    riser = -820
-    gate_taps = [(riser, 0), (-200, 0), (XT, 0)]
-    bottom_taps = [p_ibdac, (riser, 350)]
+    gate_taps = [(-200, 0), (XT, 0)]
+    bottom_taps = [(-880, 350)]
     for index, (group, count, drain) in enumerate(DIODE_GROUPS, 1):
         X = diode_x[drain]
         d = sheet.fet(f"MD{index}", "pfet_01v8", unit(count), X - 20, 100)
@@ -213,8 +359,20 @@ def draw():
     sheet.wire(mrc2["S"], (-700, 350))
     bottom_taps += [(-500, 350), (-700, 350)]
     sheet.line(bottom_taps)
-    sheet.wire((riser, 350), (riser, 0))
-    sheet.wire_name((-1000, 350), "ibdac")
+    sheet.wire_name((-800, 350), "rdrain")
+
+    # CASCODE ON THE REFERENCE
+    cascode = sheet.fet("MC", "pfet_01v8", CASCODE, -900, 380)
+    sheet.label(cascode["B"], "avdd", 1)
+    sheet.wire(cascode["G"], (-940, 380))
+    sheet.label((-940, 380), "pgate")
+    sheet.wire(cascode["D"], (-880, 440))
+    sheet.label((-880, 440), "ibdac", 1)
+    sheet.wire(p_ibdac, (PX + 60, 350))
+    sheet.label((PX + 60, 350), "ibdac", 1)
+    sheet.text("MC: gate on the line, so rdrain sits one MC Vsg above it\n"
+               "with or without the driver, and the reference keeps its\n"
+               "current when osc_en hands the line back to the diode", -1000, 470)
     sheet.wire_name((-500, 150), "rangeb")
     sheet.wire_name((-700, 150), "rangec")
     sheet.wire_name((-700, 245), "rangem")
@@ -272,6 +430,7 @@ def draw():
             sheet.wire(out, outputs[output])
         sheet.text(f"{P}: to {output}, M{P}E {ENABLE_NOTE[enable]}", XE + 40, top + 200)
     sheet.line(gate_taps)
+    sheet.wire_name((-480, 0), "pgate")
     sheet.line(trunk_taps)
     sheet.line(iosc_taps + [(XO, outputs["iosc"][1])])
     sheet.wire((XO, outputs["iosc"][1]), outputs["iosc"])
@@ -280,8 +439,10 @@ def draw():
     sheet.text("M..Sk: bit switches, off hard with the gate at dvdd (0.42/0.15)\n"
                "C..Bk: bit nodes 1f, C..J: join nodes 3f", XA + 60, DYR * len(COPIES) + 20)
 
+    driver(sheet, p_ibdrv)
+
     # WIRE LOADS
-    gate = sheet.cap("CGATE", "50f", -200, 60)
+    gate = sheet.cap("CGATE", "100f", -200, 60)
     sheet.wire((-200, 0), gate["p"]); sheet.rail(gate["m"], "vss")
     crb = sheet.cap("CRB", "2f", -370, 150, rot=3)
     sheet.wire((-500, 150), crb["p"]); sheet.rail(crb["m"], "vss")

@@ -1,0 +1,110 @@
+LIGAF DAC gate line: settling from power-up to the first race, and the line driver's step response
+
+* Bias and DAC alone, the outputs held at fixed levels so that the copy
+* current can be read. The filter copies take the trial code too. osc_en rises as the logic's cal_start does; the first
+* race opens WAIT_CYCLES + SETTLE_CYCLES later. Two milliseconds after it a step
+* of the reference current shows the driver loop's damping.
+
+* The last .param wins, so a corner's fsel and iref replace these defaults.
+.param fsel=150 iref=0.75n
+.param rng0={fsel == 150 ? 1 : 0} rng1={fsel == 300 ? 1 : 0}
+.param tclk={1/32768} tramp=200u edge=100n trial=128
+.param ten={1m + 3*tclk}
+.param trace={ten + (328 + 66)*tclk}
+.param tstep={trace + 2m}
+.param vosc=0.1 vfilter=0.3 dstep=0.01
+
+* SUPPLIES AND REFERENCE
+* avdd rises from zero at power-up, the DC value is the settled circuit.
+vavdd avdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
+vdvdd dvdd 0 {dvdd}
+iiref avdd iref {iref}
+
+* LOGIC LINES
+vosc_en osc_en_drive 0 dc {dvdd} pwl(0 0 {ten} 0 {ten+edge} {dvdd})
+rosc_en osc_en_drive osc_en 10k
+cosc_en osc_en 0 20f
+vrng0 rng0 0 {dvdd*rng0}
+vrng1 rng1 0 {dvdd*rng1}
+vtrial7 trial7 0 {dvdd*(floor(trial/128) - 2*floor(trial/256))}
+vtrial6 trial6 0 {dvdd*(floor(trial/64) - 2*floor(trial/128))}
+vtrial5 trial5 0 {dvdd*(floor(trial/32) - 2*floor(trial/64))}
+vtrial4 trial4 0 {dvdd*(floor(trial/16) - 2*floor(trial/32))}
+vtrial3 trial3 0 {dvdd*(floor(trial/8) - 2*floor(trial/16))}
+vtrial2 trial2 0 {dvdd*(floor(trial/4) - 2*floor(trial/8))}
+vtrial1 trial1 0 {dvdd*(floor(trial/2) - 2*floor(trial/4))}
+vtrial0 trial0 0 {dvdd*(floor(trial/1) - 2*floor(trial/2))}
+
+* OUTPUTS AT FIXED LEVELS
+viosc iosc_hold iosc 0
+vioscl iosc_hold 0 {vosc}
+vfilter ibf 0 {vfilter}
+vcomp ibcomp 0 {vdd/2}
+cvcm vcm 0 1p
+
+* REFERENCE STEP
+* A current pulled beside the bias's sink, 1% of ibdac, after the race.
+istep ibdac 0 pwl(0 0 {tstep} 0 {tstep+1u} {dstep*iref/2})
+
+* BIAS AND DAC
+xbias avdd 0 dvdd iref osc_en vcm ibsink ibcomp ibdrv ligaf_bias
+vref ibdac ibsink 0
+xdac avdd 0 dvdd ibdac ibdrv trial0 trial1 trial2 trial3 trial4 trial5 trial6 trial7
++ trial0 trial1 trial2 trial3 trial4 trial5 trial6 trial7 rng0 rng1 osc_en ibf ibf iosc ligaf_dac
+
+* TIMES, HANDED TO THE CONTROL SECTION
+.csparam t_en={ten}
+.csparam t_race={trace}
+.csparam t_step={tstep}
+
+.control
+set num_threads=1
+save i(viosc) i(vfilter) i(vref) v(xdac.pgate) v(ibdac) v(xdac.drive) v(xdac.lead)
+
+* SETTLED CIRCUIT, OSC_EN HIGH
+op
+let settled = i(viosc)
+let filter_settled = i(vfilter)
+let ref_settled = i(vref)
+let line_settled = v(xdac.pgate)
+
+* FROM POWER-UP
+tran 2u 24m 0 20u
+let points = length(time)
+wrdata /work/wt/dac/build/runs/look/look.txt i(viosc) v(xdac.pgate) v(ibdac) v(xdac.drive) v(xdac.lead)
+let final = i(viosc)[points-1]
+meas tran at_race find i(viosc) at=t_race
+meas tran before_step find i(viosc) at=t_step
+meas tran line_at_race find v(xdac.pgate) at=t_race
+
+* CURRENT AT THE FIRST RACE
+let line_err_pct = 100*(at_race/op1.settled - 1)
+let line_abs_err_pct = abs(line_err_pct)
+
+* TIME TO 0.1% AFTER OSC_EN
+let outside = abs(i(viosc)/op1.settled - 1) gt 1e-3
+let late = outside*(time lt t_step)
+let settle_ms = 1e3*(vecmax(late*time) - t_en)
+
+* STEP RESPONSE
+let after = time gt t_step
+let swing = final - before_step
+let excess = vecmax(after*(i(viosc) - final)/swing)
+let overshoot_pct = 100*excess
+let floored = excess + (excess lt 1e-4)*(1e-4 - excess)
+let lno = ln(floored)
+let zeta = -lno/sqrt(pi*pi + lno*lno)
+let pm_deg = 180/pi*atan(2*zeta/sqrt(sqrt(1 + 4*zeta*zeta*zeta*zeta) - 2*zeta*zeta))
+print op1.settled op1.line_settled at_race line_at_race line_err_pct line_abs_err_pct settle_ms
+print overshoot_pct zeta pm_deg
+
+* SETTLED CIRCUIT, OSC_EN LOW
+* The driver hands the line back to the diode when osc_en falls, and the
+* filter keeps the current of this state.
+alter vosc_en dc=0
+op
+let handover_pct = 100*(i(vfilter)/op1.filter_settled - 1)
+let ref_change_pct = 100*(i(vref)/op1.ref_settled - 1)
+print handover_pct ref_change_pct
+.endc
+.end
