@@ -71,7 +71,7 @@ let line_settled = v(xdac.pgate)
 * FROM POWER-UP
 tran 2u 24m 0 20u
 let points = length(time)
-wrdata /work/wt/dac/build/runs/look/look.txt i(viosc) v(xdac.pgate) v(ibdac) v(xdac.drive) v(xdac.lead)
+wrdata line_trace.txt i(viosc) v(xdac.pgate) v(ibdac) v(xdac.drive) v(xdac.lead)
 let final = i(viosc)[points-1]
 meas tran at_race find i(viosc) at=t_race
 meas tran before_step find i(viosc) at=t_step
