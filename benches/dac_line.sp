@@ -67,6 +67,7 @@ let settled = i(viosc)
 let filter_settled = i(vfilter)
 let ref_settled = i(vref)
 let line_settled = v(xdac.pgate)
+let node_settled = v(ibdac)
 
 * FROM POWER-UP
 tran 2u 24m 0 20u
@@ -105,6 +106,8 @@ alter vosc_en dc=0
 op
 let handover_pct = 100*(i(vfilter)/op1.filter_settled - 1)
 let ref_change_pct = 100*(i(vref)/op1.ref_settled - 1)
-print handover_pct ref_change_pct
+let node_shift_mv = 1e3*(v(ibdac) - op1.node_settled)
+let line_shift_mv = 1e3*(v(xdac.pgate) - op1.line_settled)
+print handover_pct ref_change_pct node_shift_mv line_shift_mv
 .endc
 .end
