@@ -44,8 +44,8 @@ rr1 r1d r1 10k
 ven en 0 0
 
 * BIAS AND DAC
-xbias avdd 0 dvdd iref en vcm ibdac ibcomp ibdrv ligaf_bias
-xdac avdd 0 dvdd ibdac ibdrv c0 c1 c2 c3 c4 c5 c6 c7 c0 c1 c2 c3 c4 c5 c6 c7 r0 r1 en ibf ibf iosc ligaf_dac
+xbias avdd 0 dvdd iref en vcm ibdac ibcomp ligaf_bias
+xdac avdd 0 dvdd ibdac c0 c1 c2 c3 c4 c5 c6 c7 c0 c1 c2 c3 c4 c5 c6 c7 r0 r1 en ibf ibf iosc ligaf_dac
 xosc avdd 0 dvdd iosc en en en ramp vth ligaf_osc
 
 * FILTER WITH BOTH CM LOOPS CUT

@@ -1,9 +1,10 @@
-LIGAF DAC gate line: settling from power-up to the first race, and the line driver's step response
+LIGAF DAC gate line: settling from power-up to the first race, the driver's step response and the handover
 
 * Bias and DAC alone, the outputs held at fixed levels so that the copy
-* current can be read. The filter copies take the trial code too. osc_en rises as the logic's cal_start does; the first
-* race opens WAIT_CYCLES + SETTLE_CYCLES later. Two milliseconds after it a step
-* of the reference current shows the driver loop's damping.
+* current can be read. The filter copies take the trial code too. osc_en rises
+* as the logic's cal_start does, and the first race opens WAIT_CYCLES +
+* SETTLE_CYCLES later. Two milliseconds after it a step of the reference
+* current shows the driver loop's damping.
 
 * The last .param wins, so a corner's fsel and iref replace these defaults.
 .param fsel=150 iref=0.75n
@@ -12,7 +13,14 @@ LIGAF DAC gate line: settling from power-up to the first race, and the line driv
 .param ten={1m + 3*tclk}
 .param trace={ten + (328 + 66)*tclk}
 .param tstep={trace + 2m}
+.param tstop={tstep + 5m}
 .param vosc=0.1 vfilter=0.3 dstep=0.01
+.param tmax=5u
+
+* The default abstol of 1 pA is a quarter percent of the reference's current
+* here. A maximum step of 20 us left jumps of a few tenths of a percent in the
+* step response at ff, so the step is 5 us (see tmax).
+.option abstol=1e-15
 
 * SUPPLIES AND REFERENCE
 * avdd rises from zero at power-up, the DC value is the settled circuit.
@@ -47,19 +55,21 @@ cvcm vcm 0 1p
 istep ibdac 0 pwl(0 0 {tstep} 0 {tstep+1u} {dstep*iref/2})
 
 * BIAS AND DAC
-xbias avdd 0 dvdd iref osc_en vcm ibsink ibcomp ibdrv ligaf_bias
+xbias avdd 0 dvdd iref osc_en vcm ibsink ibcomp ligaf_bias
 vref ibdac ibsink 0
-xdac avdd 0 dvdd ibdac ibdrv trial0 trial1 trial2 trial3 trial4 trial5 trial6 trial7
+xdac avdd 0 dvdd ibdac trial0 trial1 trial2 trial3 trial4 trial5 trial6 trial7
 + trial0 trial1 trial2 trial3 trial4 trial5 trial6 trial7 rng0 rng1 osc_en ibf ibf iosc ligaf_dac
 
 * TIMES, HANDED TO THE CONTROL SECTION
 .csparam t_en={ten}
 .csparam t_race={trace}
 .csparam t_step={tstep}
+.csparam t_stop={tstop}
+.csparam t_max={tmax}
 
 .control
 set num_threads=1
-save i(viosc) i(vfilter) i(vref) v(xdac.pgate) v(ibdac) v(xdac.drive) v(xdac.lead)
+save i(viosc) i(vfilter) i(vref) v(xdac.pgate) v(ibdac) v(xdac.drive)
 
 * SETTLED CIRCUIT, OSC_EN HIGH
 op
@@ -67,13 +77,11 @@ let settled = i(viosc)
 let filter_settled = i(vfilter)
 let ref_settled = i(vref)
 let line_settled = v(xdac.pgate)
-let node_settled = v(ibdac)
+let offset_mv = 1e3*(v(ibdac) - v(xdac.pgate))
 
 * FROM POWER-UP
-tran 2u 24m 0 20u
-let points = length(time)
-wrdata line_trace.txt i(viosc) v(xdac.pgate) v(ibdac) v(xdac.drive) v(xdac.lead)
-let final = i(viosc)[points-1]
+tran 1u $&t_stop 0 $&t_max
+wrdata line_trace.txt i(viosc) v(xdac.pgate) v(ibdac) v(xdac.drive)
 meas tran at_race find i(viosc) at=t_race
 meas tran before_step find i(viosc) at=t_step
 meas tran line_at_race find v(xdac.pgate) at=t_race
@@ -88,6 +96,10 @@ let late = outside*(time lt t_step)
 let settle_ms = 1e3*(vecmax(late*time) - t_en)
 
 * STEP RESPONSE
+* The final value is the mean of the last millisecond, so that one noisy
+* point cannot set it.
+let tail_start = t_stop - 1m
+meas tran final avg i(viosc) from=$&tail_start to=$&t_stop
 let after = time gt t_step
 let swing = final - before_step
 let excess = vecmax(after*(i(viosc) - final)/swing)
@@ -96,18 +108,18 @@ let floored = excess + (excess lt 1e-4)*(1e-4 - excess)
 let lno = ln(floored)
 let zeta = -lno/sqrt(pi*pi + lno*lno)
 let pm_deg = 180/pi*atan(2*zeta/sqrt(sqrt(1 + 4*zeta*zeta*zeta*zeta) - 2*zeta*zeta))
-print op1.settled op1.line_settled at_race line_at_race line_err_pct line_abs_err_pct settle_ms
+print op1.settled op1.line_settled op1.offset_mv at_race line_at_race line_err_pct line_abs_err_pct settle_ms
 print overshoot_pct zeta pm_deg
 
 * SETTLED CIRCUIT, OSC_EN LOW
-* The driver hands the line back to the diode when osc_en falls, and the
-* filter keeps the current of this state.
+* The driver hands the line back to the reference's diode when osc_en falls,
+* and the filter keeps the current of this state.
 alter vosc_en dc=0
 op
 let handover_pct = 100*(i(vfilter)/op1.filter_settled - 1)
+let handover_abs_pct = abs(handover_pct)
 let ref_change_pct = 100*(i(vref)/op1.ref_settled - 1)
-let node_shift_mv = 1e3*(v(ibdac) - op1.node_settled)
 let line_shift_mv = 1e3*(v(xdac.pgate) - op1.line_settled)
-print handover_pct ref_change_pct node_shift_mv line_shift_mv
+print handover_pct handover_abs_pct ref_change_pct line_shift_mv
 .endc
 .end

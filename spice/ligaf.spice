@@ -5,8 +5,8 @@
 + trial0 trial1 trial2 trial3 trial4 trial5 trial6 trial7
 + rng0 rng1 osc_en osc_run osc_out
 * BIAS AND DAC
-xbias avdd vss dvdd iref osc_en vcm ibdac ibcomp ibdrv ligaf_bias
-xdac avdd vss dvdd ibdac ibdrv code0 code1 code2 code3 code4 code5 code6 code7
+xbias avdd vss dvdd iref osc_en vcm ibdac ibcomp ligaf_bias
+xdac avdd vss dvdd ibdac code0 code1 code2 code3 code4 code5 code6 code7
 + trial0 trial1 trial2 trial3 trial4 trial5 trial6 trial7 rng0 rng1 osc_en ibf ibf iosc ligaf_dac
 
 * FILTER

@@ -6,7 +6,6 @@ from pathlib import Path
 UNIT_WIDTH = 0.84            # 13.4 um2 a unit, every mirror finger, diode and outputs alike
 UNIT_LENGTH = 16
 SWITCH = "W=0.42 L=0.15"     # bit and series switches alike
-CASCODE = "W=10 L=1 mult=10" # 100 squares, well under the reference's density at x1
 BITS = 8
 DIODE_GROUPS = [             # units per group and the drain node it joins
     ("always", 31, "ibdac"),
@@ -26,24 +25,19 @@ ENABLE_NOTE = {
     "oscb": "enable, one drain a copy on iosc",
 }
 INVERTER_NOTE = ("static, size for leakage", "long against lvt leakage at dvdd")
-BIAS_UNIT = "W=1 L=4"        # driver bias mirror, 0.25 nA a unit from ibdrv
+SENSE_UNITS = 32             # MG1, the line diode MGB is LINE_RATIO times as many
+LINE_RATIO = 8
 DRIVER = {                   # name: model, size, note
-    "MBD": ("pfet_01v8", "W=1 L=4 mult=2", "ibdrv diode,\n2 units at 1 nA"),
-    "MBL": ("pfet_01v8", "W=1 L=4 mult=8", "limit of MG1, 2 nA:\nsets the slew"),
-    "MG1": ("pfet_01v8", "W=0.84 L=2 mult=10", "near the reference's\ndensity, so ibdac\nsits at pgate's level"),
-    "MG3": ("nfet_01v8_lvt", "W=0.42 L=1", "mirror input"),
-    "MG2": ("nfet_01v8_lvt", "W=0.42 L=1 mult=8", "line sink, 8 x MG3"),
-    "MGS": ("nfet_01v8_lvt", "W=0.42 L=1", "opens the sink while\nosc_en is low, against\nMG2's leakage"),
-    "MBH": ("pfet_01v8", "W=1 L=10", "hold bias,\nabout 0.1 nA"),
-    "MH1": ("nfet_01v8_lvt", "W=0.42 L=1 mult=2", "hold stack, twice\nMK and MG4"),
-    "MH2": ("nfet_01v8_lvt", "W=0.42 L=1 mult=2", "as MH1"),
-    "MK": ("nfet_01v8_lvt", "W=0.42 L=1", "lead pull-up,\nclamps the fall"),
-    "MG4": ("nfet_01v8_lvt", "W=0.42 L=1", "lead diode"),
-    "MG5": ("nfet_01v8_lvt", "W=0.42 L=1 mult=8", "lead gain, 8 x MG4"),
-    "MBU": ("pfet_01v8", "W=0.42 L=0.5", "pull-up, about 2 nA,\nnarrow against GIDL\ninto the line"),
-    "MSW": ("nfet_01v8_lvt", "W=0.42 L=1", "closes the diode\nwhile osc_en is low"),
+    "MG1": ("pfet_01v8", f"W=0.84 L=1 mult={SENSE_UNITS}", "senses ibdac; short units\nso that MGB stays small"),
+    "MSA": ("nfet_01v8_lvt", "W=0.42 L=0.5", "on while osc_en is high,\nnA only, so minimum"),
+    "MG3": ("nfet_01v8_lvt", "W=2 L=8", "mirror input, 16 um2\nfor a 4% mirror match"),
+    "MG2": ("nfet_01v8_lvt", f"W=2 L=8 mult={LINE_RATIO}", f"line sink,\n{LINE_RATIO} x MG3"),
+    "MGB": ("pfet_01v8", f"W=0.84 L=1 mult={LINE_RATIO * SENSE_UNITS}",
+            f"line diode,\n{LINE_RATIO} x MG1: its gm\nputs the line's pole\nabove the crossover"),
+    "MGS": ("nfet_01v8_lvt", "W=0.42 L=0.5", "one switch for MG2 and\nMGB, so one junction\non the line; off it\nsees a negative Vgs"),
+    "MSW": ("nfet_01v8_lvt", "W=0.42 L=1", "the reference's diode\nwhile osc_en is low"),
 }
-LEAD_CAP = "W=24 L=24"       # 1.2 pF MIM from ibdac to the lead node
+HOLD_CAP = "W=40 L=40"       # about 3.3 pF MIM on ibdac, sets the outer loop's crossover
 
 FET_DEFAULTS = (
     ("nf", "1"), ("mult", "1"),
@@ -160,24 +154,20 @@ def inverters(sheet):
     return placed
 
 
-DRIVER_ROWS = (-560, -440, -320)   # bias pfets, MG1, nfets
+DRIVER_ROWS = (-560, -440, -320)   # switches, sense and line diode, sink
 
 
-def driver(sheet, p_ibdrv):
-    """the gate line's driver, from the reference's drain ibdac to a sink on pgate"""
+def driver(sheet):
+    """the gate line's driver: MG1 compares ibdac with the switched line diode MGB"""
     top, middle, bottom = DRIVER_ROWS
     placed = {}
 
-    def fet(name, X, y, flip=0):
+    def fet(name, X, y, flip=0, note_dx=60):
         model, params, note = DRIVER[name]
         pins = sheet.fet(name, model, params, X + 20 if flip else X - 20, y, flip)
         placed[name] = pins
-        sheet.text(f"{name}: {note}", X + (60 if not flip else -200), y - 70 if y == top else y + 40)
+        sheet.text(f"{name}: {note}", X + note_dx, y - 40 if name != "MGS" else y - 150)
         return pins
-
-    def source(pins, rail):
-        sheet.rail(pins["S"], rail)
-        sheet.wire(pins["B"], pins["S"])
 
     def gate_label(pins, net, flip=0):
         x, y = pins["G"]
@@ -185,100 +175,55 @@ def driver(sheet, p_ibdrv):
         sheet.wire(pins["G"], end)
         sheet.label(end, net, flip)
 
-    # IBDRV DIODE
-    X = -1240
-    d = fet("MBD", X, top)
-    source(d, "avdd")
-    sheet.wire(d["G"], (X - 40, top + 60), (X, top + 60))
-    sheet.wire(d["D"], (X, top + 60))
-    sheet.wire(p_ibdrv, (X - 40, top + 60))
-
-    # LIMITED INVERTING STAGE
-    X = -1080
-    limit = fet("MBL", X, top)
-    source(limit, "avdd")
-    gate_label(limit, "ibdrv")
-    stage = fet("MG1", X, middle)
-    sheet.label(stage["B"], "avdd", 1)
-    sheet.wire(limit["D"], stage["S"])
-    gate_label(stage, "ibdac")
-    mirror = fet("MG3", X, bottom, flip=1)
-    source(mirror, "vss")
-    join = bottom - 75
-    sheet.wire(stage["D"], (X, join), mirror["D"])
+    # SENSE STAGE
+    X = -1200
+    sense = fet("MG1", X, top, note_dx=-260)
+    sheet.rail(sense["S"], "avdd"); sheet.wire(sense["B"], sense["S"])
+    gate_label(sense, "ibdac")
+    switch = fet("MSA", X, middle)
+    sheet.label(switch["B"], "vss", 1)
+    gate_label(switch, "osc_en")
+    sheet.wire(sense["D"], switch["D"])
+    sheet.wire_name((X, (top + middle) // 2), "sensed")
+    mirror = fet("MG3", X, bottom, flip=1, note_dx=-220)
+    sheet.rail(mirror["S"], "vss"); sheet.wire(mirror["B"], mirror["S"])
+    join = bottom - 60
+    sheet.wire(switch["S"], (X, join), mirror["D"])
     sheet.wire(mirror["G"], (X + 40, join), (X, join))
-    sheet.wire_name((X, stage["D"][1] + 5), "drive")
+    sheet.wire_name((X, join - 10), "drive")
 
-    # LINE SINK
-    sink = fet("MG2", -1000, bottom)
-    source(sink, "vss")
-    sheet.wire(sink["D"], (-1000, bottom - 50))
-    sheet.label((-1000, bottom - 50), "sink", 1)
+    # LINE SINK AND LINE DIODE
+    X = -1000
+    sink = fet("MG2", X, bottom)
+    sheet.rail(sink["S"], "vss"); sheet.wire(sink["B"], sink["S"])
+    sheet.wire(sink["G"], (-1160, bottom), (-1160, join))
+    line = fet("MGB", X, top)
+    sheet.rail(line["S"], "avdd"); sheet.wire(line["B"], line["S"])
+    node = top + 60
+    sheet.wire(line["D"], (X, node), sink["D"])
+    sheet.wire_name((X, node + 10), "linej")
+    opener = fet("MGS", -840, node + 60, flip=1, note_dx=100)
+    sheet.label(opener["B"], "vss")
+    gate_label(opener, "osc_en", 1)
+    sheet.wire((X, node), (-840, node), opener["D"])
+    sheet.wire(opener["S"], (-840, bottom + 30))
+    sheet.wire(line["G"], (-1060, top), (-1060, top - 50), (-760, top - 50), (-760, bottom + 30), (-840, bottom + 30))
+    sheet.label((-760, bottom + 30), "pgate", 1)
 
-    # LEAD PATH
-    X = -760
-    follower = fet("MK", X, top)
-    sheet.rail(follower["D"], "avdd")
-    sheet.label(follower["B"], "vss", 1)
-    gate_label(follower, "hold")
-    lead = fet("MG4", X, bottom)
-    source(lead, "vss")
-    gain = fet("MG5", -920, bottom, flip=1)
-    source(gain, "vss")
-    sheet.wire(gain["D"], (-920, join), (-1040, join))
-    sheet.wire(gain["G"], lead["G"])
-    tap_cap, tap_diode = top + 90, top + 140
-    sheet.wire(follower["S"], (X, tap_cap), (X, tap_diode), lead["D"])
-    sheet.wire(lead["G"], (X - 40, tap_diode), (X, tap_diode))
-    sheet.wire_name((X, tap_cap - 20), "lead")
-    cap = sheet.mim("CL", LEAD_CAP, -640, tap_cap, rot=3)
-    sheet.wire((X, tap_cap), cap["c0"])
-    sheet.wire(cap["c1"], (-560, tap_cap))
-    sheet.label((-560, tap_cap), "ibdac", 1)
-    plate = sheet.cap("CLB", "120f", -580, tap_cap + 60)
-    sheet.wire((-580, tap_cap), plate["p"])
-    sheet.rail(plate["m"], "vss")
-    sheet.text("CL: 1.2 pF, sets the lead's zero\nCLB: CL's bottom plate, estimate", -700, tap_cap - 90)
-
-    # HOLD STACK
-    X = -440
-    bias = fet("MBH", X, top)
-    source(bias, "avdd")
-    gate_label(bias, "ibdrv")
-    upper = fet("MH1", X, middle)
-    sheet.label(upper["B"], "vss", 1)
-    lower = fet("MH2", X, bottom)
-    source(lower, "vss")
-    sheet.wire(bias["D"], (X, top + 45), upper["D"])
-    sheet.wire(upper["G"], (X - 40, top + 45), (X, top + 45))
-    sheet.wire_name((X, top + 45), "hold")
-    sheet.wire(upper["S"], (X, bottom - 45), lower["D"])
-    sheet.wire(lower["G"], (X - 40, bottom - 45), (X, bottom - 45))
-
-    # PULL-UP AND DIODE SWITCH
-    X = -280
-    up = fet("MBU", X, top)
-    source(up, "avdd")
-    gate_label(up, "ibdrv")
-    sheet.wire(up["D"], (X, top + 60))
-    sheet.label((X, top + 60), "pgate", 1)
-    switch = fet("MSW", X, bottom, flip=1)
-    sheet.label(switch["B"], "vss")
-    gate_label(switch, "oscb", 1)
-    sheet.wire(switch["D"], (X, bottom - 50))
-    sheet.label((X, bottom - 50), "ibdac", 1)
-    sheet.wire(switch["S"], (X, bottom + 50))
-    sheet.label((X, bottom + 50), "pgate", 1)
-
-    # SINK SWITCH
-    X = -140
-    gate = fet("MGS", X, middle, flip=1)
-    sheet.label(gate["B"], "vss")
-    gate_label(gate, "osc_en", 1)
-    sheet.wire(gate["D"], (X, middle - 50))
-    sheet.label((X, middle - 50), "pgate", 1)
-    sheet.wire(gate["S"], (X, middle + 50))
-    sheet.label((X, middle + 50), "sink", 1)
+    # DIODE SWITCH AND HOLD CAPACITOR
+    X = -520
+    diode = fet("MSW", X, middle, flip=1, note_dx=40)
+    sheet.label(diode["B"], "vss")
+    gate_label(diode, "oscb", 1)
+    sheet.wire(diode["D"], (X, top + 40))
+    sheet.label((X, top + 40), "ibdac", 1)
+    sheet.wire(diode["S"], (X, bottom + 30))
+    sheet.label((X, bottom + 30), "pgate", 1)
+    cap = sheet.mim("CH", HOLD_CAP, -300, middle)
+    sheet.wire(cap["c0"], (-300, top + 40))
+    sheet.label((-300, top + 40), "ibdac", 1)
+    sheet.rail(cap["c1"], "vss")
+    sheet.text("CH: 3.3 pF on ibdac puts the\nloop's crossover below the\nline's pole; bottom plate on vss", -260, middle + 20)
 
 
 def draw():
@@ -292,21 +237,26 @@ def draw():
     sheet.text("OUTPUT COPIES: every copy ends in a series switch: the oscillator copies use it as their enable, and the section\n"
                "copies keep theirs on so that all six chains match. It also holds every bit node near the same voltage, which keeps\n"
                "the MSB step within a fraction of an LSB, and leaves one drain a copy on iosc when it is off.\n"
-               "Each bit source is one kit instance of mult units (W=0.42 L=8): the kit scales the threshold spread by 1/sqrt(W L mult),\n"
+               f"Each bit source is one kit instance of mult units (W={UNIT_WIDTH} L={UNIT_LENGTH}): the kit scales the threshold spread by 1/sqrt(W L mult),\n"
                "so one instance of mult units draws the spread of their sum; a wide device or fingers would not do (pfet_01v8 carries a\n"
                "strong narrow-width effect, and W=53.76 draws a hundredth of the current of 128 units of 0.42).",
                XA - 60, -680)
+
+    sheet.text("LINE DRIVER: while osc_en is high the diode switch MSW opens and MG1 compares ibdac with the line diode MGB.\n"
+               "MG2 sinks LINE_RATIO times MG1's current from the line, and MGB, of LINE_RATIO times MG1's units, takes it, so the\n"
+               "loop settles with ibdac at pgate's level and the reference sees the same drain voltage in both states.\n"
+               "While osc_en is low MSA and MGS are off and the line is the reference's own diode again.".replace("LINE_RATIO", str(LINE_RATIO)),
+               PX, -1000)
 
     codes = [f"code{k}" for k in range(BITS)]
     trials = [f"trial{k}" for k in range(BITS)]
     placed_inverters = inverters(sheet)
 
-    # ports in the .subckt order: avdd vss dvdd ibdac ibdrv code0-7 trial0-7 rng0 rng1 osc_en is1 is2 iosc
+    # ports in the .subckt order: avdd vss dvdd ibdac code0-7 trial0-7 rng0 rng1 osc_en is1 is2 iosc
     sheet.port("inout", "avdd", PX, -420, 1)
     sheet.port("inout", "vss", PX, -380, 1)
     sheet.port("inout", "dvdd", PX, -340, 1)
     p_ibdac = sheet.port("in", "ibdac", PX, 350)
-    p_ibdrv = sheet.port("in", "ibdrv", PX, DRIVER_ROWS[0] + 60)
     inputs = {}
     for name in codes + trials + ["rng0", "rng1", "osc_en"]:
         X, y, _, _ = next(v for v in placed_inverters.values() if v[2] == name)
@@ -359,20 +309,10 @@ def draw():
     sheet.wire(mrc2["S"], (-700, 350))
     bottom_taps += [(-500, 350), (-700, 350)]
     sheet.line(bottom_taps)
-    sheet.wire_name((-800, 350), "rdrain")
+    sheet.label((-880, 350), "ibdac")
 
-    # CASCODE ON THE REFERENCE
-    cascode = sheet.fet("MC", "pfet_01v8", CASCODE, -900, 380)
-    sheet.label(cascode["B"], "avdd", 1)
-    sheet.wire(cascode["G"], (-940, 380))
-    sheet.label((-940, 380), "pgate")
-    sheet.wire(cascode["D"], (-880, 440))
-    sheet.label((-880, 440), "ibdac", 1)
     sheet.wire(p_ibdac, (PX + 60, 350))
     sheet.label((PX + 60, 350), "ibdac", 1)
-    sheet.text("MC: gate on the line, so rdrain sits one MC Vsg above it\n"
-               "with or without the driver, and the reference keeps its\n"
-               "current when osc_en hands the line back to the diode", -1000, 470)
     sheet.wire_name((-500, 150), "rangeb")
     sheet.wire_name((-700, 150), "rangec")
     sheet.wire_name((-700, 245), "rangem")
@@ -439,7 +379,7 @@ def draw():
     sheet.text("M..Sk: bit switches, off hard with the gate at dvdd (0.42/0.15)\n"
                "C..Bk: bit nodes 1f, C..J: join nodes 3f", XA + 60, DYR * len(COPIES) + 20)
 
-    driver(sheet, p_ibdrv)
+    driver(sheet)
 
     # WIRE LOADS
     gate = sheet.cap("CGATE", "100f", -200, 60)

@@ -12,7 +12,7 @@ T {MN1-4} -715 470 0 1 0.2 0.2 {}
 T {MN1-MN4: 0.25 nA unit,
 four units take iref} -670 540 0 0 0.22 0.22 {layer=8}
 T {C1: gate line
-to 21 devices} -890 570 0 0 0.22 0.22 {layer=8}
+to 17 devices} -890 570 0 0 0.22 0.22 {layer=8}
 T {MN17: one unit,
 0.25 nA} -450 540 0 0 0.22 0.22 {layer=8}
 T {MP1, MP2: 0.125 nA unit,
@@ -38,15 +38,6 @@ switch sees negative Vgs
 when off} 640 150 0 0 0.22 0.22 {layer=8}
 T {C3, C4: switch
 nodes} 300 200 0 0 0.22 0.22 {layer=8}
-T {MN40-43} 845 470 0 1 0.2 0.2 {}
-T {MN40-MN43: four units,
-1 nA for the DAC's
-line driver} 890 540 0 0 0.22 0.22 {layer=8}
-T {MN44, MN45: as MN15 and
-MN16, off while the
-oscillator is off} 920 150 0 0 0.22 0.22 {layer=8}
-T {C6, C7: switch
-nodes} 990 390 0 0 0.22 0.22 {layer=8}
 C {iopin.sym} -900 -700 0 1 {name=p1 lab=avdd}
 C {iopin.sym} -900 760 0 1 {name=p2 lab=vss}
 C {iopin.sym} -900 -660 0 1 {name=p3 lab=dvdd}
@@ -296,30 +287,3 @@ N 400 280 400 310 {}
 N -760 600 -540 600 {}
 N -540 600 220 600 {}
 N 220 600 440 600 {}
-C {opin.sym} 960 -100 0 0 {name=p9 lab=ibdrv}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 500 0 0 {name=MN40,MN41,MN42,MN43 text_size_8=0 text_size_5=0 text_size_0=0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=0.42 L=8 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 880 340 0 1 {name=MN44 text_size_8=0 text_size_5=0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=0.42 L=20 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 880 220 0 1 {name=MN45 text_size_8=0 text_size_5=0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=0.42 L=20 model=nfet_01v8_lvt spiceprefix=X}
-C {capa.sym} 960 480 0 0 {name=C6 text_size_6=0 m=1 value=2f}
-C {capa.sym} 960 340 0 0 {name=C7 text_size_6=0 m=1 value=1f}
-C {gnd.sym} 860 530 0 0 {name=l61 lab=vss global=false}
-C {gnd.sym} 960 510 0 0 {name=l62 lab=vss global=false}
-C {gnd.sym} 960 370 0 0 {name=l63 lab=vss global=false}
-C {lab_pin.sym} 820 500 0 0 {name=l64 sig_type=std_logic lab=iref}
-C {lab_pin.sym} 860 340 0 0 {name=l65 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 860 220 0 0 {name=l66 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 900 340 0 1 {name=l67 sig_type=std_logic lab=osc_en}
-C {lab_pin.sym} 900 220 0 1 {name=l68 sig_type=std_logic lab=osc_en}
-C {lab_wire.sym} 860 420 0 1 {name=l69 sig_type=std_logic lab=drvsink}
-C {lab_wire.sym} 860 280 0 1 {name=l70 sig_type=std_logic lab=drvmid}
-N 860 500 860 530 {}
-N 860 470 860 420 {}
-N 860 420 860 370 {}
-N 860 310 860 280 {}
-N 860 280 860 250 {}
-N 860 190 860 -100 {}
-N 860 -100 960 -100 {}
-N 860 420 960 420 {}
-N 960 420 960 450 {}
-N 860 280 960 280 {}
-N 960 280 960 310 {}
