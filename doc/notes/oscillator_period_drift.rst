@@ -32,8 +32,10 @@ MIM unit from vth to bot (CV in ligaf_osc) now holds it.
 Fix
 ---
 
-The DAC's units are back at 3.4 um2. period_step at tt (``make
-period-step``, 2026-12-25, with both sections on one bias line) now gives
-0.012% (50 Hz), 0.018% (150 Hz) and 0.098% (300 Hz) between the search's
-400 steps a period and 1,600, within 0.2%. Larger DAC units need a faster gate line first, or a cascode on the
-oscillator copies so that their drains no longer follow the ramp.
+The line is now driven while osc_en is high (dac_line_handover.rst): a line
+diode MGB holds it at a conductance of tens of nanosiemens, and MG1 keeps ibdac
+at its level, so a kick decays in well under a millisecond instead of staying
+on the line. With 13.4 um2 units, period_step at tt (``signoff sim
+benches/records.toml period_step --corner tt``, schematic) gives 0.0052%
+(50 Hz), 0.0134% (150 Hz) and 0.0819% (300 Hz) between the search's 400 steps
+a period and 1,600, within 0.2%.

@@ -1,0 +1,50 @@
+Filter current at the handover from the line driver
+===================================================
+
+The calibration measures the oscillator copies while the line driver is on,
+and the filter runs on the same line after osc_en has handed it back to the
+reference diode. Any change of the line at the handover is a calibration error.
+The first cut of the driver sensed ibdac with a single pfet MG1 against its own
+Vsg. dac_line (schematic, iref 0.75 nA, 150 Hz) gave a handover of +1.35%
+(ss_cold), +1.43% (tt) and -0.79% (ff), and ibdac moved by 41, 64 and 104 mV
+between the two states.
+
+Cause
+-----
+
+With a single-ended sense stage, ibdac settles wherever MG1 carries its share
+of the pull-up current, not at the line's level. The bias block's sink on ibdac
+(MN5, MN6, L = 8 um) changes its current by about 34% per volt of drain
+voltage at ss_cold, so the reference, and with it the line, moved by 1.4% when
+ibdac jumped back to the line at the handover. At ff a leak into the line from
+the driver's pull-up came on top. The range setting moves the diode's current
+density by six, so no fixed size of MG1 can put ibdac at the line's level.
+
+Fix
+---
+
+MG1 now compares ibdac with a line diode MGB of eight times its units, whose
+drain and gate are on the line through the switch MGS. The sink MG2 copies
+eight times MG1's current and MGB takes it, so the loop settles where MG1 and
+MGB carry the same current density, that is with ibdac at the line's level.
+The driver needs the diode's own Vsg and one lvt Vgs (MG3). Two further
+failures came out on the way:
+
+- Source switches on MG1 and MGB, pfets with their gate on dvdd, leaked about
+  0.12 nA into the line through MGB while filtering (gate-induced drain
+  leakage with 0.8 V across gate and drain), and the handover read -32%. The
+  switches are now lvt nfets on the drain side (MSA, MGS), which see a negative
+  Vgs when off.
+- With a switch of eight units on the line, the handover still read 0.7 to
+  1.8%. Every nfet junction on the line takes gmin (1 pS) times the line's
+  voltage from the reference once the diode is back, 0.4 pA a junction at tt
+  against 375 pA. MG2 and MGB now share the one switch MGS, which leaves two
+  junctions on the line (MGS and MSW).
+
+dac_line now gives a handover of 0.009 to 0.23% over tt, ss, ff and ss_cold
+and the three settings (``signoff sim benches/records.toml dac_line``,
+schematic), of which about 0.1 to
+0.2% is the gmin term above and the rest the loop's offset of 1 to 5 mV (MG1
+and MGB at different drain voltages). Mismatch of MG1 against MGB, and of the
+MG3 to MG2 mirror, adds to it. The spread of ibdac against the line is not yet
+measured with samples.
