@@ -66,10 +66,12 @@ xdac avdd 0 dvdd ibdac trial0 trial1 trial2 trial3 trial4 trial5 trial6 trial7
 .csparam t_step={tstep}
 .csparam t_stop={tstop}
 .csparam t_max={tmax}
+.csparam supply={vdd}
 
 .control
 set num_threads=1
 save i(viosc) i(vfilter) i(vref) v(xdac.pgate) v(ibdac) v(xdac.drive)
+save @m.xdac.xmg1.msky130_fd_pr__pfet_01v8[id] @m.xdac.xmgb.msky130_fd_pr__pfet_01v8[id]
 
 * SETTLED CIRCUIT, OSC_EN HIGH
 op
@@ -78,6 +80,7 @@ let filter_settled = i(vfilter)
 let ref_settled = i(vref)
 let line_settled = v(xdac.pgate)
 let offset_mv = 1e3*(v(ibdac) - v(xdac.pgate))
+let driver_on_na = 1e9*(abs(@m.xdac.xmg1.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdac.xmgb.msky130_fd_pr__pfet_01v8[id]))
 
 * FROM POWER-UP
 tran 1u $&t_stop 0 $&t_max
@@ -108,7 +111,7 @@ let floored = excess + (excess lt 1e-4)*(1e-4 - excess)
 let lno = ln(floored)
 let zeta = -lno/sqrt(pi*pi + lno*lno)
 let pm_deg = 180/pi*atan(2*zeta/sqrt(sqrt(1 + 4*zeta*zeta*zeta*zeta) - 2*zeta*zeta))
-print op1.settled op1.line_settled op1.offset_mv at_race line_at_race line_err_pct line_abs_err_pct settle_ms
+print op1.settled op1.line_settled op1.offset_mv op1.driver_on_na at_race line_at_race line_err_pct line_abs_err_pct settle_ms
 print overshoot_pct zeta pm_deg
 
 * SETTLED CIRCUIT, OSC_EN LOW
@@ -120,6 +123,10 @@ let handover_pct = 100*(i(vfilter)/op1.filter_settled - 1)
 let handover_abs_pct = abs(handover_pct)
 let ref_change_pct = 100*(i(vref)/op1.ref_settled - 1)
 let line_shift_mv = 1e3*(v(xdac.pgate) - op1.line_settled)
-print handover_pct handover_abs_pct ref_change_pct line_shift_mv
+
+* DRIVER WHILE FILTERING
+* What MG1 and MGB still draw from avdd with their switches open.
+let driver_off_nw = 1e9*supply*(abs(@m.xdac.xmg1.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdac.xmgb.msky130_fd_pr__pfet_01v8[id]))
+print handover_pct handover_abs_pct ref_change_pct line_shift_mv driver_off_nw
 .endc
 .end
