@@ -3,8 +3,8 @@ LIGAF DAC gate line: settling from power-up to the first race, the driver's step
 * Bias and DAC alone, the outputs held at fixed levels so that the copy
 * current can be read. The filter copies take the trial code too. osc_en rises
 * as the logic's cal_start does, and the first race opens WAIT_CYCLES +
-* SETTLE_CYCLES later. Two milliseconds after it a step of the reference
-* current shows the driver loop's damping.
+* SETTLE_CYCLES later and lasts TARGET_CYCLES. Half a millisecond after it a
+* step of the reference current shows the driver loop's damping.
 
 * The last .param wins, so a corner's fsel and iref replace these defaults.
 .param fsel=150 iref=0.75n
@@ -12,14 +12,16 @@ LIGAF DAC gate line: settling from power-up to the first race, the driver's step
 .param tclk={1/32768} tramp=200u edge=100n trial=128
 .param ten={1m + 3*tclk}
 .param trace={ten + (328 + 66)*tclk}
-.param tstep={trace + 2m}
+.param trace_end={trace + 188*tclk}
+.param tstep={trace_end + 0.5m}
 .param tstop={tstep + 5m}
-.param vosc=0.1 vfilter=0.3 dstep=0.01
+.param vosc=0.1 vfilter=0.3 dstep=0.1
 .param tmax=5u
 
 * The default abstol of 1 pA is a quarter percent of the reference's current
-* here. A maximum step of 20 us left jumps of a few tenths of a percent in the
-* step response at ff, so the step is 5 us (see tmax).
+* here. Even so the settled current shows single-step jumps of up to 0.3% at
+* ff, at 5 us steps and with reltol at 1e-4 alike, so the race is judged on
+* its mean and the loop on a 10% step.
 .option abstol=1e-15
 
 * SUPPLIES AND REFERENCE
@@ -51,7 +53,7 @@ vcomp ibcomp 0 {vdd/2}
 cvcm vcm 0 1p
 
 * REFERENCE STEP
-* A current pulled beside the bias's sink, 1% of ibdac, after the race.
+* A current pulled beside the bias's sink, 10% of ibdac, after the race.
 istep ibdac 0 pwl(0 0 {tstep} 0 {tstep+1u} {dstep*iref/2})
 
 * BIAS AND DAC
@@ -63,6 +65,7 @@ xdac avdd 0 dvdd ibdac trial0 trial1 trial2 trial3 trial4 trial5 trial6 trial7
 * TIMES, HANDED TO THE CONTROL SECTION
 .csparam t_en={ten}
 .csparam t_race={trace}
+.csparam t_race_end={trace_end}
 .csparam t_step={tstep}
 .csparam t_stop={tstop}
 .csparam t_max={tmax}
@@ -85,11 +88,11 @@ let driver_on_na = 1e9*(abs(@m.xdac.xmg1.msky130_fd_pr__pfet_01v8[id]) + abs(@m.
 * FROM POWER-UP
 tran 1u $&t_stop 0 $&t_max
 wrdata line_trace.txt i(viosc) v(xdac.pgate) v(ibdac) v(xdac.drive)
-meas tran at_race find i(viosc) at=t_race
-meas tran before_step find i(viosc) at=t_step
-meas tran line_at_race find v(xdac.pgate) at=t_race
+meas tran at_race avg i(viosc) from=$&t_race to=$&t_race_end
+meas tran before_step avg i(viosc) from=$&t_race_end to=$&t_step
+meas tran line_at_race avg v(xdac.pgate) from=$&t_race to=$&t_race_end
 
-* CURRENT AT THE FIRST RACE
+* CURRENT OVER THE FIRST RACE
 let line_err_pct = 100*(at_race/op1.settled - 1)
 let line_abs_err_pct = abs(line_err_pct)
 
@@ -99,11 +102,12 @@ let late = outside*(time lt t_step)
 let settle_ms = 1e3*(vecmax(late*time) - t_en)
 
 * STEP RESPONSE
-* The final value is the mean of the last millisecond, so that one noisy
-* point cannot set it.
+* The final value is the mean of the last millisecond, and the peak is looked
+* for within 3 ms of the step, where the response has its overshoot.
 let tail_start = t_stop - 1m
+let window_end = t_step + 3m
 meas tran final avg i(viosc) from=$&tail_start to=$&t_stop
-let after = time gt t_step
+let after = (time gt t_step)*(time lt window_end)
 let swing = final - before_step
 let excess = vecmax(after*(i(viosc) - final)/swing)
 let overshoot_pct = 100*excess

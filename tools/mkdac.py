@@ -25,13 +25,13 @@ ENABLE_NOTE = {
     "oscb": "enable, one drain a copy on iosc",
 }
 INVERTER_NOTE = ("static, size for leakage", "long against lvt leakage at dvdd")
-SENSE_UNITS = 32             # MG1, the line diode MGB is LINE_RATIO times as many
-LINE_RATIO = 8
+SENSE_UNITS = 64             # MG1, the line diode MGB is LINE_RATIO times as many
+LINE_RATIO = 4
 DRIVER = {                   # name: model, size, note
     "MG1": ("pfet_01v8", f"W=0.84 L=1 mult={SENSE_UNITS}", "senses ibdac; short units\nso that MGB stays small"),
     "MSA": ("nfet_01v8_lvt", "W=0.42 L=0.5", "on while osc_en is high,\nnA only, so minimum"),
-    "MG3": ("nfet_01v8_lvt", "W=2 L=8", "mirror input, 16 um2\nfor a 4% mirror match"),
-    "MG2": ("nfet_01v8_lvt", f"W=2 L=8 mult={LINE_RATIO}", f"line sink,\n{LINE_RATIO} x MG3"),
+    "MG3": ("nfet_01v8_lvt", "W=4 L=8", "mirror input, 32 um2\nfor a 3% mirror match"),
+    "MG2": ("nfet_01v8_lvt", f"W=4 L=8 mult={LINE_RATIO}", f"line sink,\n{LINE_RATIO} x MG3"),
     "MGB": ("pfet_01v8", f"W=0.84 L=1 mult={LINE_RATIO * SENSE_UNITS}",
             f"line diode,\n{LINE_RATIO} x MG1: its gm\nputs the line's pole\nabove the crossover"),
     "MGS": ("nfet_01v8_lvt", "W=0.42 L=0.5", "one switch for MG2 and\nMGB, so one junction\non the line; off it\nsees a negative Vgs"),
