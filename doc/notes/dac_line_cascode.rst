@@ -27,4 +27,4 @@ Fix
 MC is gone. The new driver holds ibdac at the line's level while osc_en is
 high (dac_line_handover.rst), so the diode sees the same drain voltage in both
 states without a cascode. With the diode in saturation, period_step at tt gives
-1967.8, 646.0 and 324.2 us, within 3% of the targets at the typical codes.
+1967.9, 646.0 and 324.3 us, within 3% of the targets at the typical codes.

@@ -23,9 +23,9 @@ density by six, so no fixed size of MG1 can put ibdac at the line's level.
 Fix
 ---
 
-MG1 now compares ibdac with a line diode MGB of eight times its units, whose
+MG1 now compares ibdac with a line diode MGB of four times its units, whose
 drain and gate are on the line through the switch MGS. The sink MG2 copies
-eight times MG1's current and MGB takes it, so the loop settles where MG1 and
+four times MG1's current and MGB takes it, so the loop settles where MG1 and
 MGB carry the same current density, that is with ibdac at the line's level.
 The driver needs the diode's own Vsg and one lvt Vgs (MG3). Two further
 failures came out on the way:
@@ -41,10 +41,35 @@ failures came out on the way:
   against 375 pA. MG2 and MGB now share the one switch MGS, which leaves two
   junctions on the line (MGS and MSW).
 
-dac_line now gives a handover of 0.009 to 0.23% over tt, ss, ff and ss_cold
-and the three settings (``signoff sim benches/records.toml dac_line``,
-schematic), of which about 0.1 to
-0.2% is the gmin term above and the rest the loop's offset of 1 to 5 mV (MG1
-and MGB at different drain voltages). Mismatch of MG1 against MGB, and of the
-MG3 to MG2 mirror, adds to it. The spread of ibdac against the line is not yet
-measured with samples.
+Results
+-------
+
+``signoff sim benches/records.toml dac_line`` (schematic, iref 0.75 nA):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Handover, 50 / 150 / 300 Hz
+     - ibdac against the line, driver on
+   * - tt
+     - 0.07 / 0.16 / 0.18%
+     - 0.4 to 2.1 mV
+   * - ss and ss_cold
+     - 0.19 / 0.22 / 0.22%
+     - -2.3 to -0.4 mV
+   * - ff
+     - 0.00 / 0.17 / 0.21%
+     - 3.0 to 5.1 mV
+
+About 0.1 to 0.2% of it is the gmin term above, and the rest the loop's offset
+(MG1 and MGB at different drain voltages). With ten mismatch samples at tt and
+ss_cold (``--samples 10``, row dac_line_handover_samples) the handover spreads
+by 0.06 to 0.12% sigma and reaches 0.43% at ss_cold, 50 Hz, so 4 of the 40
+samples miss the row's 0.3%. The spread comes from MG1 against MGB and from
+the MG3 to MG2 mirror (about 1.4 mV sigma at ibdac). With eight times MG1's
+units on the line and 16 um2 mirror devices it was 0.07 to 0.15% sigma and 7
+samples missed. Halving it again needs four times the area of MG1, MG2 and
+MG3 and twice MGB's current to keep the phase margin. The driver takes 10 to 90
+nA from avdd while osc_en is high (MGB's current rises with the range) and
+under 0.07 nW while filtering.

@@ -22,6 +22,6 @@ The line diode MGB gives the line a conductance gm_MGB while osc_en is high,
 which puts the line's pole at gm_MGB / C_line, above the crossover of the
 integrator on ibdac (gm of the reference diode over 3.3 pF of CH and the
 devices on ibdac). MGB's units are fixed while the diode's change with the
-range, so the margin is lowest at 50 Hz: 59 deg at ff, 62 to 63 deg at tt and
-ss, and at 150 and 300 Hz the step shows no overshoot (``signoff sim
+range, so the margin is lowest at 50 Hz: 60 deg at ff, 64 to 66 deg at tt and
+ss, and at 150 and 300 Hz a 10% step of the reference shows no overshoot (``signoff sim
 benches/records.toml dac_line``, schematic, iref 0.75 nA).

@@ -18,8 +18,11 @@ removed most of the jumps but not all.
 Fix
 ---
 
-The bench runs with abstol = 1 fA and a maximum step of 5 us, and takes the
-final value as the mean of the last millisecond. At ff, 50 Hz the overshoot is
-then 9.51% at 5 us and 9.50% at 1.25 us, a phase margin of 59 deg at both
-steps (``signoff sim benches/records.toml dac_line --corner ff --at fsel=50``,
-with ``--at tmax=1.25e-6`` for the finer step).
+The bench runs with abstol = 1 fA and a maximum step of 5 us. At ff, 50 Hz
+the overshoot of a 1% step was then 9.51% at 5 us and 9.50% at 1.25 us
+(``--at tmax=1.25e-6``), a phase margin of 59 deg at both steps. Jumps of up
+to 0.3% still came at odd times once the line had settled, at 5 us and with
+reltol at 1e-4 alike, and gave 30 to 58% of false overshoot in two of twelve
+runs. The bench therefore steps the reference by 10%, looks for the peak
+within 3 ms of the step, takes the final value as the mean of the last
+millisecond, and judges the race on the mean current over the race window.

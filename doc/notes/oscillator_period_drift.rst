@@ -36,6 +36,6 @@ The line is now driven while osc_en is high (dac_line_handover.rst): a line
 diode MGB holds it at a conductance of tens of nanosiemens, and MG1 keeps ibdac
 at its level, so a kick decays in well under a millisecond instead of staying
 on the line. With 13.4 um2 units, period_step at tt (``signoff sim
-benches/records.toml period_step --corner tt``, schematic) gives 0.0052%
-(50 Hz), 0.0134% (150 Hz) and 0.0819% (300 Hz) between the search's 400 steps
+benches/records.toml period_step --corner tt``, schematic) gives 0.0014%
+(50 Hz), 0.0028% (150 Hz) and 0.0595% (300 Hz) between the search's 400 steps
 a period and 1,600, within 0.2%.
