@@ -41,8 +41,10 @@ Terms
      -
    * - DNL and the settling of the bias lines
      - 10 ms wait
-     - met with 3.4 um2 DAC units; not met with 13.4 um2 units (see below)
-     - whole_step, whole_cal
+     - met with 13.4 um2 DAC units and the driven gate line: the copy current
+       over the first race is within 0.001% of its settled value at ss, 0.9 V,
+       0 C, 0.75 nA
+     - dac_line, whole_step (whole_cal not run again)
 
 With 3 sigma of mismatch added to the corner offsets, the worst cases are
 -5.7% (ss) and +4.8% (ff), inside the specification's +-8% and outside the
@@ -54,6 +56,11 @@ Mismatch by block
 Each block's share of the fc T spread comes from the mismatch_groups bench
 (``make mismatch-groups``: tt, 150 Hz, code 100, schematic, 30 samples a
 group, 2026-12-25), which keeps the threshold draw of one block at a time.
+The ligaf_dac row comes from a later run of the same bench with 13.4 um2
+units and the driven gate line (``signoff sim benches/records.toml
+mismatch_groups --corner tt --schematic --samples 30 --at fsel=150 --at
+group=6,15``). With 3.4 um2 units it read 0.64% (0.47%). The other rows,
+and every device together, were not run again.
 
 .. list-table::
    :header-rows: 1
@@ -65,8 +72,8 @@ group, 2026-12-25), which keeps the threshold draw of one block at a time.
      - 1.07%
      - 0.07 dB
    * - ligaf_dac (of which the two filter copies)
-     - 0.64% (0.47%)
-     - 0.01 dB
+     - 0.36% (0.27%)
+     - under 0.01 dB
    * - ligaf_s1
      - 0.63%
      - 0.06 dB
@@ -91,14 +98,13 @@ within 0.1%, so calibration removes it, as it should.
   times the area on the diodes and tails would halve these shares, but s1 is
   drawn, and the line's gate capacitance also sets how fast the filter's bias
   comes up.
-- ligaf_dac: its units are 3.4 um2 (a copy at code 100 is 336 um2, sigma
-  I/I = sigma VT / (n UT) of about 1.3% a copy). The filter's two copies
-  together stand against the oscillator's four. We tried units of 13.4 um2.
-  The gate line then carried about 50 pF on the DAC's 0.5 nA, it was still
-  0.5 V from its level 13 ms after power-up, and at tt the first window of
-  whole_step saw no oscillator edge. The units went back to 3.4 um2, and the
-  DAC's matching stays on the open list until the gate line can be driven
-  faster.
+- ligaf_dac: its units are 13.4 um2 (W = 0.84 um, L = 16 um), four times the
+  first cut, which halves the sigma of a copy. The gate line then carries
+  about 50 pF, which the reference's 0.5 nA cannot move in the 10 ms wait, so
+  a driver holds it while osc_en is high and hands it back to the diode while
+  filtering (doc/notes/dac_line_handover.rst). The group includes the
+  driver, whose offset moves the oscillator's copies against the filter's by
+  0.06 to 0.12% sigma at the handover.
 - ligaf_comp: the input pair is now 200 um2 a device (it was 100 um2). Its
   offset acts on the 0.2 V threshold directly, so its share equals the
   comparator's offset over the threshold, 1.4% at 3 sigma. This replaces the

@@ -7,7 +7,8 @@ into the design and the test or run that covers it. Findings R1 to R10 are from
 the first review of the architecture. C1 to C3 are from a second reading of the
 plan and the specification. D1 to D5 are from a review of the first whole
 circuit, read as netlists and waveforms, and E1, E2, E4 and E5 from a review
-of the plan for corners, layout, model and logic.
+of the plan for corners, layout, model and logic. F2 and F3 are from a review
+of the plan for the next release.
 
 .. list-table::
    :header-rows: 1
@@ -187,3 +188,21 @@ of the plan for corners, layout, model and logic.
      - The two junctions sit in ligaf_filter (and in the benches that place
        s1 alone) with the drawn wells' area (136 um2) and perimeter (47.2 um).
      - LVS of ligaf_s1, signoff/ligaf_s1.toml
+   * - F2
+     - ss, 0.9 V, 0 C, iref 0.75 nA, 13.4 um2 units: the DAC's gate line
+       (about 50 pF) must fall from avdd to about 0.1 V, the diode alone needs
+       about 100 ms, and a follower on the line has no headroom.
+     - high
+     - While osc_en is high, MG1 senses ibdac against a line diode MGB of four
+       times its units, and an nfet sink of four times MG1's current (one lvt
+       Vgs) pulls the line. The loop holds ibdac at the line's level, so the
+       diode's drain sees the same voltage when the line goes back to it.
+     - dac_line (copy current over the first race, phase margin, handover),
+       whole_step at tt, ss and ff
+   * - F3
+     - 13.4 um2 units: every reset kicks the undriven line through the
+       oscillator copies' gate-drain capacitance, and period_step reads 0.91%
+       at 150 Hz against 0.2%.
+     - high
+     - The line stays driven while osc_en is high (F2).
+     - period_step at tt

@@ -33,7 +33,7 @@ Fix
 ---
 
 The line is now driven while osc_en is high (dac_line_handover.rst): a line
-diode MGB holds it at a conductance of tens of nanosiemens, and MG1 keeps ibdac
+diode MGB holds it at a conductance of 0.25 to 2.5 uS, and MG1 keeps ibdac
 at its level, so a kick decays in well under a millisecond instead of staying
 on the line. With 13.4 um2 units, period_step at tt (``signoff sim
 benches/records.toml period_step --corner tt``, schematic) gives 0.0014%
