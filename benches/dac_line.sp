@@ -98,7 +98,7 @@ let line_abs_err_pct = abs(line_err_pct)
 
 * TIME TO 0.1% AFTER OSC_EN
 let outside = abs(i(viosc)/op1.settled - 1) gt 1e-3
-let late = outside*(time lt t_step)
+let late = outside*(time lt t_race)
 let settle_ms = 1e3*(vecmax(late*time) - t_en)
 
 * STEP RESPONSE

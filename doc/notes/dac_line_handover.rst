@@ -62,7 +62,11 @@ Results
      - 0.00 / 0.17 / 0.21%
      - 3.0 to 5.1 mV
 
-About 0.1 to 0.2% of it is the gmin term above, and the rest the loop's offset
+At the crossings (ff_hot_low, ss_rc_low, ff_rc_high, sf and fs in
+benches/records.toml) it lies between 0.00 and 0.22%, the phase margin is at
+least 58.7 deg (sf, 50 Hz) and the race current is within 0.001%.
+
+About 0.1 to 0.2% of the handover is the gmin term above, and the rest the loop's offset
 (MG1 and MGB at different drain voltages). With ten mismatch samples at tt and
 ss_cold (``--samples 10``, row dac_line_handover_samples) the handover spreads
 by 0.06 to 0.12% sigma and reaches 0.43% at ss_cold, 50 Hz, so 4 of the 40
