@@ -154,18 +154,16 @@ def inverters(sheet):
     return placed
 
 
-DRIVER_ROWS = (-560, -440, -320)   # switches, sense and line diode, sink
+DRIVER_ROWS = (-560, -440, -320)   # MG1 and MGB, switches, mirror
 
 
 def driver(sheet):
     """the gate line's driver: MG1 compares ibdac with the switched line diode MGB"""
     top, middle, bottom = DRIVER_ROWS
-    placed = {}
 
     def fet(name, X, y, flip=0, note_dx=60):
         model, params, note = DRIVER[name]
         pins = sheet.fet(name, model, params, X + 20 if flip else X - 20, y, flip)
-        placed[name] = pins
         sheet.text(f"{name}: {note}", X + note_dx, y - 40 if name != "MGS" else y - 150)
         return pins
 
