@@ -28,9 +28,10 @@ Terms
    * - replica against filter over corners (n, UT, comparator delay, reset,
        parasitic capacitance)
      - +-2.0%
-     - -2.8 to +3.0% (tt -0.7 to +0.3, ss -2.8 to -1.8, ff +0.8 to +3.0)
+     - -3.2 to +2.4% (tt -1.5 to -0.1, ss -3.2 to -1.1, ff 0.0 to +2.4);
+       with 3.4 um2 DAC units and the undriven line it was -2.8 to +3.0%
      - calibrated, nominal runs at 0.75, 1 and 1.25 nA, every setting, s1
-       extracted
+       extracted (``signoff sim signoff/ligaf.toml calibrated --samples 0``)
    * - mismatch, 3 sigma
      - +-2.5%
      - +-3.1 to +-3.6% (sigma 1.04 to 1.21%)
