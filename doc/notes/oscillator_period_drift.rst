@@ -38,4 +38,5 @@ at its level, so a kick decays in well under a millisecond instead of staying
 on the line. With 13.4 um2 units, period_step at tt (``signoff sim
 benches/records.toml period_step --corner tt``, schematic) gives 0.0014%
 (50 Hz), 0.0028% (150 Hz) and 0.0595% (300 Hz) between the search's 400 steps
-a period and 1,600, within 0.2%.
+a period and 1,600, within 0.2%. At ss and ff (``--corner ss,ff``) the
+largest change is 0.099% and 0.109%, both at 300 Hz.
