@@ -4,7 +4,7 @@ Cascode on the DAC's reference diode
 The first cut of the driven gate line put a pfet cascode MC (W = 10 um,
 L = 1 um, ten in parallel) between the reference diode's drain and ibdac, with
 its gate on the line, so that the diode's drain would sit one MC Vsg above the
-line with the driver on or off. It was not simulated before this run.
+line with the driver on or off. It had not been simulated.
 
 In dac_line at ss_cold (ss, 0.9 V, 0 C, iref 0.75 nA, 150 Hz, schematic) the
 diode's drain rdrain read 0.866 V against 0.900 V of avdd, so the diode MD1
