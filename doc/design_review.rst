@@ -205,20 +205,23 @@ lines, the ripple centred, every leaf drawn).
        its bank's reset level at tt, ss and ff.
      - osc bench, rows osc_ramp_start (0.2 mV) and osc_order
    * - F2
-     - At ss, 0.9 V, 0 C and 0.75 nA the 13.4 um2 units' gate line settles
-       near 0.1 V and must fall from avdd at power-up; a pfet follower has no
-       headroom and the diode alone needs about 100 ms.
+     - ss, 0.9 V, 0 C, iref 0.75 nA, 13.4 um2 units: the DAC's gate line
+       (about 50 pF) must fall from avdd to about 0.1 V, the diode alone needs
+       about 100 ms, and a follower on the line has no headroom.
      - high
-     - A pull-down driver on the line that needs one lvt Vgs, on while
-       osc_en is high, off while filtering.
-     - dac_line bench, whole_step at ss
+     - While osc_en is high, MG1 senses ibdac against a line diode MGB of four
+       times its units, and an nfet sink of four times MG1's current (one lvt
+       Vgs) pulls the line. The loop holds ibdac at the line's level, so the
+       diode's drain sees the same voltage when the line goes back to it.
+     - dac_line (copy current over the first race, phase margin, handover),
+       whole_step at tt, ss and ff
    * - F3
-     - Each flip steps the oscillator copies' drains and kicks the larger
-       gate line through their gate-drain capacitance, so the period drifts
-       1 to 2.5% over eleven periods at 300 Hz.
+     - 13.4 um2 units: every reset kicks the undriven line through the
+       oscillator copies' gate-drain capacitance, and period_step reads 0.91%
+       at 150 Hz against 0.2%.
      - high
-     - The line stays driven while osc_en is high.
-     - period_step with the larger units
+     - The line stays driven while osc_en is high (F2).
+     - period_step at tt
    * - F4
      - Nominal ripple spans 0.62 to 0.92 dB with a sigma of 0.10 to
        0.12 dB; a trim moves every case alike, so the span and three sigma

@@ -3,8 +3,8 @@
 import sys
 from pathlib import Path
 
-UNIT_WIDTH = 0.42            # every mirror finger, diode and outputs alike
-UNIT_LENGTH = 8
+UNIT_WIDTH = 0.84            # 13.4 um2 a unit, every mirror finger, diode and outputs alike
+UNIT_LENGTH = 16
 SWITCH = "W=0.42 L=0.15"     # bit and series switches alike
 BITS = 8
 DIODE_GROUPS = [             # units per group and the drain node it joins
@@ -25,6 +25,19 @@ ENABLE_NOTE = {
     "oscb": "enable, one drain a copy on iosc",
 }
 INVERTER_NOTE = ("static, size for leakage", "long against lvt leakage at dvdd")
+SENSE_UNITS = 64             # MG1, the line diode MGB is LINE_RATIO times as many
+LINE_RATIO = 4
+DRIVER = {                   # name: model, size, note
+    "MG1": ("pfet_01v8", f"W=0.84 L=1 mult={SENSE_UNITS}", "senses ibdac; short units\nso that MGB stays small"),
+    "MSA": ("nfet_01v8_lvt", "W=0.42 L=0.5", "on while osc_en is high,\nnA only, so minimum"),
+    "MG3": ("nfet_01v8_lvt", "W=4 L=8", "mirror input, 32 um2\nfor a 3% mirror match"),
+    "MG2": ("nfet_01v8_lvt", f"W=4 L=8 mult={LINE_RATIO}", f"line sink,\n{LINE_RATIO} x MG3"),
+    "MGB": ("pfet_01v8", f"W=0.84 L=1 mult={LINE_RATIO * SENSE_UNITS}",
+            f"line diode,\n{LINE_RATIO} x MG1: its gm\nputs the line's pole\nabove the crossover"),
+    "MGS": ("nfet_01v8_lvt", "W=0.42 L=0.5", "one switch for MG2 and\nMGB, so one junction\non the line; off it\nsees a negative Vgs"),
+    "MSW": ("nfet_01v8_lvt", "W=0.42 L=1", "the reference's diode\nwhile osc_en is low"),
+}
+HOLD_CAP = "W=40 L=40"       # about 3.3 pF MIM on ibdac, sets the outer loop's crossover
 
 FET_DEFAULTS = (
     ("nf", "1"), ("mult", "1"),
@@ -33,7 +46,7 @@ FET_DEFAULTS = (
     ("nrd", "\"'0.29 / W'\""), ("nrs", "\"'0.29 / W'\""), ("sa", "0"), ("sb", "0"), ("sd", "0"),
 )
 SYMBOL = {"nfet_01v8_lvt": "sky130_fd_pr/nfet_01v8_lvt.sym", "pfet_01v8": "sky130_fd_pr/pfet_01v8.sym",
-          "capa": "capa.sym"}
+          "capa": "capa.sym", "mim": "sky130_fd_pr/cap_mim_m3_1.sym"}
 FET_PINS = {"nfet_01v8_lvt": {"D": (20, -30), "G": (-20, 0), "S": (20, 30), "B": (20, 0)},
             "pfet_01v8": {"D": (20, 30), "G": (-20, 0), "S": (20, -30), "B": (20, 0)}}
 CAP_PINS = {"p": (0, -30), "m": (0, 30)}
@@ -78,6 +91,12 @@ class Sheet:
         self.devices.append(f"C {{capa.sym}} {x} {y} {rot} 0 {{name={name} text_size_6=0 m=1 value={value}}}")
         turn = {0: lambda dx, dy: (dx, dy), 3: lambda dx, dy: (dy, -dx)}[rot]
         return {pin: (x + turn(*d)[0], y + turn(*d)[1]) for pin, d in CAP_PINS.items()}
+
+    def mim(self, name, params, x, y, rot=0):
+        self.devices.append(f"C {{{SYMBOL['mim']}}} {x} {y} {rot} 0 {{name={name} text_size_2=0 text_size_5=0 "
+                            f"text_size_6=0 model=cap_mim_m3_1 {params} MF=1 spiceprefix=X}}")
+        turn = {0: lambda dx, dy: (dx, dy), 3: lambda dx, dy: (dy, -dx)}[rot]
+        return {pin: (x + turn(*d)[0], y + turn(*d)[1]) for pin, d in {"c0": (0, -30), "c1": (0, 30)}.items()}
 
     def label(self, point, net, flip=0):
         self.labels.append(f"C {{lab_pin.sym}} {point[0]} {point[1]} 0 {flip} "
@@ -135,10 +154,80 @@ def inverters(sheet):
     return placed
 
 
+DRIVER_ROWS = (-560, -440, -320)   # MG1 and MGB, switches, mirror
+
+
+def driver(sheet):
+    """the gate line's driver: MG1 compares ibdac with the switched line diode MGB"""
+    top, middle, bottom = DRIVER_ROWS
+
+    def fet(name, X, y, flip=0, note_dx=60):
+        model, params, note = DRIVER[name]
+        pins = sheet.fet(name, model, params, X + 20 if flip else X - 20, y, flip)
+        sheet.text(f"{name}: {note}", X + note_dx, y - 40 if name != "MGS" else y - 150)
+        return pins
+
+    def gate_label(pins, net, flip=0):
+        x, y = pins["G"]
+        end = (x + 20, y) if flip else (x - 20, y)
+        sheet.wire(pins["G"], end)
+        sheet.label(end, net, flip)
+
+    # SENSE STAGE
+    X = -1200
+    sense = fet("MG1", X, top, note_dx=-260)
+    sheet.rail(sense["S"], "avdd"); sheet.wire(sense["B"], sense["S"])
+    gate_label(sense, "ibdac")
+    switch = fet("MSA", X, middle)
+    sheet.label(switch["B"], "vss", 1)
+    gate_label(switch, "osc_en")
+    sheet.wire(sense["D"], switch["D"])
+    sheet.wire_name((X, (top + middle) // 2), "sensed")
+    mirror = fet("MG3", X, bottom, flip=1, note_dx=-220)
+    sheet.rail(mirror["S"], "vss"); sheet.wire(mirror["B"], mirror["S"])
+    join = bottom - 60
+    sheet.wire(switch["S"], (X, join), mirror["D"])
+    sheet.wire(mirror["G"], (X + 40, join), (X, join))
+    sheet.wire_name((X, join - 10), "drive")
+
+    # LINE SINK AND LINE DIODE
+    X = -1000
+    sink = fet("MG2", X, bottom)
+    sheet.rail(sink["S"], "vss"); sheet.wire(sink["B"], sink["S"])
+    sheet.wire(sink["G"], (-1160, bottom), (-1160, join))
+    line = fet("MGB", X, top)
+    sheet.rail(line["S"], "avdd"); sheet.wire(line["B"], line["S"])
+    node = top + 60
+    sheet.wire(line["D"], (X, node), sink["D"])
+    sheet.wire_name((X, node + 10), "linej")
+    opener = fet("MGS", -840, node + 60, flip=1, note_dx=100)
+    sheet.label(opener["B"], "vss")
+    gate_label(opener, "osc_en", 1)
+    sheet.wire((X, node), (-840, node), opener["D"])
+    sheet.wire(opener["S"], (-840, bottom + 30))
+    sheet.wire(line["G"], (-1060, top), (-1060, top - 50), (-760, top - 50), (-760, bottom + 30), (-840, bottom + 30))
+    sheet.label((-760, bottom + 30), "pgate", 1)
+
+    # DIODE SWITCH AND HOLD CAPACITOR
+    X = -520
+    diode = fet("MSW", X, middle, flip=1, note_dx=40)
+    sheet.label(diode["B"], "vss")
+    gate_label(diode, "oscb", 1)
+    sheet.wire(diode["D"], (X, top + 40))
+    sheet.label((X, top + 40), "ibdac", 1)
+    sheet.wire(diode["S"], (X, bottom + 30))
+    sheet.label((X, bottom + 30), "pgate", 1)
+    cap = sheet.mim("CH", HOLD_CAP, -300, middle)
+    sheet.wire(cap["c0"], (-300, top + 40))
+    sheet.label((-300, top + 40), "ibdac", 1)
+    sheet.rail(cap["c1"], "vss")
+    sheet.text("CH: 3.3 pF on ibdac puts the\nloop's crossover below the\nline's pole; bottom plate on vss", -260, middle + 20)
+
+
 def draw():
     sheet = Sheet()
     sheet.text("ligaf_dac: binary-weighted current DAC. Generated by tools/mkdac.py; edit that script, not this file.",
-               PX, -760, 0.4, note=False)
+               PX, -1120, 0.4, note=False)
     sheet.text("REFERENCE DIODE: the diode is split so that range sets how many units share the 0.5 nA from ibdac\n"
                "(31 at x6, 62 at x3, 186 at x1). The outputs keep their sizes, so every copy scales together. The range\n"
                "switches sit at the gate level and are nfets, because a pfet there would see only 0.3 V of gate drive at ss.",
@@ -146,10 +235,16 @@ def draw():
     sheet.text("OUTPUT COPIES: every copy ends in a series switch: the oscillator copies use it as their enable, and the section\n"
                "copies keep theirs on so that all six chains match. It also holds every bit node near the same voltage, which keeps\n"
                "the MSB step within a fraction of an LSB, and leaves one drain a copy on iosc when it is off.\n"
-               "Each bit source is one kit instance of mult units (W=0.42 L=8): the kit scales the threshold spread by 1/sqrt(W L mult),\n"
+               f"Each bit source is one kit instance of mult units (W={UNIT_WIDTH} L={UNIT_LENGTH}): the kit scales the threshold spread by 1/sqrt(W L mult),\n"
                "so one instance of mult units draws the spread of their sum; a wide device or fingers would not do (pfet_01v8 carries a\n"
                "strong narrow-width effect, and W=53.76 draws a hundredth of the current of 128 units of 0.42).",
                XA - 60, -680)
+
+    sheet.text("LINE DRIVER: while osc_en is high the diode switch MSW opens and MG1 compares ibdac with the line diode MGB.\n"
+               "MG2 sinks LINE_RATIO times MG1's current from the line, and MGB, of LINE_RATIO times MG1's units, takes it, so the\n"
+               "loop settles with ibdac at pgate's level and the reference sees the same drain voltage in both states.\n"
+               "While osc_en is low MSA and MGS are off and the line is the reference's own diode again.".replace("LINE_RATIO", str(LINE_RATIO)),
+               PX, -1000)
 
     codes = [f"code{k}" for k in range(BITS)]
     trials = [f"trial{k}" for k in range(BITS)]
@@ -186,9 +281,8 @@ def draw():
 
     # REFERENCE DIODE AND RANGE SWITCHES
     diode_x = {"ibdac": -300, "rangeb": -500, "rangec": -700}
-    riser = -820
-    gate_taps = [(riser, 0), (-200, 0), (XT, 0)]
-    bottom_taps = [p_ibdac, (riser, 350)]
+    gate_taps = [(-200, 0), (XT, 0)]
+    bottom_taps = [(-880, 350)]
     for index, (group, count, drain) in enumerate(DIODE_GROUPS, 1):
         X = diode_x[drain]
         d = sheet.fet(f"MD{index}", "pfet_01v8", unit(count), X - 20, 100)
@@ -213,8 +307,10 @@ def draw():
     sheet.wire(mrc2["S"], (-700, 350))
     bottom_taps += [(-500, 350), (-700, 350)]
     sheet.line(bottom_taps)
-    sheet.wire((riser, 350), (riser, 0))
-    sheet.wire_name((-1000, 350), "ibdac")
+    sheet.label((-880, 350), "ibdac")
+
+    sheet.wire(p_ibdac, (PX + 60, 350))
+    sheet.label((PX + 60, 350), "ibdac", 1)
     sheet.wire_name((-500, 150), "rangeb")
     sheet.wire_name((-700, 150), "rangec")
     sheet.wire_name((-700, 245), "rangem")
@@ -272,6 +368,7 @@ def draw():
             sheet.wire(out, outputs[output])
         sheet.text(f"{P}: to {output}, M{P}E {ENABLE_NOTE[enable]}", XE + 40, top + 200)
     sheet.line(gate_taps)
+    sheet.wire_name((-480, 0), "pgate")
     sheet.line(trunk_taps)
     sheet.line(iosc_taps + [(XO, outputs["iosc"][1])])
     sheet.wire((XO, outputs["iosc"][1]), outputs["iosc"])
@@ -280,8 +377,10 @@ def draw():
     sheet.text("M..Sk: bit switches, off hard with the gate at dvdd (0.42/0.15)\n"
                "C..Bk: bit nodes 1f, C..J: join nodes 3f", XA + 60, DYR * len(COPIES) + 20)
 
+    driver(sheet)
+
     # WIRE LOADS
-    gate = sheet.cap("CGATE", "50f", -200, 60)
+    gate = sheet.cap("CGATE", "100f", -200, 60)
     sheet.wire((-200, 0), gate["p"]); sheet.rail(gate["m"], "vss")
     crb = sheet.cap("CRB", "2f", -370, 150, rot=3)
     sheet.wire((-500, 150), crb["p"]); sheet.rail(crb["m"], "vss")
