@@ -6,8 +6,8 @@ LIGAF calibration logic in d_cosim against a stand-in oscillator driven by the t
 .param cramp=100p
 .param vth=0.5
 .param treset=2.3u
-* The race boundary (nine edges in 187 clock cycles) is placed at trial code 117.5, so the search must end on 117.
-.param iunit={cramp*vth/(117.5*(187*tclk/9 - treset))}
+* The race boundary (nine edges in 186 clock cycles) is placed at trial code 117.5, so the search must end on 117.
+.param iunit={cramp*vth/(117.5*(186*tclk/9 - treset))}
 
 * SUPPLY AND CONTROLS
 vdvdd dvdd 0 {dvdd}

@@ -113,13 +113,13 @@ xligaf avdd dvdd 0 iref inp inn outp outn vcm code0 code1 code2 code3 code4 code
 .control
 set num_threads=1
 save v(dvdd) v(osc_run) v(osc_out) v(trial7)
-tran 1u 21m 0 2u
+tran 1u 21m 0 4u
 
 * osc_out edges between the first release of the ramp and the end of its window
-* (187 cycles of 1/32768 s), against the logic's trial bit 7 after the decision
+* (186 cycles of 1/32768 s), against the logic's trial bit 7 after the decision
 let half = v(dvdd)[0]/2
 meas tran released when v(osc_run)=half rise=1
-let window_end = released + 187/32768
+let window_end = released + 186/32768
 let points = length(time)
 let high = v(osc_out) gt half
 let flipped = abs(high[1,points-1] - high[0,points-2]) gt 0

@@ -18,14 +18,15 @@ module ligaf_cal (
   // SETTINGS
   // model/search.py reads these lines, so keep each one as NAME = VALUE;
   // Typical codes and targets are from the targets bench at tt with two ramps
-  // in alternation (s1 extracted, the rest schematic, run targets_tt): codes
-  // 91.06, 100.42 and 104.45, targets 187.11, 186.75 and 188.03 cycles.
-  localparam logic [7:0] TYPICAL_CODE_50  = 8'd91;
-  localparam logic [7:0] TYPICAL_CODE_150 = 8'd100;
-  localparam logic [7:0] TYPICAL_CODE_300 = 8'd104;
-  localparam int TARGET_CYCLES_50  = 187;
-  localparam int TARGET_CYCLES_150 = 187;
-  localparam int TARGET_CYCLES_300 = 188;
+  // in alternation and the driven DAC line (s1 extracted, the rest schematic,
+  // make targets): codes 100.39, 103.89 and 106.83, targets 185.25, 185.64
+  // and 187.05 cycles.
+  localparam logic [7:0] TYPICAL_CODE_50  = 8'd100;
+  localparam logic [7:0] TYPICAL_CODE_150 = 8'd104;
+  localparam logic [7:0] TYPICAL_CODE_300 = 8'd107;
+  localparam int TARGET_CYCLES_50  = 185;
+  localparam int TARGET_CYCLES_150 = 186;
+  localparam int TARGET_CYCLES_300 = 187;
   localparam int EDGES_50  = 3;
   localparam int EDGES_150 = 9;
   localparam int EDGES_300 = 18;
