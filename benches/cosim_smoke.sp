@@ -115,7 +115,7 @@ let done_level = v(cal_done)/v(dvdd)
 meas tran done_at when done_level=0.5 rise=1
 let cal_time_ms = (done_at - 100u)*1000
 
-* The filter's code must hold the typical 97 while the search runs on trial.
+* The filter's code must hold the typical 104 while the search runs on trial.
 meas tran mid7 find v(code7) at=40m
 meas tran mid6 find v(code6) at=40m
 meas tran mid5 find v(code5) at=40m
@@ -126,7 +126,7 @@ meas tran mid1 find v(code1) at=40m
 meas tran mid0 find v(code0) at=40m
 let code_mid = 128*(mid7 gt half) + 64*(mid6 gt half) + 32*(mid5 gt half) + 16*(mid4 gt half)
 + + 8*(mid3 gt half) + 4*(mid2 gt half) + 2*(mid1 gt half) + (mid0 gt half)
-let code_ok = (code_final = 117) & (code_mid = 100) & (rng_final = 1) & done_final & (err_final = 0) & (osc_en_final = 0)
+let code_ok = (code_final = 117) & (code_mid = 104) & (rng_final = 1) & done_final & (err_final = 0) & (osc_en_final = 0)
 
 print code_final code_mid rng_final done_final err_final cal_time_ms code_ok
 .endc

@@ -272,8 +272,8 @@ def test_constants_read_from_rtl():
 @pytest.mark.parametrize("old, new", [
     ("localparam int TARGET_CYCLES_150 = 186;", ""),
     ("TARGET_CYCLES_150 = 186;", "TARGET_CYCLES_150 = 18x6;"),
-    ("TYPICAL_CODE_50  = 8'd91;", "TYPICAL_CODE_50  = 8'h5b;"),
-    ("TYPICAL_CODE_300 = 8'd104;", "TYPICAL_CODE_300 = 8'd300;"),
+    ("TYPICAL_CODE_50  = 8'd100;", "TYPICAL_CODE_50  = 8'h64;"),
+    ("TYPICAL_CODE_300 = 8'd107;", "TYPICAL_CODE_300 = 8'd300;"),
     ("localparam int EDGES_50  = 3;", "localparam int EDGES_50  = 3;\n  localparam int EDGES_50  = 4;"),
     ("localparam int SYNC_STAGES   = 2;", "localparam int SYNC_STAGES   = TWO;"),
 ])
