@@ -6,7 +6,7 @@ NETLISTS := $(sort $(patsubst xschem/%.sch,build/xschem/%.spice,$(wildcard xsche
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build netlists schematics demo targets test clean crossings records period-step mismatch-groups pictures
+.PHONY: all build netlists schematics demo targets test clean crossings records period-step mismatch-groups dac-line pictures
 .DELETE_ON_ERROR:
 
 all: build demo
@@ -42,6 +42,9 @@ records: build
 crossings: build
 	signoff sim benches/records.toml osc cmfb power --corner $(CROSSINGS) --out build/crossings/blocks
 	signoff sim benches/records.toml calibrated --corner $(CROSSINGS) --samples 0 --at fsel=50,150 --out build/crossings/calibrated
+
+dac-line: build
+	signoff sim benches/records.toml dac_line -j 4 --out build/dac_line
 
 mismatch-groups: build
 	signoff sim benches/records.toml mismatch_groups --corner tt --schematic --out build/mismatch_groups

@@ -60,8 +60,12 @@ group, 2026-12-25), which keeps the threshold draw of one block at a time.
 The ligaf_dac row comes from a later run of the same bench with 13.4 um2
 units and the driven gate line (``signoff sim benches/records.toml
 mismatch_groups --corner tt --schematic --samples 30 --at fsel=150 --at
-group=6,15``). With 3.4 um2 units it read 0.64% (0.47%). The other rows,
-and every device together, were not run again.
+group=6,15``). With 3.4 um2 units it read 0.64% (0.47%). The ligaf_s1 and
+ligaf_s2 rows come from the same bench with the sections' mirrors at 3 x 3
+units and gmin 1e-15, before the DAC's change (``--at group=0,3,4``, run
+``mg_sections``, 2026-12-25), which also read every device together at
+1.22% of fc T and 0.084 dB of ripple. With the first mirrors the sections
+read 0.63% and 0.57%. The other rows were not run again.
 
 .. list-table::
    :header-rows: 1
@@ -69,18 +73,18 @@ and every device together, were not run again.
    * - Block
      - Sigma of fc T
      - Sigma of ripple
-   * - every device
-     - 1.07%
-     - 0.07 dB
+   * - every device (first cut: 1.07%, 0.07 dB)
+     - 1.22%
+     - 0.084 dB
    * - ligaf_dac (of which the two filter copies)
      - 0.36% (0.27%)
      - under 0.01 dB
    * - ligaf_s1
-     - 0.63%
-     - 0.06 dB
-   * - ligaf_s2 (of which its reference diode and tails)
-     - 0.57% (0.57%)
-     - 0.06 dB (0.06 dB)
+     - 0.31%
+     - 0.03 dB
+   * - ligaf_s2
+     - 0.34%
+     - 0.03 dB
    * - ligaf_comp
      - 0.48%
      - under 0.01 dB
@@ -95,10 +99,9 @@ The bias block moves the cutoff by 6% sigma at a fixed code but leaves fc T
 within 0.1%, so calibration removes it, as it should.
 
 - The sections: both hang on one bias line with their two reference diodes
-  (256 um2 each) in parallel, so each diode's draw moves both sections. Four
-  times the area on the diodes and tails would halve these shares, but s1 is
-  drawn, and the line's gate capacitance also sets how fast the filter's bias
-  comes up.
+  in parallel, so each diode's draw moves both sections. The diodes and tails
+  are now 3 x 3 units of W/L = 4/16 a branch (576 um2, 2.25 times the first
+  cut), which roughly halved both shares (doc/notes/section_mirror_units.rst).
 - ligaf_dac: its units are 13.4 um2 (W = 0.84 um, L = 16 um), four times the
   first cut, which halves the sigma of a copy. The gate line then carries
   about 50 pF, which the reference's 0.5 nA cannot move in the 10 ms wait, so

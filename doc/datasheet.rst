@@ -19,17 +19,25 @@ must sit on the filter's vcm. A differential-difference-pair CMFB holds each
 section's output common mode.
 
 A binary-weighted pfet mirror DAC sets the current of both sections on one
-bias line, with a range of x1, x3 or x6 for the three settings. Four more
-copies of the DAC feed a replica relaxation oscillator: its copy current
-charges C_osc (10.1 pF with its loads) to a threshold of about 0.2 V made by
-two self-cascode cells, and a continuous-time comparator and a level shifter
-reset it. Its period tracks C/gm like the filter's time constants.
+bias line, with a range of x1, x3 or x6 for the three settings. Its units
+are 13.4 um2 (W/L = 0.84/16) for matching. While osc_en is high a driver
+holds the DAC's gate line at the reference diode's level, because the
+diode's 0.5 nA alone cannot move the line's 50 pF in the 10 ms wait; while
+filtering the line goes back to the diode and the driver draws under
+0.07 nW. Four more copies of the DAC feed a replica relaxation oscillator.
+Its copy current charges one of two C_osc banks (each 10.1 pF with its
+loads) to a threshold of about 0.2 V made by two self-cascode cells, while
+the other bank is held in reset. Each bank has its own continuous-time
+comparator and level shifter, and a latch flips the steering at each
+decision, in a fixed order on one dvdd sequencer so that the banks never
+share charge. The copy current is never interrupted, and the period seen by
+the logic is one ramp. It tracks C/gm like the filter's time constants.
 
 At enable, the calibration logic ligaf_cal waits 10 ms for the bias lines,
 then runs an 8-bit successive-approximation search. Each trial races the
-oscillator, divided by two, against the 32.768 kHz clock: M edges before
-N_target cycles mean the trial code is too high. The oscillator is then
-powered down and the filter keeps the code. The search takes about 71 ms.
+oscillator's ramps against the 32.768 kHz clock: M edges before N_target
+cycles mean the trial code is too high. The oscillator is then powered
+down and the filter keeps the code. The search takes about 71 ms.
 
 Block diagram
 -------------
@@ -46,9 +54,12 @@ Block diagram
                        v      \
   inp/inn --->[ligaf_s1 Q=2.94]--->[ligaf_s2 Q=0.705]---> outp/outn (1 pF gate load a side)
               [ligaf_cmfb]         [ligaf_cmfb]
-                                   [ligaf_osc] -> [ligaf_comp] -> [ligaf_lvlup] -> osc_out
-  osc_run ------------------------------^                                          |
-  clk, rst_n, cal_en, fsel[1:0] --> [ligaf_cal, dvdd] <----------------------------+
+                                   [ligaf_osc] -> [ligaf_comp] -> [ligaf_lvlup] x 2, one a bank
+  osc_run ------------------------------^  latch <----------------------------'
+                                            |
+                                            +--> osc_out, toggles once a ramp --+
+                                                                                |
+  clk, rst_n, cal_en, fsel[1:0] --> [ligaf_cal, dvdd] <-------------------------+
                                      code, trial, rng, osc_en, osc_run, cal_done, cal_err
 
 Pins

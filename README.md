@@ -103,11 +103,12 @@ Longer runs stay outside CI. Their results are kept in `doc/`:
 
 | Command | What it does |
 |---|---|
-| `make records` | 30 mismatch samples at tt, ss and ff, 150 Hz, each searched by the model and on the transistor oscillator (doc/records.rst) |
+| `make records` | 30 mismatch samples at tt, ss, ff and fs, 150 Hz, and at one corner at 50 Hz, each searched by the model and on the transistor oscillator (doc/records.rst) |
 | `make datasheet` | the datasheet's own runs, its curves and its generated tables (doc/datasheet.rst) |
 | `make flow` | the stock OpenROAD flow of ligaf_cal on sky130hd into build/flow |
 | `make crossings` | each block's shortest bench at the corner crossings of `benches/records.toml` (doc/crossings.rst) |
 | `make period-step` | the oscillator's periods at the search's time step and at one four times finer |
+| `make dac-line` | the DAC's gate line from power-up to the first race, its driver's phase margin and its handover back to the reference diode, nominal and with ten mismatch samples (doc/notes/dac_line_handover.rst) |
 | `make mismatch-groups` | cutoff, ripple and period at the typical code with mismatch on one group of devices at a time |
 | `make targets` | the typical codes and race targets of the RTL, from the transistors at tt |
 
