@@ -314,7 +314,10 @@ def oscillator_events(simulator, trial, straight_ramp):
     edges = edges[edges > calibrate.RELEASE_S]
     if edges.size < 3:
         raise BlockError(f"trial {trial}: {edges.size} flips of osc_out in {stop:g} s, three needed")
-    decisions = measure.crossings(t, decision, decision.max() / 2)
+    # The level shifter trips near 0.3 V, before the comparator's slow output
+    # reaches half its swing at the highest currents, so the decision is
+    # taken where that output leaves its rail.
+    decisions = measure.crossings(t, decision, decision.max() / 10)
     decisions = decisions[(decisions > calibrate.RELEASE_S) & (decisions < edges[0])]
     if decisions.size == 0:
         raise BlockError(f"trial {trial}: no comparator decision before the first flip")

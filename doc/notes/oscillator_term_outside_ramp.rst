@@ -93,7 +93,33 @@ with the ramp held at bot, so both parts land in the reset term.
 Fix
 ---
 
-None yet. The hold has no share in it, and neither did the single-bank reset
-to the extent that the architecture assumed. The term still tracks the
-corners, so the replica against the filter stays as in the first release
-(fs, 50 Hz, 0.75 nA at +6.8% against +6.2%).
+Most of the term at fs and at the lowest current was ngspice's gmin. Every
+junction takes 1 pS by default, and the feed and ramp nodes touch hundreds
+of them (each DAC unit of the four copies and each switch), so a fixed
+current of the order of 0.1 nA left the ramp. That is a constant current, so
+it gives a term that scales as 1/I_osc, as measured. With gmin at 1e-15 (see
+the note on the junctions' gmin), ``signoff sim benches/records.toml
+calibrated --corner tt,fs --samples 0 --at fsel=50,150`` (run
+``cal_osc_gmin``, 2026-12-25, two banks merged, DAC still at 3.4 um2 units)
+gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, setting
+     - term_reset at 0.75 / 1.0 / 1.25 nA
+     - fc_err_pct
+   * - tt, 150 Hz
+     - 3.49 / 2.75 / 2.30%
+     - -1.44 to -0.67%
+   * - fs, 50 Hz
+     - 2.82 / 2.41 / 2.07%
+     - -0.12 to +0.28%
+   * - fs, 150 Hz
+     - 4.93 / 3.76 / 3.09%
+     - -0.59 to +1.00%
+
+At fs, 50 Hz and 0.75 nA the calibrated cutoff moved from +6.8% to -0.1%.
+What is left still scales roughly as 1/I_osc and its cause is not found; the
+falling slope over the ramp (drain of the copies, recovery of bot) remains
+a candidate. The corner crossings carry the figures with the final circuit.
