@@ -32,7 +32,7 @@ targets: build
 # Runs kept outside CI, recorded in doc/records.rst and doc/crossings.rst
 # RECORDS_50_CORNER is the corner whose calibrated cutoff at 50 Hz and the
 # lowest reference lies furthest from the setting in the crossings.
-RECORDS_50_CORNER ?= fs
+RECORDS_50_CORNER ?= ss
 CROSSINGS := ss_cold,ff_hot_low,ss_rc_low,ff_rc_high,sf,fs
 
 records: build

@@ -77,3 +77,12 @@ samples missed. Halving it again needs four times the area of MG1, MG2 and
 MG3 and twice MGB's current to keep the phase margin. The driver takes 10 to 90
 nA from avdd while osc_en is high (MGB's current rises with the range) and
 under 0.07 nW while filtering.
+
+With gmin at 1e-15 in every run (see the note on the junctions' gmin) the
+gmin term is gone. ``make dac-line`` (``signoff sim benches/records.toml
+dac_line``, 2026-12-25, merged circuit, schematic) then gives a nominal
+handover of 0.009 to 0.083% at tt, ss, ss_cold and ff, a phase margin of
+59.1 deg or more (ff, 50 Hz) and the race current within 0.002% of its
+settled value. The ten-sample row dac_line_handover_samples reads at most
+0.151% (ss_cold, 150 Hz, sample 10), so all 40 samples meet its 0.3%.
+
