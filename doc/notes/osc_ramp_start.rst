@@ -37,7 +37,7 @@ changes the three starts lie within 0.09 mV at tt, ss and ff, and the order
 holds at both flips (runs osc_trtol_ff and osc_ttss). At the crossings the
 largest start is -0.156 mV (ff, 0.9 V, 70 C, dvdd 1.6 V), -0.111 mV at sf and
 0.084 mV at fs (run osc_crossings). What remains is mostly the reset's
-channel charge as it opens, about 0.1 mV on 10 pF by hand, which every ramp
+channel charge as it opens, about 0.1 mV on 10 pF as W L C_ox V_gs estimates it, which every ramp
 gets alike, the first included.
 
 The bench's period is converged at its step. At tt, 150 Hz the steady period
