@@ -3,7 +3,8 @@
 
 Reads every sample's command.log under the run folders given (make records
 writes build/records and build/records_50) and prints one row a corner,
-setting and search.
+setting and figure. A sample still running when its run was stopped is left
+out and named on stderr, and the Samples column gives the count.
 """
 import re
 import sys
@@ -26,10 +27,14 @@ def collect(folders):
                 continue
             text = log.read_text()
             key = (found["corner"], int(float(found["fsel"])))
-            for label, name in FIGURES:
-                hit = re.search(rf"^{name} = (\S+)$", text, re.M)
-                if hit is None:
-                    raise SystemExit(f"{log}: no {name}")
+            hits = [re.search(rf"^{name} = (\S+)$", text, re.M) for _, name in FIGURES]
+            if not all(hits):
+                # a sample still running when its run was stopped; a failed one stops the table
+                if "failed" in text or "Error" in text:
+                    raise SystemExit(f"{log}: the sample failed")
+                print(f"not finished, left out: {log.parent.name}", file=sys.stderr)
+                continue
+            for (label, _), hit in zip(FIGURES, hits):
                 values[key + (label,)].append(float(hit[1]))
     return values
 
