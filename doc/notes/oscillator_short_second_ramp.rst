@@ -5,8 +5,8 @@ In the 30-sample records (``make records``, 2026-12-25, two ramps in
 alternation, driven DAC line) the search on the transistor oscillator ended
 far from the model's search in three samples: tt sample 21 (-11.8%, code 95
 against 107) and ff samples 29 and 22 (-35.6% and -33.2%, code 63 against
-100 and 96). Every other sample of tt, ss and ff, and every sample of
-ss at 50 Hz, ended within about one code of the model's search.
+100 and 96). Every other sample of tt, ss and ff ended within about one code of the
+model's search.
 
 What the runs show
 ------------------
@@ -41,7 +41,10 @@ steady period, the mean of one ramp on each bank, is far too short:
 
 So bank B's ramp ends early, by a varying amount, in some trials of some
 samples, and the race then counts extra edges and clears bits that it should
-keep. The model's search measures its periods at the typical code alone and
+keep. At ss and 50 Hz, sample 29 went further: at trial 120 two flips of
+osc_out came 0.03 us apart, and at trial 116 the oscillator gave no edge at
+all, so the oscillator can also stop. On silicon that search would end with
+cal_err or on a wrong code. The model's search measures its periods at the typical code alone and
 does not see it, so the CI rows, which take the model's code, pass.
 
 Cause
