@@ -3,10 +3,11 @@ Short second ramp in a few mismatch samples
 
 In the 30-sample records (``make records``, 2026-12-25, two ramps in
 alternation, driven DAC line) the search on the transistor oscillator ended
-far from the model's search in three samples: tt sample 21 (-11.8%, code 95
-against 107) and ff samples 29 and 22 (-35.6% and -33.2%, code 63 against
-100 and 96). Every other sample of tt, ss and ff ended within about one code of the
-model's search.
+far from the model's search in six samples: tt sample 21 (-11.8%, code 95
+against 107), ff samples 29 and 22 (-35.6% and -33.2%, code 63 against
+100 and 96), fs samples 8 and 5 (code 95 against 103, 91 against 94) and
+ss sample 29 at 50 Hz (below). Every other sample of the 137 ended within about two codes of the model's
+search.
 
 What the runs show
 ------------------
@@ -34,6 +35,14 @@ steady period, the mean of one ramp on each bank, is far too short:
      - 982 us
      - 543 us
      - about 100 us
+   * - fs 8, trial 96
+     - 686 us
+     - 382 us
+     - about 80 us
+   * - fs 5, trial 92
+     - 648 us
+     - 346 us
+     - about 45 us
    * - ff 22, trial 64
      - 936 us
      - 498 us
