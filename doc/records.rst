@@ -2,125 +2,218 @@ Records outside CI
 ==================
 
 These runs are too long for CI. Each was made on the circuit of this tree
-with the Q=2.94 section extracted from its layout and every other block from
-its schematic.
+(two ramps in alternation, 13.4 um2 DAC units with the driven gate line,
+section mirrors at 3 x 3 units, gmin 1e-15), with the Q=2.94 section
+extracted from its layout and every other block from its schematic.
 
 Calibrated cutoff, 30 mismatch samples
 --------------------------------------
 
-Command: ``make records`` (``signoff sim benches/records.toml
-calibrated_both --samples 30 --at fsel=150``), run on 2026-12-25 at tt (into
-build/records) and at ss and ff (the same command with ``--corner ss,ff``).
-Each sample is one ngspice run at iref 1 nA. It measures the model's blocks
-and runs the model's search, reads the transistor filter at that code, then
-runs the search on the transistor oscillator of the same draw and reads the
-filter at that code too. Samples 1 to 6 are the draws that CI's fc_cal row
-uses at this setting, where the model's search alone runs.
+Command: ``make records``, that is ``signoff sim benches/records.toml
+calibrated_both --samples 30 --at fsel=150`` at tt, ss, ff and fs and the same
+at 50 Hz at ss, run on 2026-12-25. The runs were split by corner to share the
+machine (``--corner tt,ss``, ``ff``, ``fs`` and ``--at fsel=50 --corner ss``,
+``-j 2`` or ``-j 3``). ss is the corner whose calibrated cutoff at 50 Hz and
+iref 1 nA lies furthest from the setting in the nominal runs (-1.80%; at
+0.75 nA ff_hot_low reads -1.99%, doc/crossings.rst). Each sample is one
+ngspice run at iref 1 nA. It measures the model's blocks and runs the
+model's search, reads the transistor filter at that code, then runs the
+search on the transistor oscillator of the same draw and reads the filter at
+that code too.
+
+The fs run was stopped after 17 samples, and ss sample 29 at 50 Hz was still
+running when the table was made, so those rows hold 17 and 29 samples. The
+table is written by ``tools/records_table.py`` from the run folders.
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
-     - Search
-     - Cutoff error mean
-     - Sigma
-     - Lowest
-     - Highest
-     - Mean +- 3 sigma
-   * - tt
-     - model
-     - -0.39%
-     - 1.08%
-     - -2.20%
-     - +2.56%
-     - -3.63 to +2.85%
-   * - tt
-     - transistors
-     - -0.50%
-     - 1.12%
-     - -2.47%
-     - +2.56%
-     - -3.86 to +2.86%
-   * - ss
-     - model
-     - -2.18%
-     - 1.30%
-     - -4.48%
-     - +1.95%
-     - -6.08 to +1.72%
-   * - ss
-     - transistors
-     - -2.04%
-     - 1.21%
-     - -3.63%
-     - +1.95%
-     - -5.67 to +1.59%
-   * - ff
-     - model
-     - +2.21%
-     - 1.06%
-     - +0.63%
-     - +4.98%
-     - -0.97 to +5.39%
-   * - ff
-     - transistors
-     - +1.73%
-     - 1.02%
-     - +0.09%
-     - +3.81%
-     - -1.33 to +4.79%
-
-All 180 cutoffs meet the specification's +-8% limit. The two searches end on
-the same code in 27 (tt), 24 (ss) and 17 (ff) of the 30 samples, and never
-more than one code apart. The model's search then sits at most one LSB
-(about 1.2% at these codes) from the transistor search, and it is this that
-takes its highest cutoff to +4.98% (ff sample 17, transistor search +3.81%),
-beyond the +-4% stretch limit. At 3 sigma about the mean the ss and ff tails
-reach -6.1% and +5.4% with the model's search, so the stretch row is not
-shown to hold at 3 sigma.
-
-The model against the transistors
----------------------------------
-
-The same runs print model_err_pct, the model's cutoff at the model's code
-against the transistor filter's:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
+   * - Corner, setting
+     - Figure
+     - Samples
      - Mean
      - Sigma
      - Lowest
      - Highest
-   * - tt
-     - +0.50%
-     - 0.39%
+     - Mean +- 3 sigma
+   * - ff, 150 Hz
+     - cutoff, model's search
+     - 30
+     - +0.73%
+     - 0.92%
+     - -1.51%
+     - +2.79%
+     - -2.03 to +3.49%
+   * - ff, 150 Hz
+     - cutoff, transistor search
+     - 30
+     - -1.76%
+     - 8.93%
+     - -35.57%
+     - +2.66%
+     - -28.54 to +25.02%
+   * - ff, 150 Hz
+     - model's cutoff against the filter's
+     - 30
+     - +0.09%
+     - 0.04%
+     - -0.02%
+     - +0.19%
+     - -0.04 to +0.22%
+   * - ff, 150 Hz
+     - ripple
+     - 30
+     - +0.65 dB
+     - 0.03 dB
+     - +0.60 dB
+     - +0.77 dB
+     - +0.54 to +0.75 dB
+   * - fs, 150 Hz
+     - cutoff, model's search
+     - 17
+     - +0.99%
+     - 0.73%
      - -0.17%
-     - +1.68%
-   * - ss
-     - +1.45%
-     - 0.70%
-     - +0.39%
-     - +3.28%
-   * - ff
+     - +1.97%
+     - -1.19 to +3.17%
+   * - fs, 150 Hz
+     - cutoff, transistor search
+     - 17
+     - +0.19%
+     - 1.78%
+     - -5.78%
+     - +1.97%
+     - -5.16 to +5.54%
+   * - fs, 150 Hz
+     - model's cutoff against the filter's
+     - 17
+     - +0.08%
+     - 0.05%
+     - -0.01%
+     - +0.17%
+     - -0.07 to +0.23%
+   * - fs, 150 Hz
+     - ripple
+     - 17
+     - +0.61 dB
+     - 0.04 dB
+     - +0.56 dB
+     - +0.69 dB
+     - +0.49 to +0.73 dB
+   * - ss, 50 Hz
+     - cutoff, model's search
+     - 29
+     - -1.38%
+     - 1.15%
+     - -3.47%
+     - +1.20%
+     - -4.84 to +2.08%
+   * - ss, 50 Hz
+     - cutoff, transistor search
+     - 29
+     - -1.44%
+     - 1.19%
+     - -3.97%
+     - +1.20%
+     - -5.01 to +2.13%
+   * - ss, 50 Hz
+     - model's cutoff against the filter's
+     - 29
+     - +0.07%
+     - 0.09%
+     - -0.05%
+     - +0.22%
+     - -0.20 to +0.33%
+   * - ss, 50 Hz
+     - ripple
+     - 29
+     - +0.65 dB
+     - 0.06 dB
+     - +0.54 dB
+     - +0.78 dB
+     - +0.46 to +0.84 dB
+   * - ss, 150 Hz
+     - cutoff, model's search
+     - 30
+     - -1.88%
+     - 1.12%
+     - -4.74%
+     - +0.25%
+     - -5.23 to +1.48%
+   * - ss, 150 Hz
+     - cutoff, transistor search
+     - 30
+     - -1.91%
+     - 1.14%
+     - -4.74%
+     - +0.25%
+     - -5.33 to +1.51%
+   * - ss, 150 Hz
+     - model's cutoff against the filter's
+     - 30
      - +0.04%
-     - 0.18%
-     - -0.21%
-     - +0.62%
+     - 0.07%
+     - -0.09%
+     - +0.17%
+     - -0.17 to +0.24%
+   * - ss, 150 Hz
+     - ripple
+     - 30
+     - +0.70 dB
+     - 0.08 dB
+     - +0.59 dB
+     - +0.92 dB
+     - +0.47 to +0.93 dB
+   * - tt, 150 Hz
+     - cutoff, model's search
+     - 30
+     - -0.37%
+     - 0.92%
+     - -2.12%
+     - +1.93%
+     - -3.13 to +2.39%
+   * - tt, 150 Hz
+     - cutoff, transistor search
+     - 30
+     - -0.93%
+     - 2.31%
+     - -11.78%
+     - +1.93%
+     - -7.85 to +5.99%
+   * - tt, 150 Hz
+     - model's cutoff against the filter's
+     - 30
+     - +0.06%
+     - 0.08%
+     - -0.10%
+     - +0.20%
+     - -0.18 to +0.30%
+   * - tt, 150 Hz
+     - ripple
+     - 30
+     - +0.61 dB
+     - 0.05 dB
+     - +0.55 dB
+     - +0.78 dB
+     - +0.47 to +0.75 dB
 
-One of the 90 samples (ss sample 26, +3.28%) lies outside the +-3% of the
-model_fc row, which the specification judges on the nominal runs, where it
-is met. At ss the model reads about 1.3% high even without mismatch, and
-mismatch adds 0.7% sigma there, since the model takes each section as two
-equal halves. This is on the open list.
+Against the targets of this release:
 
-Ripple
-------
+* Each corner's mean within +-1%: met at tt (-0.37%), ff (+0.73%) and fs
+  (+0.99%), missed at ss (-1.88% at 150 Hz, -1.38% at 50 Hz). The ss mean is
+  the replica's corner term (doc/crossings.rst, doc/cutoff_budget.rst).
+* Sigma at most 0.9%: 0.73% at fs, 0.92% at tt and ff, 1.12 to 1.15% at ss,
+  so missed by a little except at fs.
+* Cutoff within +-4% at 3 sigma with the model's search: met at tt, ff and fs,
+  missed at ss (-5.2% at 150 Hz, -4.8% at 50 Hz). The first release reached
+  -6.1% (ss) and +5.4% (ff).
+* Ripple within 0.2 to 1.2 dB at 3 sigma: met everywhere (0.46 to 0.93 dB);
+  every sample lies between 0.54 and 0.92 dB.
+* The model's cutoff against the transistor filter's stays within -0.10 and
+  +0.22% in every sample (first release: up to +3.28%).
 
-Ripple is judged by the specification on nominal runs only. With mismatch it
-spreads by 0.10 to 0.12 dB sigma (mean 0.84 dB at tt, 0.73 dB at ss, 0.79 dB
-at ff) and its samples lie between 0.58 and 1.05 dB. Before both sections
-shared one bias line (first records of the same day) the ripple sigma was
-0.21 to 0.23 dB, and six of 90 samples exceeded 1.2 dB
-(doc/notes/ripple_mismatch.rst).
+The search on the transistor oscillator is not met. In five samples bank B's
+ramp ended early in some trials and the search ended 3 to 37 codes low, and
+in ss sample 29 at 50 Hz the oscillator stopped
+(doc/notes/oscillator_short_second_ramp.rst). The rows records_fc_transistor_search
+and the open list carry it.
