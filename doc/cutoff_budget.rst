@@ -28,14 +28,18 @@ Terms
    * - replica against filter over corners (n, UT, comparator delay, reset,
        parasitic capacitance)
      - +-2.0%
-     - -3.2 to +2.4% (tt -1.5 to -0.1, ss -3.2 to -1.1, ff 0.0 to +2.4);
-       with 3.4 um2 DAC units and the undriven line it was -2.8 to +3.0%
+     - -2.6 to +1.7% (tt -0.9 to +0.1, ss -2.6 to -1.1, ff -0.6 to +1.7,
+       crossings with sf and fs -2.0 to +1.6); the first release read -2.8
+       to +3.0%, and fs at 50 Hz and 0.75 nA +6.2%
      - calibrated, nominal runs at 0.75, 1 and 1.25 nA, every setting, s1
-       extracted (``signoff sim signoff/ligaf.toml calibrated --samples 0``)
+       extracted (``signoff sim signoff/ligaf.toml calibrated --corner
+       tt,ss,ff --samples 0 --at fsel=50,150,300``, run cal_final_nominal,
+       2026-12-25, and doc/crossings.rst)
    * - mismatch, 3 sigma
      - +-2.5%
-     - +-3.1 to +-3.6% (sigma 1.04 to 1.21%)
-     - make records, 30 samples at tt, ss and ff, 150 Hz
+     - +-2.2 to +-3.5% (sigma 0.73 to 1.15%)
+     - make records, 30 samples at tt, ss and ff and 17 at fs, 150 Hz, and
+       ss at 50 Hz (doc/records.rst)
    * - DAC step at the MSB
      - +-1.6%
      - not measured apart; inside the records
@@ -47,9 +51,12 @@ Terms
        0 C, 0.75 nA
      - dac_line, whole_step (whole_cal not run again)
 
-With 3 sigma of mismatch added to the corner offsets, the worst cases are
--5.7% (ss) and +4.8% (ff), inside the specification's +-8% and outside the
-+-4% stretch.
+With 3 sigma of mismatch about each corner's mean in the records, the worst
+cases are -5.2% (ss) and +3.5% (ff), inside the specification's +-8%. The
++-4% stretch is met at tt, ff and fs and missed at ss, whose mean sits at
+-1.9%. The largest remaining corner term is the oscillator's time outside the
+ramp (the model's term reset, 1.8 to 5.3% of the period at 0.75 nA over the
+crossings), which the filter does not share.
 
 Mismatch by block
 -----------------

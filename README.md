@@ -66,16 +66,17 @@ The stretch row on the cutoff (±4%) is missed by two mismatch samples (ss
 The model (`model/`) takes its parameters in each run from block
 measurements in the same simulator, on the same netlist and mismatch sample:
 each DAC bit's oscillator copy, C_osc with its device and wire loads, the
-threshold, the delay and reset time of the oscillator, and each section's
-gm, drain conductances and capacitances at its bias. calibrated, noise, thd
-and power take the code from the model's search; the search on the
-transistor oscillator stays in whole_step, whole_cal and the 30-sample
-records. In those records (`make records`, doc/records.rst) the two
-searches end on the same code in 68 of 90 samples and never more than one
-code apart, and the cutoff after the model's search spreads by 1.1 to 1.3%
-sigma. One sample of 90 (ss) puts the model's cutoff +3.28% from the
-transistors', outside the model_fc window that CI judges on the nominal runs;
-it is on the open list.
+threshold, the delay and the time outside the ramp of the oscillator, and
+each section's gm, drain and junction conductances and capacitances at its
+bias. calibrated, noise, thd and power take the code from the model's
+search; the search on the transistor oscillator stays in whole_step,
+whole_cal and the 30-sample records. In those records (`make records`,
+doc/records.rst) the model's cutoff stays within -0.10 and +0.22% of the
+transistor filter's in every sample, and the cutoff after the model's search
+spreads by 0.7 to 1.2% sigma. The search on the transistor oscillator ends 3
+to 37 codes low in five samples, where one bank's ramp ends early, and in one
+more the oscillator stopped; that is on the open list
+(doc/notes/oscillator_short_second_ramp.rst).
 
 Before calibration, at each setting's typical code, the cutoff lies 11 to
 19% low at ss and 11 to 21% high at ff (model, doc/datasheet.rst).
