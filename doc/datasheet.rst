@@ -205,9 +205,12 @@ Calibration time
 
 The model runs the full search with the RTL's constants on the oscillator
 that it measures at each corner, and times it from the cal_en pin to
-cal_done. At 50 Hz it takes 69.2 to 72.0 ms over the corners (limit 100 ms).
+cal_done. It takes 69.6 to 72.0 ms over the corners and settings (limit
+100 ms at 50 Hz; model runs of ``tools/datasheet.py``, 2026-12-25).
 On transistors and logic together (whole_cal, tt, 150 Hz, iref 0.75 nA) the
-whole circuit calibrates from power-up in 69.4 ms; the plot below is that run.
+whole circuit calibrates from power-up in 69.5 ms, ends on code 137 and puts
+the cutoff at -0.63% (whole_cal run of ``tools/datasheet.py``); the plot
+below is that run.
 
 .. image:: calibration_trace.png
 
@@ -293,11 +296,15 @@ Output noise density divided by the passband gain (noise runs of
 
 .. image:: noise_density.png
 
-An ECG-like record through the filter at code 100, 150 Hz setting, tt (ecg
-run of ``tools/datasheet.py``), against an ideal 0.5 dB Chebyshev at the
-cutoff the same netlist gives in .ac and at the filter's DC gain. The record
-is made by tests/cases/ecg_record.py (P, QRS and T waves as Gaussians at 72
-beats a minute, 2 mV R peak).
+An ECG-like record through the filter at code 104, 150 Hz setting, tt (ecg
+run of ``tools/datasheet.py``, 2026-12-25), against an ideal 0.5 dB
+Chebyshev at the cutoff the same netlist gives in .ac and at the filter's DC
+gain. The record is made by tests/cases/ecg_record.py (P, QRS and T waves as
+Gaussians at 72 beats a minute, 2 mV R peak). The two differ by 0.29% rms at
+tt (0.39% at ss, 0.32% at ff), and by 0.20% against a Chebyshev with the
+filter's own ripple of 0.58 dB, so most of the difference is the ripple
+above the ideal's 0.5 dB. In the first release, with 0.87 dB of ripple, the
+difference was 0.87%.
 
 .. image:: ecg.png
 
