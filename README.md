@@ -78,8 +78,9 @@ to 37 codes low in five samples, where one bank's ramp ends early, and in one
 more the oscillator stopped; that is on the open list
 (doc/notes/oscillator_short_second_ramp.rst).
 
-Before calibration, at each setting's typical code, the cutoff lies 11 to
-19% low at ss and 11 to 21% high at ff (model, doc/datasheet.rst).
+Before calibration, at each setting's typical code, the cutoff lies 10.6 to
+11.4% low at ss and 8.1 to 8.4% high at ff (model runs of
+`tools/datasheet.py`, 2026-12-25, doc/datasheet.rst).
 
 The logic ligaf_cal routes on sky130hd in 105 x 105 um: 483 cells of 4,274
 um2 (63 flip-flops), not counting taps and fill (`make flow`).
