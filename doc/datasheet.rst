@@ -2,7 +2,7 @@ LIGAF datasheet
 ===============
 
 LIGAF is a fourth-order 0.5 dB Chebyshev low-pass filter for the ECG channel
-of an always-on sensor chip on SKY130. It draws about 11.5 nW at 1.0 V and
+of an always-on sensor chip on SKY130. It draws about 11.4 nW at 1.0 V and
 sets its own cutoff at every power-up, with no production trim, to 50, 150 or
 300 Hz.
 
@@ -185,8 +185,8 @@ mismatch samples); typ is tt. "ext" means the transistor circuit with
 ligaf_s1 extracted from its layout with capacitance and every other block
 from its schematic with estimated wire loads; "model" is the Python model
 with its parameters measured on that circuit at the same corner. "CI" is
-``signoff run signoff/ligaf.toml`` of 2026-12-25, which ends SIGNOFF PASS with
-every row met; the bench follows the colon.
+the clean-clone run of ``signoff run signoff/ligaf.toml`` of 2026-12-25 (in
+``.ci/run``), in which every row is met; the bench follows the colon.
 
 .. include:: electrical.rst
 

@@ -11,41 +11,41 @@
      - Run
    * - Cutoff error after calibration, 50 / 150 / 300 Hz
      - nominal, iref 0.75 to 1.25 nA
-     - -2.76
-     - -0.12 / -0.57 / -0.51
-     - +3.55
+     - -2.63
+     - -0.41 / -0.84 / -0.77
+     - +1.74
      - %
      - ext
      - CI: calibrated
    * - Cutoff error after calibration, mismatch
      - 6 samples a corner and setting, iref 1 nA
-     - -4.48
+     - -4.24
      - 
-     - +4.30
+     - +1.79
      - %
      - ext
      - CI: calibrated
    * - Cutoff error after calibration, mismatch
-     - 30 samples a corner, 150 Hz
-     - -4.48
-     - -0.39 mean
-     - +4.98
+     - 30 samples at tt, ss, ff and 17 at fs, 150 Hz
+     - -4.74
+     - -0.37 mean
+     - +2.79
      - %
      - ext
      - make records
    * - Passband ripple
      - nominal, every setting
-     - 0.62
-     - 0.87 (150 Hz)
-     - 0.92
+     - 0.58
+     - 0.58 (150 Hz)
+     - 0.80
      - dB
      - ext
      - CI: calibrated
    * - Output noise / passband gain, 1 Hz to 10 kHz
      - 150 Hz
-     - 51.4
-     - 57.4
-     - 65.4
+     - 50.2
+     - 55.9
+     - 63.7
      - uVrms
      - ext
      - CI: noise
@@ -53,87 +53,95 @@
      - 150 Hz
      - 0.23
      - 0.30
-     - 0.35
+     - 0.34
      - %
      - ext
      - CI: thd
    * - Dynamic range, 1% THD over the noise
      - 150 Hz
-     - 58.2
      - 58.3
-     - 60.7
+     - 58.6
+     - 60.3
      - dB
      - model
      - CI: model
    * - Input for 1% THD at fsel / 3
      - 150 Hz
      - 45
-     - 51
-     - 76
+     - 52
+     - 70
      - mV peak
      - model
      - CI: model
    * - Power, oscillator off
      - 150 Hz, 1.0 V, 27 C
-     - 10.64
-     - 11.54
-     - 12.49
+     - 10.54
+     - 11.43
+     - 12.50
      - nW
      - ext
      - CI: power
    * - Calibration time, cal_en to cal_done
      - 50 Hz
-     - 69.2
-     - 70.8
-     - 72.0
+     - 69.9
+     - 69.9
+     - 71.1
      - ms
      - model
      - CI: model
    * - Calibration time, power-up to cal_done
      - 150 Hz, iref 0.75 nA
      - 
-     - 69.4
+     - 69.5
      - 
      - ms
      - ext
      - CI: whole_cal
    * - Whole circuit and logic, cutoff error
-     - 150 Hz, iref 0.75 nA, code 131
+     - 150 Hz, iref 0.75 nA, code 137
      - 
-     - -0.70
+     - -0.63
      - 
      - %
      - ext
      - CI: whole_cal
    * - Model's cutoff against the transistors'
      - nominal, every setting
-     - -0.12
-     - +0.42 (150 Hz)
-     - +1.36
+     - -0.06
+     - +0.04 (150 Hz)
+     - +0.17
      - %
      - model, ext
      - CI: calibrated
    * - CMFB phase margin, lowest of both loops and every setting
      - codes 62, 100, 178
-     - 55.4
+     - 55.5
      - 59.4
-     - 63.3
+     - 63.2
      - deg
      - ext
      - CI: cmfb
    * - Oscillator first period over a steady one
      - 150 Hz
-     - 0.99
      - 1.00
-     - 1.00
+     - 1.01
+     - 1.01
      - 
      - ext
      - CI: osc
+   * - Oscillator ramp start against its bank's reset level
+     - 150 Hz, both banks
+     - 0.045
+     - 0.067
+     - 0.093
+     - mV
+     - ext
+     - CI: osc
    * - ECG record against an ideal Chebyshev
-     - code 100, 150 Hz
-     - 0.74
-     - 0.83
-     - 0.98
+     - code 104, 150 Hz
+     - 0.29
+     - 0.29
+     - 0.39
      - % rms
      - ext
      - tools/datasheet.py: ecg
@@ -148,7 +156,7 @@
    * - Logic worst setup / hold slack, 5% derate
      - slow and fast corners, routed
      - 
-     - 9997.5 / 0.095
+     - 15260 / 0.095
      - 
      - ns
      - flow

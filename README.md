@@ -33,35 +33,38 @@ powered down and the filter keeps the code.
 
 ## Results
 
-Each figure below comes from `signoff run signoff/ligaf.toml` of 2026-12-25
-at the corners of the locked limits (tt 1.0 V 27 C; ss 0.9 V 0 C; ff 1.1 V
-70 C), with the Q=2.94 section ligaf_s1 extracted from its layout with
-capacitance and every other block from its schematic. It ends SIGNOFF PASS:
-all 17 binding rows and the three planted faults of that configuration pass.
+Each figure below comes from the clean-clone CI run of 2026-12-25 (`.ci/run`,
+that is `signoff run signoff/ligaf.toml`), at the corners of the locked
+limits (tt 1.0 V 27 C; ss 0.9 V 0 C; ff 1.1 V 70 C), with the Q=2.94
+section ligaf_s1 extracted from its layout with capacitance and every other
+block from its schematic. All 19 rows of that configuration pass.
 `doc/datasheet.rst` has the full table with each figure's source, the
 spread before calibration, the model's error terms, power and area by block,
 and the curves.
 
 | Row | Limit | tt | ss | ff | Source, bench |
 |---|---|---|---|---|---|
-| fc_cal, cutoff error after calibration (50/150/300 Hz, iref 0.75/1/1.25 nA) | ±8% | -0.64 to +1.11% | -2.76 to -1.07% | +0.86 to +3.55% | transistors at the model's code, calibrated |
-| fc_cal, 54 mismatch samples (6 a corner and setting) | ±8% | | | -4.48 to +4.30% in all | calibrated |
-| ripple | 0.2 to 1.2 dB | 0.76 to 0.92 dB | 0.62 to 0.89 dB | 0.74 to 0.82 dB | calibrated |
-| noise, 1 Hz to 10 kHz, 150 Hz | 160 uVrms | 57.4 | 51.4 | 65.4 | noise |
-| thd, 15 mV peak at 50 Hz | 1% | 0.30% | 0.35% | 0.23% | thd |
-| dr, 1% THD over the noise | 36 dB | 58.3 | 58.2 | 60.7 | model |
-| power, 150 Hz, 1.0 V, 27 C | 25 nW | 11.5 | 12.5 | 10.6 | power |
-| cal_time, 50 Hz | 100 ms | 70.8 | 72.0 | 69.2 | model |
-| model_fc, model's cutoff against the transistors' | ±3% | +0.29 to +0.48% | +1.04 to +1.36% | -0.12 to +0.27% | calibrated |
-| whole_tt, whole circuit and logic from power-up, iref 0.75 nA | ±8% | -0.70% (code 131, 69.4 ms) | | | whole_cal |
+| fc_cal, cutoff error after calibration (50/150/300 Hz, iref 0.75/1/1.25 nA) | ±8% | -0.94 to +0.12% | -2.63 to -1.13% | -0.56 to +1.74% | transistors at the model's code, calibrated |
+| fc_cal, 54 mismatch samples (6 a corner and setting) | ±8% | -1.89 to +1.21% | -4.24 to -0.62% | -1.88 to +1.79% | calibrated |
+| ripple | 0.2 to 1.2 dB | 0.58 to 0.68 dB | 0.62 to 0.80 dB | 0.60 to 0.73 dB | calibrated |
+| noise, 1 Hz to 10 kHz, 150 Hz | 160 uVrms | 55.9 | 50.2 | 63.7 | noise |
+| thd, 15 mV peak at 50 Hz | 1% | 0.30% | 0.34% | 0.23% | thd |
+| dr, 1% THD over the noise | 36 dB | 58.4 | 58.3 | 60.1 | model |
+| power, 150 Hz, 1.0 V, 27 C | 25 nW | 11.4 | 12.5 | 10.5 | power |
+| cal_time, 50 Hz | 100 ms | 69.9 | 71.1 | 70.2 | model |
+| model_fc, model's cutoff against the transistors' | ±3% | +0.04 to +0.07% | -0.06 to +0.03% | -0.03 to +0.17% | calibrated |
+| whole_tt, whole circuit and logic from power-up, iref 0.75 nA | ±8% | -0.63% (code 137, 69.5 ms) | | | whole_cal |
 | whole_step, first search step decided as the oscillator says | 1 | 1 | 1 | 1 | whole_step |
-| cmfb_pm, both CM loops, every setting | 45 deg | 59.4 | 63.3 | 55.4 | cmfb |
-| osc_start, first period in steady periods | 2 | 1.00 | 0.99 | 1.00 | osc |
+| cmfb_pm, both CM loops, every setting | 45 deg | 59.4 | 63.2 | 55.5 | cmfb |
+| osc_start, first period in steady periods | 2 | 1.005 | 1.000 | 1.011 | osc |
+| osc_ramp_start, each ramp's start against its bank's reset level | 0.2 mV | 0.067 | 0.045 | 0.093 | osc |
+| osc_order, the banks' switching order at both flips | 1 | 1 | 1 | 1 | osc |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | | | logic_tb (Icarus, the model's oscillator at tt, ss and ff) |
-| flow_setup, flow_hold, flow_route | 0 ns, 0 ns, 0 | 9997.5 ns, 0.095 ns, 0 | | | flow (ORFS sky130hd, slow and fast Liberty, 5% derate) |
+| flow_setup, flow_hold, flow_route | 0 ns, 0 ns, 0 | 15260 ns, 0.095 ns, 0 | | | flow (ORFS sky130hd, slow and fast Liberty, 5% derate) |
 
-The stretch row on the cutoff (±4%) is missed by two mismatch samples (ss
--4.48%, ff +4.30%); the noise stretch row (120 uVrms) is met.
+The stretch row on the cutoff (±4%) is missed by one mismatch sample (ss,
+300 Hz, -4.24%); the noise stretch row (120 uVrms) is met. The 30-sample
+records, kept outside CI, put ss at -5.2% at 3 sigma (doc/records.rst).
 
 The model (`model/`) takes its parameters in each run from block
 measurements in the same simulator, on the same netlist and mismatch sample:
