@@ -123,23 +123,29 @@ signed off. `SIGNOFF OPEN` means that everything that failed is listed in
 `signoff/pending`, which holds every figure not yet met and every part not yet
 built, with its reason. CI (`.ci/run`) installs the Python packages, runs
 `make test` and prints that list. On a clean clone with 8 cores and an empty
-HOME it took 19.0 minutes on 2026-12-25 and ended SIGNOFF PASS for both
-`signoff/ligaf.toml` (17 of 17 binding rows, three planted faults caught)
-and `signoff/ligaf_s1.toml` (DRC, LVS, its own rows and the layout fault).
-The rows took 688 s and the faults' reruns 398 s. Time by bench, summed over
-each bench's single-threaded runs, so about its CPU-minutes with the
-contention of eight runs at once:
+HOME it took 45.6 minutes on 2026-12-25 and ended SIGNOFF PASS for both
+`signoff/ligaf.toml` (19 of 19 rows, three planted faults caught) and
+`signoff/ligaf_s1.toml` (DRC, LVS, its own rows and the layout fault). During
+its first 20 minutes the datasheet's whole_cal and model runs shared the
+machine. The rows took 1762 s and the faults' reruns 916 s, so CI is over its
+30-minute aim; that is on the open list. Time by bench, summed over each
+bench's single-threaded runs (from each run's start and end in its folder),
+so about its CPU-minutes with the contention of eight runs at once:
 
 | Bench | Runs | Minutes |
 |---|---|---|
-| calibrated | 63 | 26.0 |
-| whole_step | 3 | 22.6 |
-| whole_cal | 1 | 12.2 |
-| osc | 3 | 7.0 |
-| logic_tb | 1 | 4.5 |
-| model | 6 | 2.9 |
-| flow | 1 | 1.7 |
-| thd, power, cmfb, noise | 12 | 3.7 |
+| calibrated | 63 | 86.3 |
+| whole_step | 3 | 20.4 |
+| osc | 3 | 19.1 |
+| whole_cal | 1 | 17.5 |
+| logic_tb | 1 | 13.5 |
+| model | 6 | 5.1 |
+| flow | 1 | 1.8 |
+| thd, power, cmfb, noise | 12 | 7.6 |
+
+calibrated, osc and logic_tb tripled against the first release (26.0, 7.0
+and 4.5 minutes): the oscillator's transients now run at trtol 1 with a
+capped step, and the oscillator has two banks.
 
 The ecg bench is not run by `signoff run`, since no row of the specification
 uses it; `make datasheet` runs it with the datasheet's other runs.
