@@ -317,13 +317,15 @@ What was not run
   the oscillator off.
 * The full search on transistors runs at tt alone (whole_cal) and in the
   30-sample records; at ss and ff one step is shown on transistors and logic
-  (whole_step), and the model's search stands for the rest.
+  (whole_step), and the model's search stands for the rest. In the records
+  the two-bank oscillator's second ramp ended early in five samples, which
+  the model's search does not see (doc/notes/oscillator_short_second_ramp.rst).
 * The model's THD leaves out the tail nodes and the loads, and reads 2.3
   times lower than the transistors at 15 mV (0.13 against 0.30% at tt). Its
   noise holds the devices' shot noise alone and reads 23% below .noise at tt
-  (44.0 against 57.4 uVrms). So its dynamic range (58.3 dB at tt) is about 8
+  (43.2 against 55.9 uVrms). So its dynamic range (58.6 dB at tt) is about 8
   dB above an estimate from the transistors' figures, with their THD scaled
-  as the square of the input (50.5 dB); both clear the 36 dB limit
+  as the square of the input (50.9 dB); both clear the 36 dB limit
   (doc/notes/model_distortion.rst).
 * No supply rejection, temperature drift after calibration or long-term
   drift was simulated.
