@@ -60,6 +60,7 @@ The span is 0.135 dB and its middle 0.649 dB, so every case lies within 0.55
 to 0.75 dB at the typical code. At the calibrated code the nominal ripple of
 the merged circuit reads 0.56 to 0.80 dB over the locked corners, crossings,
 settings and irefs (clean-clone CI run and doc/crossings.rst, 2026-12-25).
-ss at 300 Hz lies above 0.75 dB at 0.76 to 0.80 dB, because at ss the
-search ends on higher codes than the typical one. With mismatch the records
+ss at 300 Hz lies above 0.75 dB at 0.76 to 0.80 dB. There the search ends
+far above the typical code, which section_fit does not cover, so the cause
+is not shown. With mismatch the records
 put every corner within 0.46 and 0.93 dB at 3 sigma (doc/records.rst).
