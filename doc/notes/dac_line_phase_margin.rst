@@ -2,7 +2,7 @@ Phase margin of the first line driver
 =====================================
 
 The first cut of the driver sank the line through an nfet mirror fed by a
-single pfet MG1 on ibdac, with a lead path (a 1.2 pF MIM from ibdac into an
+single pfet MG1 on ibdac, with a phase-advance path (a 1.2 pF MIM from ibdac into an
 lvt diode, mirrored eight times onto MG1's output) to make up for two
 integrating nodes, ibdac and the 50 pF line. dac_line at 150 Hz gave
 overshoots of 26 to 28% and phase margins of 40.9 deg (tt), 42.3 deg (ff) and
@@ -12,7 +12,7 @@ Cause
 -----
 
 The line had no conductance of its own while the driver ran, only the sink
-and a fixed pull-up, so the loop held two integrators and relied on the lead
+and a fixed pull-up, so the loop held two integrators and relied on the phase-advance
 path's zero, whose place moved with the corner.
 
 Fix
