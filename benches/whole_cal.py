@@ -13,12 +13,13 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches.lib import calibrate, circuit, measure  # noqa: E402
+from benches.lib import calibrate, circuit, measure, oscillator_check  # noqa: E402
 from benches.lib.ngspice import NgspiceError, run_batch  # noqa: E402
 
 IREF = "0.75n"
 STOP_S = 80e-3
 LOGIC = ROOT / "build" / "ligaf_cal.vvp"
+WAVE = "whole_cal_oscillator.txt"
 
 
 def search_deck(env):
@@ -40,7 +41,10 @@ def search_deck(env):
 
     bits = [f"code{k}" for k in range(8)]
     trials = [f"trial{k}" for k in range(8)]
+    probe = oscillator_check.Probe(env["netlist"])
+    checked = [name for name in probe.vectors() if name not in ("v(dvdd)", "v(osc_run)")]
     control = ["save v(dvdd) v(cal_done) v(cal_err) v(osc_run) " + " ".join(f"v({bit})" for bit in bits + trials),
+               "save " + " ".join(checked),
                f"tran 1u {STOP_S:g} 0 2u",
                "let trial_code = " + " + ".join(f"{2 ** k}*(v({bit}) gt v(dvdd)/2)" for k, bit in enumerate(trials)),
                "let filter_code = " + " + ".join(f"{2 ** k}*(v({bit}) gt v(dvdd)/2)" for k, bit in enumerate(bits)),
@@ -48,6 +52,8 @@ def search_deck(env):
                "let run_level = v(osc_run) gt v(dvdd)/2",
                "set wr_singlescale",
                "wrdata whole_trace.txt trial_code filter_code run_level done_level",
+               "set wr_vecnames",
+               f"wrdata {WAVE} " + " ".join(probe.vectors()),
                "let half = v(dvdd)[0]/2",
                "let last = length(time) - 1",
                "let whole_code = " + " + ".join(f"{2 ** k}*(v({bit})[last] gt half)" for k, bit in enumerate(bits)),
@@ -58,7 +64,7 @@ def search_deck(env):
     lines = [title.replace("from power-up through the first search step", "from power-up through a whole search"),
              f".include {env['header']}", f".include {env['netlist']}", body,
              ".control", "set num_threads=1"] + control + [".endc", ".end"]
-    return circuit.write(env, "whole_cal.sp", "\n".join(lines) + "\n")
+    return circuit.write(env, "whole_cal.sp", "\n".join(lines) + "\n"), probe
 
 
 def ac_deck(env, fsel, code):
@@ -73,7 +79,12 @@ def main():
     env = circuit.environment()
     fsel = circuit.setting(os.environ.get("SIGNOFF_FSEL", "150"))
 
-    found = run_batch(search_deck(env), env["dir"])
+    deck, probe = search_deck(env)
+    found = run_batch(deck, env["dir"])
+    verdict = probe.judge(oscillator_check.read_table(Path(env["dir"]) / WAVE))
+    print(f"flips_judged = {verdict.flips}")
+    print(f"flip_mv = {verdict.flip_mv:.3f}")
+    print(f"slope_ratio = {verdict.slope_ratio:.3f}")
     for name in ("whole_code", "whole_done", "whole_err", "done_at"):
         if name not in found:
             raise circuit.BenchError(f"the whole-circuit run printed no {name}")

@@ -299,15 +299,14 @@ def oscillator_events(simulator, trial, straight_ramp):
     is held in the reset time, the period less the straight ramp's C V / I and
     the delay.
     """
+    simulator.alter("code", trial)
     simulator.alter("trial", trial)
     simulator.alter("en", 1)
     simulator.alter("run", 1)
     simulator.reset()
     step = straight_ramp / EVENT_STEPS
     stop = calibrate.RELEASE_S + 3.3 * straight_ramp
-    simulator.command(f"option trtol={calibrate.TRUNCATION_TOLERANCE}")
-    simulator.command(f"tran {step:g} {stop:g} 0 {step:g}")
-    wave = simulator.vectors(FLIP, SUPPLY, DECISION)
+    wave, _ = simulator.oscillator_transient(step, stop, FLIP, SUPPLY, DECISION)
     t, output, decision = wave["time"], wave[FLIP], wave[DECISION]
 
     edges = flips(t, output, wave[SUPPLY][0])

@@ -6,7 +6,7 @@ draw. The code and the trial code enter as parameters.
 """
 import numpy as np
 
-from benches.lib import circuit, measure
+from benches.lib import circuit, measure, oscillator_check
 from model import search
 from benches.lib.ngspice import Simulator
 
@@ -37,13 +37,34 @@ def bench_lines(fsel, code, iref="{iref}"):
     return kept + osc_run_source()
 
 
+class BenchSimulator(Simulator):
+    """The pipe simulator with what the oscillator's self-checks need of its netlist."""
+
+    def __init__(self, deck_path, workdir, seed, netlist_path):
+        self.probe = oscillator_check.Probe(netlist_path)
+        super().__init__(deck_path, workdir, seed=seed)
+
+    def oscillator_transient(self, step, stop, *expressions):
+        """A transient of the running oscillator, judged by the self-checks, and the vectors asked for."""
+        # A device current is kept only when saved by name, and the save list
+        # outlives the run, so it is set afresh for each transient.
+        self.command(f"option trtol={TRUNCATION_TOLERANCE}")
+        self.command(f"delete all\nsave all {oscillator_check.CURRENT}")
+        self.command(f"tran {step:g} {stop:g} 0 {step:g}")
+        asked = list(dict.fromkeys(list(expressions) + self.probe.vectors()))
+        wave = self.vectors(*asked)
+        self.command("delete all")
+        verdict = self.probe.judge(wave)
+        return wave, verdict
+
+
 def open_simulator(env, fsel, name="calibrated"):
     code = search.read_constants().typical_code[search.setting_of(fsel)]
     body = bench_lines(fsel, code)
     text = circuit.deck(f"LIGAF {name} at {env['corner']}", env, body, [])
     path = circuit.write(env, f"{name}.sp", text)
     seed = env["seed"] or 1
-    return Simulator(path, env["dir"], seed=seed)
+    return BenchSimulator(path, env["dir"], seed, env["netlist"])
 
 
 def expected_period(fsel, trial, known=None):
@@ -54,7 +75,7 @@ def expected_period(fsel, trial, known=None):
 
 
 def oscillator_periods(simulator, fsel, trial, expected=None, steps=STEPS_PER_PERIOD):
-    """Steady and first period of the oscillator at a trial code, or None if it never fires.
+    """Steady and first period of the oscillator at a trial code.
 
     The transient stops once the first and STEADY_COUNT steady periods should
     be in. A run that falls short is repeated twice as long, so a poor
@@ -66,39 +87,34 @@ def oscillator_periods(simulator, fsel, trial, expected=None, steps=STEPS_PER_PE
     # the longest periods (50 Hz) get a shorter step than their share.
     step = min(estimate, STEPS_PER_PERIOD * LONGEST_STEP_S) / steps
     for attempt in range(3):
-        found = _run_trial(simulator, trial, estimate, RELEASE_S + span, step)
+        found = _run_trial(simulator, fsel, trial, RELEASE_S + span, step)
         if found != "short":
             return found
         span *= 2
     raise circuit.BenchError(f"trial {trial}: fewer than {STEADY_COUNT + 1} flips in {RELEASE_S + span / 2:g} s")
 
 
-def _run_trial(simulator, trial, estimate, stop, step):
+def _run_trial(simulator, fsel, trial, stop, step):
+    # The filter's copies hold the typical code during a search, as the logic
+    # drives them, whatever code an earlier run left.
+    simulator.alter("code", search.read_constants().typical_code[search.setting_of(fsel)])
     simulator.alter("trial", trial)
     simulator.alter("en", 1)
     simulator.alter("run", 1)
     simulator.reset()
+
     # Each flip moves the DAC copies' drains by the threshold in nanoseconds.
     # At the default truncation tolerance the search's step resolves that
     # differently and the period moved 0.8% against a step four times finer.
-    simulator.command(f"option trtol={TRUNCATION_TOLERANCE}")
-    simulator.command(f"tran {step:g} {stop:g} 0 {step:g}")
-
     # osc_out is a level that toggles once a ramp, so no sample can miss a
-    # flip. The ramp's swing tells a stopped oscillator from a slow one.
-    across = "v(xligaf.rampa)+v(xligaf.rampb)-2*v(xligaf.xosc.bot)"
-    wave = simulator.vectors(across, "v(osc_out)", "v(dvdd)")
-    t, ramp = wave["time"], wave[across]
-    running = t > RELEASE_S
-    if not running.any():
-        raise circuit.BenchError(f"trial {trial}: the transient stops before the release")
-    swing = np.percentile(ramp[running], 95)
+    # flip. A ramp that stalls fails the self-checks, so no trial returns
+    # "never fires".
+    wave, _ = simulator.oscillator_transient(step, stop, "v(osc_out)", "v(dvdd)")
+    t = wave["time"]
     half = wave["v(dvdd)"][0] / 2
     flips = np.sort(np.concatenate([measure.crossings(t, wave["v(osc_out)"], half),
                                     measure.crossings(t, wave["v(osc_out)"], half, rising=False)]))
     flips = flips[flips > RELEASE_S]
-    if flips.size == 0 and (swing < 0.05 or t[-1] - RELEASE_S > 4 * estimate):
-        return None
     if flips.size < STEADY_COUNT + 1:
         return "short"
     steady = float((flips[STEADY_COUNT] - flips[0]) / STEADY_COUNT)
@@ -118,18 +134,21 @@ def filter_response(simulator, code, fsel):
     return wave["frequency"], wave["mag(v(outp)-v(outn))"]
 
 
-def calibrate(simulator, fsel, log=print):
-    """Run the race search on the transistors; return the search result."""
+def calibrate(simulator, fsel, log=print, trials=None):
+    """Run the race search on the transistors; return the search result.
+
+    trials, a list, receives each trial as (code, expected period, periods).
+    """
     known = None
 
     def period(trial):
         nonlocal known
-        found = oscillator_periods(simulator, fsel, trial, expected_period(fsel, trial, known))
-        if found is None:
-            log(f"trial {trial}: no edge")
-        else:
-            known = (trial, found[0])
-            log(f"trial {trial}: steady {found[0] * 1e6:.2f} us, first {found[1] * 1e6:.2f} us")
+        expected = expected_period(fsel, trial, known)
+        found = oscillator_periods(simulator, fsel, trial, expected)
+        known = (trial, found[0])
+        log(f"trial {trial}: steady {found[0] * 1e6:.2f} us, first {found[1] * 1e6:.2f} us")
+        if trials is not None:
+            trials.append((trial, expected, found))
         return found
     return search.search(period, fsel)
 
