@@ -6,8 +6,8 @@ module ligaf_cal_model_tb;
 
   localparam real CLOCK_NS       = 1.0e9 / 32768.0;
   localparam int  TIMEOUT_CYCLES = 6554;     // 200 ms for one search
-  localparam real WATCHDOG_NS    = 20.0e9;   // the whole bench
-  localparam int  MAX_TABLES     = 64;
+  localparam real WATCHDOG_NS    = 30.0e9;   // the whole bench
+  localparam int  MAX_TABLES     = 256;
   localparam int  MAX_STEPS      = 8;
   localparam int  MAX_RACES      = 16;
   localparam int  FORMAT_VERSION = 1;
