@@ -14,7 +14,7 @@ from typing import List, NamedTuple, Optional, Tuple
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches.lib import circuit, scenarios  # noqa: E402
+from benches.lib.scenarios import check as check_oscillator, grid  # noqa: E402
 from model import search  # noqa: E402
 
 RTL = ROOT / "rtl" / "ligaf_cal.sv"
@@ -29,8 +29,7 @@ RUN_TIMEOUT_S = 900
 NEVER = -1.0            # period written for an edge that never comes
 
 SETTINGS = (50, 150, 300)
-CORNERS = ("tt", "ss", "ff")
-IREFS = (0.75e-9, 1e-9, 1.25e-9)
+MAX_TABLES = 256        # as the testbench's
 
 
 class BenchError(Exception):
@@ -38,7 +37,7 @@ class BenchError(Exception):
 
 
 def scenario_source():
-    return scenarios.model_periods(circuit.environment())
+    return grid(search.read_constants(RTL))
 
 
 # TABLES AND EXPECTATIONS
@@ -108,55 +107,62 @@ def clearance_s(table: Table, constants: search.Constants) -> float:
     return closest
 
 
-def scenario_name(scenario) -> str:
-    return f"{scenario['fsel']} Hz {scenario['corner']} {scenario['iref'] * 1e9:.2f} nA"
-
-
 def check_scenarios(scenarios):
-    keys = set()
+    names = set()
     for scenario in scenarios:
-        if not isinstance(scenario, dict) or not {"fsel", "corner", "iref", "period"} <= set(scenario):
-            raise BenchError(f"scenario {scenario!r} lacks fsel, corner, iref or period")
-        if scenario["fsel"] not in SETTINGS or scenario["corner"] not in CORNERS or not callable(scenario["period"]):
-            raise BenchError(f"scenario {scenario_name(scenario)}: unknown setting or corner, or no period function")
-        keys.add((scenario["fsel"], scenario["corner"], round(scenario["iref"] * 1e12)))
-    if len(keys) != len(scenarios):
-        raise BenchError("two scenarios have the same setting, corner and iref")
+        if not isinstance(scenario, dict) or set(scenario) != {"name", "fsel", "oscillator"}:
+            raise BenchError(f"scenario {scenario!r} is not a name, fsel and oscillator")
+        name = scenario["name"]
+        if not isinstance(name, str) or not name or name in names:
+            raise BenchError(f"scenario name {name!r} is empty, not text or repeated")
+        if scenario["fsel"] not in SETTINGS:
+            raise BenchError(f"scenario {name}: fsel {scenario['fsel']!r} is not one of {SETTINGS} Hz")
+        try:
+            check_oscillator(scenario["oscillator"])
+        except ValueError as error:
+            raise BenchError(f"scenario {name}: {error}")
+        names.add(name)
+
+
+# Each special test takes the table at its setting whose search ends nearest
+# to a multiple of the typical code, a slow or fast oscillator or a typical one.
+SPECIAL_WANTS = {
+    "restart_first": (150, 1.4),
+    "restart_second": (150, 0.75),
+    "reset_during": (50, 1.0),
+    "reset_after": (50, 0.75),
+    "fsel_change": (300, 1.4),
+    "fsel_with_cal_en": (300, 0.75),
+    "glitch": (150, 1.0),
+}
 
 
 def build_tables(scenarios, constants: search.Constants):
     """The scenarios' tables, then the bench's own cases, and the tables that the special tests use."""
     check_scenarios(scenarios)
-    tables = [make_table(scenario_name(s), search.setting_of(s["fsel"]), s["period"], constants) for s in scenarios]
+    tables = [make_table(s["name"], search.setting_of(s["fsel"]), s["oscillator"].periods, constants)
+              for s in scenarios]
 
-    def find(fsel, corner="tt", iref=1e-9):
-        for index, s in enumerate(scenarios):
-            if s["fsel"] == fsel and s["corner"] == corner and math.isclose(s["iref"], iref):
-                return index
-        for index, s in enumerate(scenarios):  # the nearest the list has
-            if s["fsel"] == fsel:
-                return index
-        raise BenchError(f"no scenario at {fsel} Hz")
+    def find(fsel, times_typical):
+        wanted = times_typical * constants.typical_code[search.setting_of(fsel)]
+        usable = [index for index, s in enumerate(scenarios) if s["fsel"] == fsel
+                  and not tables[index].result.err and len(tables[index].result.steps) >= 3]
+        if not usable:
+            raise BenchError(f"no scenario at {fsel} Hz whose search runs at least three steps")
+        return min(usable, key=lambda index: abs(tables[index].result.code - wanted))
 
     # A stuck oscillator, one whose first edge comes after the race window at
-    # every code, and fsel pins 3 (taken as 300 Hz) on the 300 Hz tt table.
+    # every code, and fsel pins 3 (taken as 300 Hz) on a typical 300 Hz table.
     late = search.window_s(50, constants) + 1e-4
+    typical_300 = find(300, 1.0)
     tables.append(make_table("stuck oscillator, 150 Hz", 1, lambda trial: None, constants))
     tables.append(make_table("slow oscillator, 50 Hz", 0, lambda trial: (late, late), constants))
-    tables.append(make_table("fsel pins 3, 300 Hz tt 1.00 nA", 3, scenarios[find(300)]["period"], constants))
+    tables.append(make_table(f"fsel pins 3, {scenarios[typical_300]['name']}", 3,
+                             scenarios[typical_300]["oscillator"].periods, constants))
 
-    special = {
-        "restart_first": find(150, "ss", 0.75e-9),
-        "restart_second": find(150, "ff", 1.25e-9),
-        "reset_during": find(50),
-        "reset_after": find(50, "ff", 1.25e-9),
-        "fsel_change": find(300, "ss"),
-        "fsel_with_cal_en": find(300, "ff", 0.75e-9),
-        "glitch": find(150),
-    }
-    for name, index in special.items():
-        if tables[index].result.err or len(tables[index].result.steps) < 3:
-            raise BenchError(f"the {name} test needs a table whose search runs at least three steps")
+    if len(tables) > MAX_TABLES:
+        raise BenchError(f"{len(tables)} tables, the testbench holds {MAX_TABLES}")
+    special = {name: find(*want) for name, want in SPECIAL_WANTS.items()}
     return tables, special
 
 

@@ -6,7 +6,9 @@ from pathlib import Path
 
 import pytest
 
+from benches.lib import scenarios
 from model import search
+from model.oscillator import Dac, Oscillator
 
 ROOT = Path(__file__).resolve().parent.parent
 SPEC = importlib.util.spec_from_file_location("logic_tb", ROOT / "benches" / "logic_tb.py")
@@ -56,33 +58,110 @@ def test_file_layout():
     assert len(lines) == 4 + 2 + 8 + 1 + 2 * 255 + 1
 
 
-def equation_periods():
-    """27 scenarios from the oscillator's equation with typed-in values, a test input."""
-    found = []
-    for fsel, at_100 in ((50, 1.1e-9), (150, 3.3e-9), (300, 6.6e-9)):
-        for corner, factor in (("tt", 1.0), ("ss", 0.85), ("ff", 1.15)):
-            for iref in (0.75e-9, 1e-9, 1.25e-9):
-                full = at_100 * 255 / 100 * factor * iref / 1e-9
-
-                def period(trial, full=full):
-                    ramp = 9.8e-12 * 0.2 / (trial / 255 * full)
-                    return ramp + 5e-6, ramp + 4e-6
-
-                found.append({"fsel": fsel, "corner": corner, "iref": iref, "period": period})
-    return found
+# SCENARIOS FROM THE MODEL'S EQUATIONS
+def inverse_oscillator(fsel, boundary_code):
+    """An oscillator with no delay or reset time whose race boundary lies between two codes."""
+    c_osc, threshold = 10e-12, 0.2
+    lsb = c_osc * threshold / (search.boundary_s(fsel, constants=CONSTANTS) * boundary_code)
+    return Oscillator(Dac(0.0, [lsb * 2**k for k in range(8)]), c_osc, threshold, 0.0, 0.0, 0.0)
 
 
-def test_equation_scenarios():
-    scenarios = equation_periods()
-    assert len(scenarios) == 27
-    assert {(s["fsel"], s["corner"], s["iref"]) for s in scenarios} == {
-        (f, c, i) for f in (50, 150, 300) for c in ("tt", "ss", "ff") for i in (0.75e-9, 1e-9, 1.25e-9)}
-    tables, special = logic_tb.build_tables(scenarios, CONSTANTS)
-    assert len(tables) == 30
-    assert all(not table.result.err for table in tables[:27])
-    assert tables[27].result.err and tables[28].result.err
-    assert tables[29].pins == 3 and tables[29].result == tables[19].result
+@pytest.mark.parametrize("fsel", search.FREQUENCIES)
+def test_nominal_oscillator_on_the_race_boundary(fsel):
+    setting = search.setting_of(fsel)
+    code, edges, target = (CONSTANTS.typical_code[setting], CONSTANTS.edges[setting],
+                           CONSTANTS.target_cycles[setting])
+    nominal = scenarios.nominal(fsel, CONSTANTS)
+    steady, first = nominal.periods(code)
+    assert first + (edges - 1) * steady == pytest.approx(target * search.CLOCK_S, rel=1e-12)
+    assert first - steady == pytest.approx(scenarios.TYPICAL[fsel].lead_s, rel=1e-9)
+
+    # one code up races ahead of the clock, one code down does not
+    for trial, lost in ((code + 1, True), (code - 1, False)):
+        assert search.race(*nominal.periods(trial), edges, target, CONSTANTS.sync_stages)[0] is lost
+
+    # a copy 0.1% weak keeps the typical code, 0.1% strong ends one below
+    for copy, found in ((0.999, code), (1.001, code - 1)):
+        oscillator = scenarios.spread(nominal, scenarios.Spread(copy=copy))
+        result = search.search(oscillator.periods, fsel, CONSTANTS)
+        assert (result.code, result.err) == (found, False)
+
+
+def test_spread_scales_the_nominal():
+    nominal = scenarios.nominal(150, CONSTANTS)
+    lsb = nominal.dac.bits[0]
+    changed = scenarios.spread(nominal, scenarios.Spread(copy=0.5, zero=2, bits="MSB -3%", delay=2, reset=0.5))
+    assert changed.dac.current(0) == pytest.approx(lsb)
+    assert changed.dac.current(1) == pytest.approx(1.5 * lsb)
+    assert changed.dac.current(128) == pytest.approx((1 + 64 * 0.97) * lsb)
+    assert changed.delay_s == pytest.approx(2 * nominal.delay_s)
+    assert changed.reset_s == pytest.approx(0.5 * nominal.reset_s)
+    assert changed.release_s == pytest.approx(0.5 * nominal.release_s)
+    stopped = scenarios.spread(nominal, scenarios.Spread(copy=0.0))
+    assert all(stopped.periods(trial) is None for trial in range(256))
+
+
+def test_grid_reaches_both_ends_and_cal_err():
+    grid = scenarios.grid(CONSTANTS)
+    tables, special = logic_tb.build_tables(grid, CONSTANTS)
+    assert 30 <= len(tables) <= 256 and len(tables) == len(grid) + 3
+    results = [table.result for table in tables[:len(grid)]]
+    codes = {result.code for result in results if not result.err}
+    assert codes & {1, 2} and codes & {254, 255} and 0 in codes
+    for fsel in search.FREQUENCIES:
+        found = [r.code for s, r in zip(grid, results) if s["fsel"] == fsel and not r.err]
+        assert min(found) <= 2 and max(found) == 255 and len(set(found)) >= 40
+        errors = [s["name"] for s, r in zip(grid, results) if s["fsel"] == fsel and r.err]
+        assert f"{fsel} Hz, copy x0" in errors and len(errors) >= 2
     assert set(special) == set(logic_tb.SPECIAL_ORDER)
+    assert all(len(tables[index].result.steps) == 8 for index in special.values())
+
+    # no raced edge within rounding of a clock sample, so the RTL and search() cannot split on it
+    closest = min(logic_tb.clearance_s(table, CONSTANTS) for table in tables if not table.result.err)
+    assert closest > 1e-10
+
+
+@pytest.mark.parametrize("garble", [
+    lambda o: o._replace(dac=o.dac._replace(zero=-1e-12)),
+    lambda o: o._replace(dac=o.dac._replace(bits=[-b for b in o.dac.bits])),
+    lambda o: o._replace(dac=o.dac._replace(bits=list(o.dac.bits)[:7])),
+    lambda o: o._replace(c_osc=math.nan),
+    lambda o: o._replace(threshold=0.0),
+    lambda o: o._replace(delay_s=math.inf),
+    lambda o: o._replace(reset_s=-1e-6),
+    lambda o: o._replace(release_s="1e-6"),
+])
+def test_garbled_oscillator_fails(garble):
+    nominal = scenarios.nominal(150, CONSTANTS)
+    with pytest.raises(ValueError):
+        scenarios.check(garble(nominal))
+    good = {"name": "good", "fsel": 150, "oscillator": nominal}
+    with pytest.raises(logic_tb.BenchError):
+        logic_tb.check_scenarios([good, {"name": "garbled", "fsel": 150, "oscillator": garble(nominal)}])
+
+
+def test_garbled_spread_or_typed_value_fails():
+    nominal = scenarios.nominal(150, CONSTANTS)
+    for change in (scenarios.Spread(copy=-0.5), scenarios.Spread(zero=math.nan), scenarios.Spread(bits="MSB +30%"),
+                   scenarios.Spread(delay=-1)):
+        with pytest.raises(ValueError):
+            scenarios.spread(nominal, change)
+    typed = scenarios.TYPICAL[150]
+    for garbled in (typed._replace(threshold=math.nan), typed._replace(reset_s=1e-3), typed._replace(c_osc=-1e-12)):
+        with pytest.raises(ValueError):
+            scenarios.nominal(150, CONSTANTS, garbled)
+
+
+def test_scenario_list_checked():
+    oscillator = inverse_oscillator(150, 117.5)
+    good = {"name": "a", "fsel": 150, "oscillator": oscillator}
+    logic_tb.check_scenarios([good])
+    for bad in ([good, dict(good)],                                   # a name twice
+                [dict(good, fsel=100)],                               # no such setting
+                [dict(good, corner="tt")],                            # a key of another kind
+                [{"name": "b", "fsel": 150, "period": oscillator.periods}]):
+        with pytest.raises(logic_tb.BenchError):
+            logic_tb.check_scenarios(bad)
 
 
 def test_bad_periods_raise():
@@ -132,9 +211,9 @@ def test_parser_rejects_garbled_output(garble):
 def test_bench_on_a_short_scenario_list(tmp_path, capsys):
     if shutil.which("iverilog") is None or shutil.which("vvp") is None:
         pytest.fail("iverilog is not installed")
-    scenarios = [{"fsel": fsel, "corner": "tt", "iref": 1e-9, "period": inverse(fsel, boundary)}
-                 for fsel, boundary in ((50, 80.5), (150, 117.5), (300, 200.5))]
-    outcome = logic_tb.run(tmp_path, scenarios)
+    short = [{"name": f"{fsel} Hz", "fsel": fsel, "oscillator": inverse_oscillator(fsel, boundary)}
+             for fsel, boundary in ((50, 80.5), (150, 117.5), (300, 200.5))]
+    outcome = logic_tb.run(tmp_path, short)
     printed = capsys.readouterr().out
     assert (outcome.failures, outcome.reset_unknowns) == (0, 0), printed
     assert [outcome.results[i].code for i in range(3)] == [80, 117, 200]
