@@ -59,7 +59,7 @@ and the curves.
 | osc_start, first period in steady periods | 2 | 1.005 | 1.000 | 1.011 | osc |
 | osc_ramp_start, each ramp's start against its bank's reset level | 0.2 mV | 0.067 | 0.045 | 0.093 | osc |
 | osc_order, the banks' switching order at both flips | 1 | 1 | 1 | 1 | osc |
-| logic_bench, logic_reset | 0, 0 | 0, 0 | | | logic_tb (Icarus, the model's oscillator at tt, ss and ff) |
+| logic_bench, logic_reset | 0, 0 | 0, 0 | | | logic_tb (Icarus, period tables from the model's oscillator equations) |
 | flow_setup, flow_hold, flow_route | 0 ns, 0 ns, 0 | 15260 ns, 0.095 ns, 0 | | | flow (ORFS sky130hd, slow and fast Liberty, 5% derate) |
 
 The stretch row on the cutoff (±4%) is missed by one mismatch sample (ss,
