@@ -23,7 +23,7 @@ MQBP1-2, MQBN1-2: qb = NOR(q, deca);
 gates of the inverters' size (pfet L = 0.5,
 lvt L = 1): leakage at dvdd, ns edges} -1130 -1780 0 0 0.22 0.22 {layer=8}
 T {MOP, MON: buffer osc_out,
-which toggles once a ramp} -460 -1650 0 0 0.22 0.22 {layer=8}
+which toggles once a ramp} -320 -1650 0 0 0.22 0.22 {layer=8}
 T {MD1P, MD1N, CD1: about 40 to 150 ns from
 q to d1, long devices into 0.2 pF; the
 steering switches overlap for this time} -1640 -1340 0 0 0.22 0.22 {layer=8}
@@ -31,9 +31,9 @@ T {MD3P, MD3N, CD3: about 0.3 to 1 us
 from d1 to d2; the new bank's reset holds it
 this long after the old steering switch opens,
 while the charge of the overlap drains;
-MD3P shorter so both edges take as long} -1160 -1340 0 0 0.22 0.22 {layer=8}
+MD3P shorter so both edges take as long} -1000 -1340 0 0 0.22 0.22 {layer=8}
 T {MD2, MD4 to MD6: sharpen
-the slow edges} -780 -1340 0 0 0.22 0.22 {layer=8}
+the slow edges} -560 -1340 0 0 0.22 0.22 {layer=8}
 T {steera = NAND(q, d1), steerb = NAND(qb, d1b): the new side closes at once, the old opens at d1
 reseta = NAND(run, d2b), resetb = NAND(run, d2): both close while run is low
 MSAP1 to MRBN2: inverter sizes, they drive one switch gate each} -1640 -600 0 0 0.22 0.22 {layer=8}
@@ -101,7 +101,7 @@ C {ipin.sym} -1700 -390 0 0 {name=p5 lab=en}
 C {ipin.sym} -1700 -1500 0 0 {name=p6 lab=run}
 C {ipin.sym} -1700 -1460 0 0 {name=p7 lab=deca}
 C {ipin.sym} -1700 -1420 0 0 {name=p8 lab=decb}
-C {opin.sym} -320 -1500 0 0 {name=p9 lab=osc_out}
+C {opin.sym} -130 -1500 0 0 {name=p9 lab=osc_out}
 C {opin.sym} -800 -200 0 0 {name=p10 lab=rampa}
 C {opin.sym} -160 -200 0 0 {name=p11 lab=rampb}
 C {opin.sym} 1360 -600 0 0 {name=p12 lab=vth}
@@ -133,26 +133,26 @@ C {lab_pin.sym} -1180 -1640 0 1 {name=l117 sig_type=std_logic lab=dvdd}
 C {lab_pin.sym} -1180 -1560 0 1 {name=l118 sig_type=std_logic lab=dvdd}
 C {vdd.sym} -1180 -1750 0 0 {name=l119 lab=dvdd global=false}
 C {lab_wire.sym} -860 -1500 0 0 {name=l120 sig_type=std_logic lab=q}
-C {sky130_fd_pr/pfet_01v8.sym} -780 -1640 0 0 {name=MQBP1 text_size_7=0 text_size_5=0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=0.42 L=0.5 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} -780 -1560 0 0 {name=MQBP2 text_size_7=0 text_size_5=0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=0.42 L=0.5 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -780 -1440 0 0 {name=MQBN1 text_size_8=0 text_size_5=0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=0.42 L=1 model=nfet_01v8_lvt spiceprefix=X}
-C {gnd.sym} -760 -1410 0 0 {name=l121 lab=vss global=false}
-C {lab_pin.sym} -760 -1440 0 1 {name=l122 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -640 -1440 0 0 {name=MQBN2 text_size_8=0 text_size_5=0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=0.42 L=1 model=nfet_01v8_lvt spiceprefix=X}
-C {gnd.sym} -620 -1410 0 0 {name=l123 lab=vss global=false}
-C {lab_pin.sym} -620 -1440 0 1 {name=l124 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -800 -1640 0 0 {name=l125 sig_type=std_logic lab=deca}
-C {lab_pin.sym} -660 -1440 0 0 {name=l126 sig_type=std_logic lab=deca}
-C {lab_pin.sym} -760 -1640 0 1 {name=l127 sig_type=std_logic lab=dvdd}
-C {lab_pin.sym} -760 -1560 0 1 {name=l128 sig_type=std_logic lab=dvdd}
-C {vdd.sym} -760 -1670 0 0 {name=l129 lab=dvdd global=false}
-C {lab_wire.sym} -540 -1500 0 0 {name=l130 sig_type=std_logic lab=qb}
-C {sky130_fd_pr/pfet_01v8.sym} -450 -1560 0 0 {name=MOP text_size_7=0 text_size_5=0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=0.42 L=0.5 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -450 -1440 0 0 {name=MON text_size_8=0 text_size_5=0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=0.42 L=1 model=nfet_01v8_lvt spiceprefix=X}
-C {vdd.sym} -430 -1590 0 0 {name=l131 lab=dvdd global=false}
-C {gnd.sym} -430 -1410 0 0 {name=l132 lab=vss global=false}
-C {lab_pin.sym} -430 -1560 0 1 {name=l133 sig_type=std_logic lab=dvdd}
-C {lab_pin.sym} -430 -1440 0 1 {name=l134 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} -680 -1640 0 0 {name=MQBP1 text_size_7=0 text_size_5=0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=0.42 L=0.5 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -680 -1560 0 0 {name=MQBP2 text_size_7=0 text_size_5=0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=0.42 L=0.5 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -680 -1440 0 0 {name=MQBN1 text_size_8=0 text_size_5=0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=0.42 L=1 model=nfet_01v8_lvt spiceprefix=X}
+C {gnd.sym} -660 -1410 0 0 {name=l121 lab=vss global=false}
+C {lab_pin.sym} -660 -1440 0 1 {name=l122 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -540 -1440 0 0 {name=MQBN2 text_size_8=0 text_size_5=0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=0.42 L=1 model=nfet_01v8_lvt spiceprefix=X}
+C {gnd.sym} -520 -1410 0 0 {name=l123 lab=vss global=false}
+C {lab_pin.sym} -520 -1440 0 1 {name=l124 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -700 -1640 0 0 {name=l125 sig_type=std_logic lab=deca}
+C {lab_pin.sym} -560 -1440 0 0 {name=l126 sig_type=std_logic lab=deca}
+C {lab_pin.sym} -660 -1640 0 1 {name=l127 sig_type=std_logic lab=dvdd}
+C {lab_pin.sym} -660 -1560 0 1 {name=l128 sig_type=std_logic lab=dvdd}
+C {vdd.sym} -660 -1670 0 0 {name=l129 lab=dvdd global=false}
+C {lab_wire.sym} -480 -1500 0 0 {name=l130 sig_type=std_logic lab=qb}
+C {sky130_fd_pr/pfet_01v8.sym} -310 -1560 0 0 {name=MOP text_size_7=0 text_size_5=0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=0.42 L=0.5 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -310 -1440 0 0 {name=MON text_size_8=0 text_size_5=0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=0.42 L=1 model=nfet_01v8_lvt spiceprefix=X}
+C {vdd.sym} -290 -1590 0 0 {name=l131 lab=dvdd global=false}
+C {gnd.sym} -290 -1410 0 0 {name=l132 lab=vss global=false}
+C {lab_pin.sym} -290 -1560 0 1 {name=l133 sig_type=std_logic lab=dvdd}
+C {lab_pin.sym} -290 -1440 0 1 {name=l134 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -1540 -1100 0 0 {name=l135 sig_type=std_logic lab=q}
 C {sky130_fd_pr/pfet_01v8.sym} -1500 -1160 0 0 {name=MD1P text_size_7=0 text_size_5=0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=0.42 L=4 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -1500 -1040 0 0 {name=MD1N text_size_8=0 text_size_5=0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=0.42 L=8 model=nfet_01v8_lvt spiceprefix=X}
@@ -162,43 +162,43 @@ C {lab_pin.sym} -1480 -1160 0 1 {name=l138 sig_type=std_logic lab=dvdd}
 C {lab_pin.sym} -1480 -1040 0 1 {name=l139 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -1420 -1070 0 0 {name=CD1 text_size_2=0 text_size_5=0 text_size_6=0 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {gnd.sym} -1420 -1040 0 0 {name=l140 lab=vss global=false}
-C {sky130_fd_pr/pfet_01v8.sym} -1300 -1160 0 0 {name=MD2P text_size_7=0 text_size_5=0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=0.42 L=0.5 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -1300 -1040 0 0 {name=MD2N text_size_8=0 text_size_5=0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=0.42 L=1 model=nfet_01v8_lvt spiceprefix=X}
-C {vdd.sym} -1280 -1190 0 0 {name=l141 lab=dvdd global=false}
-C {gnd.sym} -1280 -1010 0 0 {name=l142 lab=vss global=false}
-C {lab_pin.sym} -1280 -1160 0 1 {name=l143 sig_type=std_logic lab=dvdd}
-C {lab_pin.sym} -1280 -1040 0 1 {name=l144 sig_type=std_logic lab=vss}
-C {lab_wire.sym} -1240 -1100 0 0 {name=l145 sig_type=std_logic lab=d1}
-C {sky130_fd_pr/pfet_01v8.sym} -1150 -1160 0 0 {name=MD3P text_size_7=0 text_size_5=0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=0.42 L=3.5 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -1150 -1040 0 0 {name=MD3N text_size_8=0 text_size_5=0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=0.42 L=20 model=nfet_01v8_lvt spiceprefix=X}
-C {vdd.sym} -1130 -1190 0 0 {name=l146 lab=dvdd global=false}
-C {gnd.sym} -1130 -1010 0 0 {name=l147 lab=vss global=false}
-C {lab_pin.sym} -1130 -1160 0 1 {name=l148 sig_type=std_logic lab=dvdd}
-C {lab_pin.sym} -1130 -1040 0 1 {name=l149 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -1070 -1070 0 0 {name=CD3 text_size_2=0 text_size_5=0 text_size_6=0 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {gnd.sym} -1070 -1040 0 0 {name=l150 lab=vss global=false}
-C {sky130_fd_pr/pfet_01v8.sym} -950 -1160 0 0 {name=MD4P text_size_7=0 text_size_5=0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=0.42 L=0.5 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -950 -1040 0 0 {name=MD4N text_size_8=0 text_size_5=0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=0.42 L=1 model=nfet_01v8_lvt spiceprefix=X}
-C {vdd.sym} -930 -1190 0 0 {name=l151 lab=dvdd global=false}
-C {gnd.sym} -930 -1010 0 0 {name=l152 lab=vss global=false}
-C {lab_pin.sym} -930 -1160 0 1 {name=l153 sig_type=std_logic lab=dvdd}
-C {lab_pin.sym} -930 -1040 0 1 {name=l154 sig_type=std_logic lab=vss}
-C {lab_wire.sym} -880 -1100 0 0 {name=l155 sig_type=std_logic lab=d2}
-C {sky130_fd_pr/pfet_01v8.sym} -800 -1160 0 0 {name=MD5P text_size_7=0 text_size_5=0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=0.42 L=0.5 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -800 -1040 0 0 {name=MD5N text_size_8=0 text_size_5=0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=0.42 L=1 model=nfet_01v8_lvt spiceprefix=X}
-C {vdd.sym} -780 -1190 0 0 {name=l156 lab=dvdd global=false}
-C {gnd.sym} -780 -1010 0 0 {name=l157 lab=vss global=false}
-C {lab_pin.sym} -780 -1160 0 1 {name=l158 sig_type=std_logic lab=dvdd}
-C {lab_pin.sym} -780 -1040 0 1 {name=l159 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -720 -1100 0 1 {name=l160 sig_type=std_logic lab=d2b}
-C {lab_pin.sym} -580 -1100 0 0 {name=l161 sig_type=std_logic lab=d1}
-C {sky130_fd_pr/pfet_01v8.sym} -540 -1160 0 0 {name=MD6P text_size_7=0 text_size_5=0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=0.42 L=0.5 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -540 -1040 0 0 {name=MD6N text_size_8=0 text_size_5=0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=0.42 L=1 model=nfet_01v8_lvt spiceprefix=X}
-C {vdd.sym} -520 -1190 0 0 {name=l162 lab=dvdd global=false}
-C {gnd.sym} -520 -1010 0 0 {name=l163 lab=vss global=false}
-C {lab_pin.sym} -520 -1160 0 1 {name=l164 sig_type=std_logic lab=dvdd}
-C {lab_pin.sym} -520 -1040 0 1 {name=l165 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -440 -1100 0 1 {name=l166 sig_type=std_logic lab=d1b}
+C {sky130_fd_pr/pfet_01v8.sym} -1220 -1160 0 0 {name=MD2P text_size_7=0 text_size_5=0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=0.42 L=0.5 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -1220 -1040 0 0 {name=MD2N text_size_8=0 text_size_5=0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=0.42 L=1 model=nfet_01v8_lvt spiceprefix=X}
+C {vdd.sym} -1200 -1190 0 0 {name=l141 lab=dvdd global=false}
+C {gnd.sym} -1200 -1010 0 0 {name=l142 lab=vss global=false}
+C {lab_pin.sym} -1200 -1160 0 1 {name=l143 sig_type=std_logic lab=dvdd}
+C {lab_pin.sym} -1200 -1040 0 1 {name=l144 sig_type=std_logic lab=vss}
+C {lab_wire.sym} -1160 -1100 0 0 {name=l145 sig_type=std_logic lab=d1}
+C {sky130_fd_pr/pfet_01v8.sym} -990 -1160 0 0 {name=MD3P text_size_7=0 text_size_5=0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=0.42 L=3.5 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -990 -1040 0 0 {name=MD3N text_size_8=0 text_size_5=0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=0.42 L=20 model=nfet_01v8_lvt spiceprefix=X}
+C {vdd.sym} -970 -1190 0 0 {name=l146 lab=dvdd global=false}
+C {gnd.sym} -970 -1010 0 0 {name=l147 lab=vss global=false}
+C {lab_pin.sym} -970 -1160 0 1 {name=l148 sig_type=std_logic lab=dvdd}
+C {lab_pin.sym} -970 -1040 0 1 {name=l149 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -910 -1070 0 0 {name=CD3 text_size_2=0 text_size_5=0 text_size_6=0 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {gnd.sym} -910 -1040 0 0 {name=l150 lab=vss global=false}
+C {sky130_fd_pr/pfet_01v8.sym} -710 -1160 0 0 {name=MD4P text_size_7=0 text_size_5=0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=0.42 L=0.5 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -710 -1040 0 0 {name=MD4N text_size_8=0 text_size_5=0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=0.42 L=1 model=nfet_01v8_lvt spiceprefix=X}
+C {vdd.sym} -690 -1190 0 0 {name=l151 lab=dvdd global=false}
+C {gnd.sym} -690 -1010 0 0 {name=l152 lab=vss global=false}
+C {lab_pin.sym} -690 -1160 0 1 {name=l153 sig_type=std_logic lab=dvdd}
+C {lab_pin.sym} -690 -1040 0 1 {name=l154 sig_type=std_logic lab=vss}
+C {lab_wire.sym} -640 -1100 0 0 {name=l155 sig_type=std_logic lab=d2}
+C {sky130_fd_pr/pfet_01v8.sym} -480 -1160 0 0 {name=MD5P text_size_7=0 text_size_5=0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=0.42 L=0.5 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -480 -1040 0 0 {name=MD5N text_size_8=0 text_size_5=0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=0.42 L=1 model=nfet_01v8_lvt spiceprefix=X}
+C {vdd.sym} -460 -1190 0 0 {name=l156 lab=dvdd global=false}
+C {gnd.sym} -460 -1010 0 0 {name=l157 lab=vss global=false}
+C {lab_pin.sym} -460 -1160 0 1 {name=l158 sig_type=std_logic lab=dvdd}
+C {lab_pin.sym} -460 -1040 0 1 {name=l159 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -330 -1100 0 1 {name=l160 sig_type=std_logic lab=d2b}
+C {lab_pin.sym} -220 -1100 0 0 {name=l161 sig_type=std_logic lab=d1}
+C {sky130_fd_pr/pfet_01v8.sym} -180 -1160 0 0 {name=MD6P text_size_7=0 text_size_5=0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=0.42 L=0.5 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -180 -1040 0 0 {name=MD6N text_size_8=0 text_size_5=0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=0.42 L=1 model=nfet_01v8_lvt spiceprefix=X}
+C {vdd.sym} -160 -1190 0 0 {name=l162 lab=dvdd global=false}
+C {gnd.sym} -160 -1010 0 0 {name=l163 lab=vss global=false}
+C {lab_pin.sym} -160 -1160 0 1 {name=l164 sig_type=std_logic lab=dvdd}
+C {lab_pin.sym} -160 -1040 0 1 {name=l165 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -30 -1100 0 1 {name=l166 sig_type=std_logic lab=d1b}
 C {lab_pin.sym} -1600 -800 0 0 {name=l167 sig_type=std_logic lab=q}
 C {sky130_fd_pr/pfet_01v8.sym} -1560 -860 0 0 {name=MSAP1 text_size_7=0 text_size_5=0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=0.42 L=0.5 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} -1420 -860 0 0 {name=MSAP2 text_size_7=0 text_size_5=0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=0.42 L=0.5 model=pfet_01v8 spiceprefix=X}
@@ -366,23 +366,23 @@ N -1220 -1560 -1240 -1560 {}
 N -1240 -1560 -1240 -1500 {}
 N -1240 -1500 -1240 -1440 {}
 N -1240 -1440 -1220 -1440 {}
-N -1180 -1500 -820 -1500 {}
-N -760 -1610 -760 -1590 {}
-N -760 -1530 -760 -1500 {}
-N -760 -1500 -760 -1470 {}
-N -760 -1470 -620 -1470 {}
-N -800 -1560 -820 -1560 {}
-N -820 -1560 -820 -1500 {}
-N -820 -1500 -820 -1440 {}
-N -820 -1440 -800 -1440 {}
-N -760 -1500 -490 -1500 {}
-N -430 -1530 -430 -1500 {}
-N -430 -1500 -430 -1470 {}
-N -470 -1560 -490 -1560 {}
-N -490 -1560 -490 -1500 {}
-N -490 -1500 -490 -1440 {}
-N -490 -1440 -470 -1440 {}
-N -430 -1500 -320 -1500 {}
+N -1180 -1500 -720 -1500 {}
+N -660 -1610 -660 -1590 {}
+N -660 -1530 -660 -1500 {}
+N -660 -1500 -660 -1470 {}
+N -660 -1470 -520 -1470 {}
+N -700 -1560 -720 -1560 {}
+N -720 -1560 -720 -1500 {}
+N -720 -1500 -720 -1440 {}
+N -720 -1440 -700 -1440 {}
+N -660 -1500 -350 -1500 {}
+N -290 -1530 -290 -1500 {}
+N -290 -1500 -290 -1470 {}
+N -330 -1560 -350 -1560 {}
+N -350 -1560 -350 -1500 {}
+N -350 -1500 -350 -1440 {}
+N -350 -1440 -330 -1440 {}
+N -290 -1500 -130 -1500 {}
 N -1480 -1130 -1480 -1100 {}
 N -1480 -1100 -1480 -1070 {}
 N -1520 -1160 -1540 -1160 {}
@@ -390,43 +390,43 @@ N -1540 -1160 -1540 -1100 {}
 N -1540 -1100 -1540 -1040 {}
 N -1540 -1040 -1520 -1040 {}
 N -1480 -1100 -1420 -1100 {}
-N -1420 -1100 -1340 -1100 {}
-N -1280 -1130 -1280 -1100 {}
-N -1280 -1100 -1280 -1070 {}
-N -1320 -1160 -1340 -1160 {}
-N -1340 -1160 -1340 -1100 {}
-N -1340 -1100 -1340 -1040 {}
-N -1340 -1040 -1320 -1040 {}
-N -1280 -1100 -1190 -1100 {}
-N -1130 -1130 -1130 -1100 {}
-N -1130 -1100 -1130 -1070 {}
-N -1170 -1160 -1190 -1160 {}
-N -1190 -1160 -1190 -1100 {}
-N -1190 -1100 -1190 -1040 {}
-N -1190 -1040 -1170 -1040 {}
-N -1130 -1100 -1070 -1100 {}
-N -1070 -1100 -990 -1100 {}
-N -930 -1130 -930 -1100 {}
-N -930 -1100 -930 -1070 {}
-N -970 -1160 -990 -1160 {}
-N -990 -1160 -990 -1100 {}
-N -990 -1100 -990 -1040 {}
-N -990 -1040 -970 -1040 {}
-N -930 -1100 -840 -1100 {}
-N -780 -1130 -780 -1100 {}
-N -780 -1100 -780 -1070 {}
-N -820 -1160 -840 -1160 {}
-N -840 -1160 -840 -1100 {}
-N -840 -1100 -840 -1040 {}
-N -840 -1040 -820 -1040 {}
-N -780 -1100 -720 -1100 {}
-N -520 -1130 -520 -1100 {}
-N -520 -1100 -520 -1070 {}
-N -560 -1160 -580 -1160 {}
-N -580 -1160 -580 -1100 {}
-N -580 -1100 -580 -1040 {}
-N -580 -1040 -560 -1040 {}
-N -520 -1100 -440 -1100 {}
+N -1420 -1100 -1260 -1100 {}
+N -1200 -1130 -1200 -1100 {}
+N -1200 -1100 -1200 -1070 {}
+N -1240 -1160 -1260 -1160 {}
+N -1260 -1160 -1260 -1100 {}
+N -1260 -1100 -1260 -1040 {}
+N -1260 -1040 -1240 -1040 {}
+N -1200 -1100 -1030 -1100 {}
+N -970 -1130 -970 -1100 {}
+N -970 -1100 -970 -1070 {}
+N -1010 -1160 -1030 -1160 {}
+N -1030 -1160 -1030 -1100 {}
+N -1030 -1100 -1030 -1040 {}
+N -1030 -1040 -1010 -1040 {}
+N -970 -1100 -910 -1100 {}
+N -910 -1100 -750 -1100 {}
+N -690 -1130 -690 -1100 {}
+N -690 -1100 -690 -1070 {}
+N -730 -1160 -750 -1160 {}
+N -750 -1160 -750 -1100 {}
+N -750 -1100 -750 -1040 {}
+N -750 -1040 -730 -1040 {}
+N -690 -1100 -520 -1100 {}
+N -460 -1130 -460 -1100 {}
+N -460 -1100 -460 -1070 {}
+N -500 -1160 -520 -1160 {}
+N -520 -1160 -520 -1100 {}
+N -520 -1100 -520 -1040 {}
+N -520 -1040 -500 -1040 {}
+N -460 -1100 -330 -1100 {}
+N -160 -1130 -160 -1100 {}
+N -160 -1100 -160 -1070 {}
+N -200 -1160 -220 -1160 {}
+N -220 -1160 -220 -1100 {}
+N -220 -1100 -220 -1040 {}
+N -220 -1040 -200 -1040 {}
+N -160 -1100 -30 -1100 {}
 N -1540 -830 -1540 -800 {}
 N -1540 -800 -1540 -770 {}
 N -1540 -830 -1400 -830 {}
