@@ -21,8 +21,8 @@ MPA2, MPA3: stack units} 60 -480 0 0 0.22 0.22 {layer=8}
 T {MA: pulls the 0.5 pF on na down
 within 0.2 us from a 0.5 V input} 60 -110 0 0 0.22 0.22 {layer=8}
 T {C1: 0.5 pF on na, over 1 us
-with MPA at every corner} 110 -290 0 0 0.22 0.22 {layer=8}
-T {C2-C6: wiring; C6 is
+with MPA at every corner} 60 -70 0 0 0.22 0.22 {layer=8}
+T {C2-C8: wiring; C6 is
 the route to the reset
 switch in ligaf_osc} 760 -90 0 0 0.22 0.22 {layer=8}
 T {MO1P: long, limits crowbar current
@@ -99,6 +99,10 @@ C {lab_pin.sym} 800 -260 0 1 {name=l36 sig_type=std_logic lab=dvdd}
 C {gnd.sym} 800 -110 0 0 {name=l37 lab=vss global=false}
 C {lab_pin.sym} 800 -140 0 1 {name=l38 sig_type=std_logic lab=vss}
 C {gnd.sym} 900 -110 0 0 {name=l39 lab=vss global=false}
+C {capa.sym} 120 -270 0 0 {name=C7 text_size_6=0 m=1 value=1f}
+C {gnd.sym} 120 -240 0 0 {name=l40 lab=vss global=false}
+C {capa.sym} 190 -350 0 0 {name=C8 text_size_6=0 m=1 value=1f}
+C {gnd.sym} 190 -320 0 0 {name=l41 lab=vss global=false}
 N -580 -230 -580 -200 {}
 N -580 -200 -580 -170 {}
 N -620 -260 -640 -260 {}
@@ -113,8 +117,10 @@ N -580 -200 -470 -200 {}
 N -470 -200 -400 -200 {}
 N -400 -200 -400 -140 {}
 N -400 -140 -360 -140 {}
-N 20 -390 20 -370 {}
-N 20 -310 20 -290 {}
+N 20 -390 20 -380 {}
+N 20 -380 20 -370 {}
+N 20 -310 20 -300 {}
+N 20 -300 20 -290 {}
 N 20 -230 20 -200 {}
 N 20 -200 20 -170 {}
 N -20 -420 -40 -420 {}
@@ -164,3 +170,5 @@ N 800 -200 900 -200 {}
 N 900 -200 980 -200 {}
 N 900 -200 900 -170 {}
 N 980 -200 1000 -200 {}
+N 20 -300 120 -300 {}
+N 20 -380 190 -380 {}
