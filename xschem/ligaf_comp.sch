@@ -68,7 +68,7 @@ T {MO: takes about 24 nA
 with w at r1, lets go
 of out as w falls} 1740 -50 0 0 0.22 0.22 {layer=8}
 T {Wire loads: C1, C2 fold source arrays; C6 gate line to the tail and sink units;
-C9 gate line to the fold arrays; C3-C5, C7, C8, C10 wiring} 1000 160 0 0 0.22 0.22 {layer=8}
+C9 gate line to the fold arrays; C3-C5, C7, C8, C10-C12 wiring} 1000 160 0 0 0.22 0.22 {layer=8}
 C {ipin.sym} -1000 220 0 0 {name=p1 lab=inp}
 C {ipin.sym} -1000 -280 0 0 {name=p2 lab=inn}
 C {ipin.sym} -1000 -490 0 0 {name=p3 lab=ib}
@@ -169,6 +169,10 @@ C {gnd.sym} 1700 -70 0 0 {name=l53 lab=vss global=false}
 C {gnd.sym} 1800 -210 0 0 {name=l54 lab=vss global=false}
 C {lab_wire.sym} -700 -710 0 0 {name=l55 sig_type=std_logic lab=ib}
 C {lab_wire.sym} 1200 -710 0 0 {name=l56 sig_type=std_logic lab=ib}
+C {capa.sym} 1100 -485 0 0 {name=C11 text_size_6=0 m=1 value=1f}
+C {gnd.sym} 1100 -455 0 0 {name=l57 lab=vss global=false}
+C {capa.sym} 980 -395 0 1 {name=C12 text_size_6=0 m=1 value=1f}
+C {gnd.sym} 980 -365 0 0 {name=l58 lab=vss global=false}
 N -880 -560 -880 -590 {}
 N -1000 -560 -920 -560 {}
 N -880 -530 -880 -490 {}
@@ -290,7 +294,8 @@ N 1320 -300 1340 -300 {}
 N 1340 -300 1340 -345 {}
 N 1340 -345 1280 -345 {}
 N 900 -515 1020 -515 {}
-N 1020 -515 1220 -515 {}
+N 1020 -515 1100 -515 {}
+N 1100 -515 1220 -515 {}
 N 1020 -515 1020 -230 {}
 N 1020 -230 1040 -230 {}
 N 1220 -515 1220 -390 {}
@@ -326,3 +331,4 @@ N -780 -710 -620 -710 {}
 N -620 -710 840 -710 {}
 N 840 -710 1420 -710 {}
 N 1420 -710 1640 -710 {}
+N 900 -425 980 -425 {}
