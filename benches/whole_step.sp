@@ -123,6 +123,10 @@ save v(xligaf.rampa) v(xligaf.rampb) v(xligaf.xosc.bot) v(xligaf.vth) v(xligaf.x
 + v(xligaf.xosc.runb) v(xligaf.xosc.sas) v(xligaf.xosc.sbs) v(xligaf.xosc.steera)
 + v(xligaf.xosc.steerb) v(xligaf.xosc.t1a) v(xligaf.xosc.t1b) v(xligaf.xosc.t1c) v(xligaf.xosc.t3a)
 + v(xligaf.xosc.t3b) v(xligaf.xosc.t3c)
+* A tighter truncation tolerance puts points on the sequencer's nanosecond
+* edges. At the default one 77 ns step held a flip, the delay line and both
+* switch drivers, and a NAND's stack node read -0.32 V.
+option trtol=1
 tran 1u 21m 0 4u
 set wr_singlescale
 set wr_vecnames
