@@ -92,30 +92,32 @@ set num_threads=1
 * The new bank's reset drains the overlap charge in under a microsecond after
 * each flip, so the step is held at 0.2 us or finer. A tighter truncation
 * tolerance places points on the nanosecond edges of the sequencer, which the
-* order and ramp start measures need.
+* order and ramp start measures need. The latch's nodes swing less charge
+* than the default chgtol, so a charge tolerance they reach keeps each flip
+* after its decision.
 save v(dvdd) v(osc_run) v(osc_out) v(xligaf.rampa) v(xligaf.rampb) v(xligaf.xosc.bot)
 + v(xligaf.xosc.reseta) v(xligaf.xosc.resetb) v(xligaf.xosc.steera) v(xligaf.xosc.steerb)
 * every node of ligaf_osc and the copy current, for the self-checks after the run
-save v(xligaf.vth) @m.xligaf.xosc.xmen.msky130_fd_pr__nfet_01v8_lvt[id] v(xligaf.xosc.d1)
-+ v(xligaf.xosc.d1b) v(xligaf.xosc.d1rc) v(xligaf.xosc.d2) v(xligaf.xosc.d2b) v(xligaf.xosc.d2rc)
-+ v(xligaf.deca) v(xligaf.decb) v(osc_en) v(xligaf.xosc.feed) v(xligaf.xosc.g1) v(xligaf.xosc.g2)
-+ v(xligaf.iosc) v(xligaf.xosc.m1) v(xligaf.xosc.pg) v(xligaf.xosc.q) v(xligaf.xosc.qb)
-+ v(xligaf.xosc.qbs) v(xligaf.xosc.qs1) v(xligaf.xosc.qs2) v(xligaf.xosc.ras) v(xligaf.xosc.rbs)
-+ v(xligaf.xosc.runb) v(xligaf.xosc.sas) v(xligaf.xosc.sbs) v(xligaf.xosc.t1a) v(xligaf.xosc.t1b)
-+ v(xligaf.xosc.t1c) v(xligaf.xosc.t3a) v(xligaf.xosc.t3b) v(xligaf.xosc.t3c)
-option trtol=1
+save v(xligaf.vth) v(xligaf.deca) v(xligaf.decb) @m.xligaf.xosc.xmen.msky130_fd_pr__nfet_01v8_lvt[id]
++ v(xligaf.xosc.d1) v(xligaf.xosc.d1b) v(xligaf.xosc.d1rc) v(xligaf.xosc.d2) v(xligaf.xosc.d2b)
++ v(xligaf.xosc.d2rc) v(osc_en) v(xligaf.xosc.feed) v(xligaf.xosc.g1) v(xligaf.xosc.g2) v(xligaf.iosc)
++ v(xligaf.xosc.m1) v(xligaf.xosc.pg) v(xligaf.xosc.q) v(xligaf.xosc.qb) v(xligaf.xosc.qbs)
++ v(xligaf.xosc.qs1) v(xligaf.xosc.qs2) v(xligaf.xosc.ras) v(xligaf.xosc.rbs) v(xligaf.xosc.runb)
++ v(xligaf.xosc.sas) v(xligaf.xosc.sbs) v(xligaf.xosc.t1a) v(xligaf.xosc.t1b) v(xligaf.xosc.t1c)
++ v(xligaf.xosc.t3a) v(xligaf.xosc.t3b) v(xligaf.xosc.t3c)
+option trtol=1 chgtol=1e-16
 tran 0.1u $&tstop 0 $&maxstep
 set wr_singlescale
 set wr_vecnames
 wrdata osc_oscillator.txt v(osc_run) v(osc_out) v(dvdd) v(xligaf.rampa) v(xligaf.rampb) v(xligaf.xosc.bot) v(xligaf.vth)
-+ v(xligaf.xosc.reseta) v(xligaf.xosc.resetb) @m.xligaf.xosc.xmen.msky130_fd_pr__nfet_01v8_lvt[id]
-+ v(xligaf.xosc.d1) v(xligaf.xosc.d1b) v(xligaf.xosc.d1rc) v(xligaf.xosc.d2) v(xligaf.xosc.d2b)
-+ v(xligaf.xosc.d2rc) v(xligaf.deca) v(xligaf.decb) v(osc_en) v(xligaf.xosc.feed) v(xligaf.xosc.g1)
-+ v(xligaf.xosc.g2) v(xligaf.iosc) v(xligaf.xosc.m1) v(xligaf.xosc.pg) v(xligaf.xosc.q)
-+ v(xligaf.xosc.qb) v(xligaf.xosc.qbs) v(xligaf.xosc.qs1) v(xligaf.xosc.qs2) v(xligaf.xosc.ras)
-+ v(xligaf.xosc.rbs) v(xligaf.xosc.runb) v(xligaf.xosc.sas) v(xligaf.xosc.sbs) v(xligaf.xosc.steera)
-+ v(xligaf.xosc.steerb) v(xligaf.xosc.t1a) v(xligaf.xosc.t1b) v(xligaf.xosc.t1c) v(xligaf.xosc.t3a)
-+ v(xligaf.xosc.t3b) v(xligaf.xosc.t3c)
++ v(xligaf.xosc.reseta) v(xligaf.xosc.resetb) v(xligaf.deca) v(xligaf.decb)
++ @m.xligaf.xosc.xmen.msky130_fd_pr__nfet_01v8_lvt[id] v(xligaf.xosc.d1) v(xligaf.xosc.d1b)
++ v(xligaf.xosc.d1rc) v(xligaf.xosc.d2) v(xligaf.xosc.d2b) v(xligaf.xosc.d2rc) v(osc_en)
++ v(xligaf.xosc.feed) v(xligaf.xosc.g1) v(xligaf.xosc.g2) v(xligaf.iosc) v(xligaf.xosc.m1)
++ v(xligaf.xosc.pg) v(xligaf.xosc.q) v(xligaf.xosc.qb) v(xligaf.xosc.qbs) v(xligaf.xosc.qs1)
++ v(xligaf.xosc.qs2) v(xligaf.xosc.ras) v(xligaf.xosc.rbs) v(xligaf.xosc.runb) v(xligaf.xosc.sas)
++ v(xligaf.xosc.sbs) v(xligaf.xosc.steera) v(xligaf.xosc.steerb) v(xligaf.xosc.t1a) v(xligaf.xosc.t1b)
++ v(xligaf.xosc.t1c) v(xligaf.xosc.t3a) v(xligaf.xosc.t3b) v(xligaf.xosc.t3c)
 
 * EDGES AFTER THE RAMP IS RELEASED
 * osc_out toggles once a ramp: it rises as bank A's ramps end and falls as bank

@@ -115,30 +115,31 @@ set num_threads=1
 save v(dvdd) v(osc_run) v(osc_out) v(trial7)
 * every node of ligaf_osc and the copy current, for the self-checks after the run
 save v(xligaf.rampa) v(xligaf.rampb) v(xligaf.xosc.bot) v(xligaf.vth) v(xligaf.xosc.reseta)
-+ v(xligaf.xosc.resetb) @m.xligaf.xosc.xmen.msky130_fd_pr__nfet_01v8_lvt[id] v(xligaf.xosc.d1)
-+ v(xligaf.xosc.d1b) v(xligaf.xosc.d1rc) v(xligaf.xosc.d2) v(xligaf.xosc.d2b) v(xligaf.xosc.d2rc)
-+ v(xligaf.deca) v(xligaf.decb) v(osc_en) v(xligaf.xosc.feed) v(xligaf.xosc.g1) v(xligaf.xosc.g2)
-+ v(xligaf.iosc) v(xligaf.xosc.m1) v(xligaf.xosc.pg) v(xligaf.xosc.q) v(xligaf.xosc.qb)
-+ v(xligaf.xosc.qbs) v(xligaf.xosc.qs1) v(xligaf.xosc.qs2) v(xligaf.xosc.ras) v(xligaf.xosc.rbs)
-+ v(xligaf.xosc.runb) v(xligaf.xosc.sas) v(xligaf.xosc.sbs) v(xligaf.xosc.steera)
-+ v(xligaf.xosc.steerb) v(xligaf.xosc.t1a) v(xligaf.xosc.t1b) v(xligaf.xosc.t1c) v(xligaf.xosc.t3a)
-+ v(xligaf.xosc.t3b) v(xligaf.xosc.t3c)
-* A tighter truncation tolerance puts points on the sequencer's nanosecond
-* edges. At the default one 77 ns step held a flip, the delay line and both
-* switch drivers, and a NAND's stack node read -0.32 V.
-option trtol=1
++ v(xligaf.xosc.resetb) v(xligaf.deca) v(xligaf.decb)
++ @m.xligaf.xosc.xmen.msky130_fd_pr__nfet_01v8_lvt[id] v(xligaf.xosc.d1) v(xligaf.xosc.d1b)
++ v(xligaf.xosc.d1rc) v(xligaf.xosc.d2) v(xligaf.xosc.d2b) v(xligaf.xosc.d2rc) v(osc_en)
++ v(xligaf.xosc.feed) v(xligaf.xosc.g1) v(xligaf.xosc.g2) v(xligaf.iosc) v(xligaf.xosc.m1)
++ v(xligaf.xosc.pg) v(xligaf.xosc.q) v(xligaf.xosc.qb) v(xligaf.xosc.qbs) v(xligaf.xosc.qs1)
++ v(xligaf.xosc.qs2) v(xligaf.xosc.ras) v(xligaf.xosc.rbs) v(xligaf.xosc.runb) v(xligaf.xosc.sas)
++ v(xligaf.xosc.sbs) v(xligaf.xosc.steera) v(xligaf.xosc.steerb) v(xligaf.xosc.t1a) v(xligaf.xosc.t1b)
++ v(xligaf.xosc.t1c) v(xligaf.xosc.t3a) v(xligaf.xosc.t3b) v(xligaf.xosc.t3c)
+* The latch and sequencer nodes swing 1 to 4 fC, below the default chgtol of
+* 10 fC, so the step control is given a charge tolerance they reach. At the
+* default, one 77 ns step held a flip with no decision, the delay line and
+* both switch drivers, and a NAND's stack node read -0.32 V.
+option trtol=1 chgtol=1e-16
 tran 1u 21m 0 4u
 set wr_singlescale
 set wr_vecnames
 wrdata whole_step_oscillator.txt v(osc_run) v(osc_out) v(dvdd) v(xligaf.rampa) v(xligaf.rampb) v(xligaf.xosc.bot) v(xligaf.vth)
-+ v(xligaf.xosc.reseta) v(xligaf.xosc.resetb) @m.xligaf.xosc.xmen.msky130_fd_pr__nfet_01v8_lvt[id]
-+ v(xligaf.xosc.d1) v(xligaf.xosc.d1b) v(xligaf.xosc.d1rc) v(xligaf.xosc.d2) v(xligaf.xosc.d2b)
-+ v(xligaf.xosc.d2rc) v(xligaf.deca) v(xligaf.decb) v(osc_en) v(xligaf.xosc.feed) v(xligaf.xosc.g1)
-+ v(xligaf.xosc.g2) v(xligaf.iosc) v(xligaf.xosc.m1) v(xligaf.xosc.pg) v(xligaf.xosc.q)
-+ v(xligaf.xosc.qb) v(xligaf.xosc.qbs) v(xligaf.xosc.qs1) v(xligaf.xosc.qs2) v(xligaf.xosc.ras)
-+ v(xligaf.xosc.rbs) v(xligaf.xosc.runb) v(xligaf.xosc.sas) v(xligaf.xosc.sbs) v(xligaf.xosc.steera)
-+ v(xligaf.xosc.steerb) v(xligaf.xosc.t1a) v(xligaf.xosc.t1b) v(xligaf.xosc.t1c) v(xligaf.xosc.t3a)
-+ v(xligaf.xosc.t3b) v(xligaf.xosc.t3c)
++ v(xligaf.xosc.reseta) v(xligaf.xosc.resetb) v(xligaf.deca) v(xligaf.decb)
++ @m.xligaf.xosc.xmen.msky130_fd_pr__nfet_01v8_lvt[id] v(xligaf.xosc.d1) v(xligaf.xosc.d1b)
++ v(xligaf.xosc.d1rc) v(xligaf.xosc.d2) v(xligaf.xosc.d2b) v(xligaf.xosc.d2rc) v(osc_en)
++ v(xligaf.xosc.feed) v(xligaf.xosc.g1) v(xligaf.xosc.g2) v(xligaf.iosc) v(xligaf.xosc.m1)
++ v(xligaf.xosc.pg) v(xligaf.xosc.q) v(xligaf.xosc.qb) v(xligaf.xosc.qbs) v(xligaf.xosc.qs1)
++ v(xligaf.xosc.qs2) v(xligaf.xosc.ras) v(xligaf.xosc.rbs) v(xligaf.xosc.runb) v(xligaf.xosc.sas)
++ v(xligaf.xosc.sbs) v(xligaf.xosc.steera) v(xligaf.xosc.steerb) v(xligaf.xosc.t1a) v(xligaf.xosc.t1b)
++ v(xligaf.xosc.t1c) v(xligaf.xosc.t3a) v(xligaf.xosc.t3b) v(xligaf.xosc.t3c)
 
 * osc_out edges between the first release of the ramp and the end of its window
 * (186 cycles of 1/32768 s), against the logic's trial bit 7 after the decision

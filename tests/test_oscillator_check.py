@@ -15,12 +15,14 @@ HOLD = 1e-6                  # new bank's reset opens this long after a flip
 STEP = 0.1e-6
 
 
-def oscillator(ramps=4, slopes=None, short=None, overshoot=0.0, stall_after=None, stop=None, run_fall=None):
+def oscillator(ramps=4, slopes=None, short=None, overshoot=0.0, stall_after=None, stop=None, run_fall=None,
+               undecided=None):
     """A two-bank oscillator: each ramp rises at its slope from its bank's reset and flips osc_out at the threshold.
 
     short = (ramp index, volts) ends that ramp early at that level, with no
     decision. stall_after stops the current after that many ramps. run_fall
-    drops osc_run at a time, which forces osc_out low.
+    drops osc_run at a time, which forces osc_out low. undecided names a
+    ramp whose end has no comparator decision.
     """
     slopes = slopes or [SLOPE] * ramps
     end = stop or RELEASE + sum(THRESHOLD / s + HOLD for s in slopes) + 50e-6
@@ -29,6 +31,7 @@ def oscillator(ramps=4, slopes=None, short=None, overshoot=0.0, stall_after=None
     out = np.zeros_like(t)
     across = {"A": np.zeros_like(t), "B": np.zeros_like(t)}
     reset = {"A": np.full_like(t, DVDD), "B": np.full_like(t, DVDD)}
+    decision = {"A": np.zeros_like(t), "B": np.zeros_like(t)}
     bank, level, started, ramp, high = "A", 0.0, RELEASE, 0, False
     for k in range(t.size):
         if t[k] < RELEASE:
@@ -51,6 +54,8 @@ def oscillator(ramps=4, slopes=None, short=None, overshoot=0.0, stall_after=None
         if short is not None and short[0] == ramp:
             limit = short[1]
         if level >= limit and ramp < len(slopes):
+            if ramp != undecided:
+                decision[bank][k:k + int(HOLD / STEP)] = DVDD
             high = not high
             bank, level, started, ramp = ("B" if bank == "A" else "A"), 0.0, t[k], ramp + 1
         out[k] = DVDD if high else 0.0
@@ -65,6 +70,8 @@ def oscillator(ramps=4, slopes=None, short=None, overshoot=0.0, stall_after=None
         check.THRESHOLD: np.full_like(t, BOT + THRESHOLD),
         check.RESET_A: reset["A"],
         check.RESET_B: reset["B"],
+        check.DECISION_A: decision["A"],
+        check.DECISION_B: decision["B"],
         check.CURRENT: np.full_like(t, CURRENT),
         "v(xligaf.xosc.net1)": np.full_like(t, DVDD),
     }
@@ -94,6 +101,12 @@ def test_the_flip_window_is_ten_millivolts():
         check.judge(oscillator(short=(1, THRESHOLD - 12e-3)), C_OSC, NODES)
     with pytest.raises(check.OscillatorCheckError, match="from the threshold"):
         check.judge(oscillator(overshoot=12e-3), C_OSC, NODES)
+
+
+def test_a_flip_without_a_decision_fails():
+    # the latch flips at the threshold with its comparator still undecided
+    with pytest.raises(check.OscillatorCheckError, match="no decision from bank B"):
+        check.judge(oscillator(undecided=1), C_OSC, NODES)
 
 
 def test_a_stalled_latch_fails():
@@ -215,3 +228,26 @@ def test_a_table_without_rows_fails(tmp_path):
         check.read_table(path)
     with pytest.raises(check.OscillatorCheckError, match="missing"):
         check.read_table(tmp_path / "none.txt")
+
+
+# DECKS
+ROOT = check.LEVEL.parents[1]
+
+
+@pytest.mark.parametrize("deck, table", [("osc.sp", "osc_oscillator.txt"), ("whole_step.sp", "whole_step_oscillator.txt")])
+def test_decks_save_and_write_every_checked_vector(deck, table):
+    netlist_path = ROOT / "build" / "xschem" / "ligaf_osc.spice"
+    if not netlist_path.exists():
+        pytest.fail(f"{netlist_path} is missing: run make netlists")
+    wanted = check.Probe(netlist_path).vectors()
+    joined = []
+    for line in (ROOT / "benches" / deck).read_text().lower().splitlines():
+        if line.startswith("+") and joined:
+            joined[-1] += line[1:]
+        else:
+            joined.append(line)
+    saved = {word for line in joined if line.startswith("save ") for word in line.split()[1:]}
+    written = [line.split()[2:] for line in joined if line.startswith(f"wrdata {table}")]
+    assert len(written) == 1
+    assert set(wanted) <= saved
+    assert written[0] == wanted

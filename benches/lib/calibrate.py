@@ -15,6 +15,10 @@ OSC_OVER_FC = 7          # low end of f_osc / fc over corners and iref, sizes th
 STEADY_COUNT = 2         # steady periods after the first
 STEPS_PER_PERIOD = 400   # maximum step, a fraction of the expected period
 TRUNCATION_TOLERANCE = 1  # ngspice trtol for the oscillator's transients
+# The latch and sequencer nodes swing 1 to 4 fC, below ngspice's default
+# chgtol of 10 fC, so the step control never saw them and accepted a latch
+# that flipped 100 to 150 ns before its decision in one step.
+CHARGE_TOLERANCE = 1e-16
 LONGEST_STEP_S = 2e-6    # cap on the step at STEPS_PER_PERIOD, scaled for finer runs
 
 
@@ -48,7 +52,7 @@ class BenchSimulator(Simulator):
         """A transient of the running oscillator, judged by the self-checks, and the vectors asked for."""
         # A device current is kept only when saved by name, and the save list
         # outlives the run, so it is set afresh for each transient.
-        self.command(f"option trtol={TRUNCATION_TOLERANCE}")
+        self.command(f"option trtol={TRUNCATION_TOLERANCE} chgtol={CHARGE_TOLERANCE:g}")
         self.command(f"delete all\nsave all {oscillator_check.CURRENT}")
         self.command(f"tran {step:g} {stop:g} 0 {step:g}")
         asked = list(dict.fromkeys(list(expressions) + self.probe.vectors()))

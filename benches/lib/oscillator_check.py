@@ -31,6 +31,8 @@ BOT = "v(xligaf.xosc.bot)"
 THRESHOLD = "v(xligaf.vth)"
 RESET_A = "v(xligaf.xosc.reseta)"
 RESET_B = "v(xligaf.xosc.resetb)"
+DECISION_A = "v(xligaf.deca)"   # each bank's comparator decision, level-shifted to dvdd
+DECISION_B = "v(xligaf.decb)"
 CURRENT = f"{netlist.mosfet(f'{INSTANCE}.{OSC_INSTANCE}', netlist.Element('xmen', 'nfet', (), 0))}[id]"
 
 
@@ -111,7 +113,8 @@ def judge(wave, c_osc, nodes=()):
     wave holds the vectors named above with its time under "time", and
     nodes names the vectors of ligaf_osc to hold within the rails.
     """
-    for name in ["time", RUN, OUT, SUPPLY, RAMP_A, RAMP_B, BOT, THRESHOLD, RESET_A, RESET_B, CURRENT, *nodes]:
+    for name in ["time", RUN, OUT, SUPPLY, RAMP_A, RAMP_B, BOT, THRESHOLD, RESET_A, RESET_B, DECISION_A, DECISION_B,
+                 CURRENT, *nodes]:
         if name not in wave:
             raise OscillatorCheckError(f"the transient saved no {name}")
     t = measure._axis(wave["time"], "time")
@@ -127,6 +130,7 @@ def judge(wave, c_osc, nodes=()):
     across = {"A": data[RAMP_A] - data[BOT], "B": data[RAMP_B] - data[BOT]}
     threshold = data[THRESHOLD] - data[BOT]
     resets = {"A": data[RESET_A], "B": data[RESET_B]}
+    decisions = {"A": data[DECISION_A], "B": data[DECISION_B]}
     high = data[OUT] > half
 
     flips, worst_flip, worst_slope = 0, 0.0, np.inf
@@ -176,6 +180,10 @@ def judge(wave, c_osc, nodes=()):
                     raise OscillatorCheckError(
                         f"osc_out flips at {1e6 * t[end]:.2f} us with bank {bank} at {1e3 * across[bank][ramp_end]:.1f} mV, "
                         f"{1e3 * -distance:+.1f} mV from the threshold of {1e3 * threshold[ramp_end]:.1f} mV")
+                # the decision holds until the bank's reset closes, after the flip
+                if max(decisions[bank][ramp_end], decisions[bank][end]) < half:
+                    raise OscillatorCheckError(
+                        f"osc_out flips at {1e6 * t[end]:.2f} us with no decision from bank {bank}'s comparator")
 
     lowest, highest = (np.inf, ""), (-np.inf, "")
     for name in nodes:
@@ -210,7 +218,7 @@ class Probe:
         self.verdicts = []
 
     def vectors(self):
-        named = [RUN, OUT, SUPPLY, RAMP_A, RAMP_B, BOT, THRESHOLD, RESET_A, RESET_B, CURRENT]
+        named = [RUN, OUT, SUPPLY, RAMP_A, RAMP_B, BOT, THRESHOLD, RESET_A, RESET_B, DECISION_A, DECISION_B, CURRENT]
         return named + [name for name in self.nodes.values() if name not in named]
 
     def judge(self, wave):
