@@ -9,7 +9,8 @@ plan and the specification. D1 to D5 are from a review of the first whole
 circuit, read as netlists and waveforms, and E1, E2, E4 and E5 from a review
 of the plan for corners, layout, model and logic. F1 to F5 are from a review
 of the plan for the next release (two ramps in alternation, driven DAC gate
-lines, the ripple centred, every leaf drawn).
+lines, the ripple centred, every leaf drawn). G1 to G4 are from a review of
+the plan for oscillator transients that check themselves and a lighter CI.
 
 .. list-table::
    :header-rows: 1
@@ -239,3 +240,40 @@ lines, the ripple centred, every leaf drawn).
      - Every drawn cell with an isolated p-well hands its junctions, with
        the drawn wells' area and perimeter, to the level above.
      - LVS of the oscillator when it is drawn
+   * - G1
+     - Each bank ends at its own comparator's trip, so the two ramps differ by
+       the two offsets, about 1.8 mV sigma or 0.8% of the threshold. A 1%
+       limit on the banks' difference fails 12 to 28% of draws.
+     - high
+     - The symptom is judged, not the mismatch: at each flip the ramping bank
+       must lie within 10 mV of the threshold. The banks are not compared.
+     - osc_flip_level over the 63 calibrated runs, records_flip_level in the
+       ff, 150 Hz and ss, 50 Hz records
+   * - G2
+     - q = NOR(runb, decb, qb), so the fall of osc_run after a lost race
+       forces osc_out low with bank B mid-ramp. A check that every flip
+       follows a decision fails whole_step and whole_cal at every corner.
+     - high
+     - Every check is judged only while osc_run is high. A flip counts when
+       the first sample after it still has osc_run high.
+     - whole_step at tt, ss and ff and whole_cal at tt with the checks,
+       test_the_fall_of_osc_run_is_not_judged
+   * - G3
+     - reltol 1e-4 doubles every oscillator transient, and whole_cal would
+       overrun its 30-minute time-out.
+     - medium
+     - The wire loads were tried first at the old tolerances. They mended ff
+       samples 22 and 29 but not the latch flipping before its decision, so
+       chgtol went to 1e-16 (not reltol), at about 1.4 times the oscillator
+       transient's time. whole_cal's time-out follows its measured time.
+     - the README's time and CPU table from a clean-clone CI run
+   * - G4
+     - The model's transient never showed a short ramp in 63 CI runs, the
+       failing trials are reached by no CI run, and a trial with no flip
+       returned "never fires".
+     - medium
+     - A stall check (the ramping bank rises at no less than half of
+       I_osc / C_osc until it flips), and no transistor trial returns "never
+       fires". The fix is closed on the failing cases themselves.
+     - the records at ff, 150 Hz and ss, 50 Hz (doc/records.rst),
+       test_a_stalled_latch_fails

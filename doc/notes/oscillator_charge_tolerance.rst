@@ -1,0 +1,65 @@
+Latch flips before its decision
+===============================
+
+With the estimated wire loads on the oscillator's logic in place, the new
+self-checks still failed whole_step at tt (``signoff sim signoff/ligaf.toml
+whole_step --corner tt``, 2026-12-25): at 20862.95 us, in trial 64, one step
+of 77 ns held the flip of osc_out, the whole delay line and both switch
+drivers, deca was low before and after it, and the stack node sbs of the
+steerb NAND read -0.323 V. Setting trtol to 1 for that transient changed
+nothing, to the last digit.
+
+The osc bench at tt, whose steps are 0.2 us or finer, showed the same thing
+in every flip: the latch flipped inside one step of about 12 ns, 111 to
+148 ns before deca or decb rose. Nothing in the circuit can flip the latch
+without a decision.
+
+Cause
+-----
+
+ngspice's truncation error control compares each charge's error with
+max(reltol |q|, chgtol), and chgtol defaults to 10 fC. The latch and
+sequencer nodes carry 1 to 4 fF, so a full swing is 1 to 7 fC and never
+limits the step, whatever trtol is. Within one step a CMOS latch has two
+solutions, and when the level shifter's regenerative nodes start to move,
+the solver can land on the flipped one a little early and keep it. In
+whole_step the same blind spot let a 77 ns step take the flip and the
+sequencer's next three edges at once, so a NAND's stack node took the
+coupling of both of its gates' edges and went below the rails.
+
+Fix
+---
+
+Every oscillator transient runs at chgtol 1e-16 (CHARGE_TOLERANCE in
+benches/lib/calibrate.py, and in benches/osc.sp, benches/whole_step.sp and
+whole_cal's deck). Trial 104 at tt and 150 Hz, run in one pipe simulator
+with three settings (2026-12-25):
+
+.. list-table::
+   :header-rows: 1
+
+   * - chgtol
+     - Decision minus flip
+     - Steady periods
+     - Time points
+     - Wall time of the run
+   * - default (10 fC)
+     - +111 to +148 ns
+     - 682.672, 677.091 us
+     - 2359
+     - 16.6 s
+   * - 1e-16
+     - -1.9 to -3.5 ns
+     - 682.759, 677.299 us
+     - 3786
+     - 23.4 s
+   * - 1e-17
+     - -1.8 to -3.4 ns
+     - 682.744, 677.221 us
+     - 4424
+     - 25.7 s
+
+At 1e-16 each decision leads its flip by a few nanoseconds and the periods
+stand within 0.012% of the run at 1e-17. The early flips had moved each
+period by about 0.03%. The checks now also fail a flip with no decision from
+the ramping bank's comparator.
