@@ -86,6 +86,7 @@ def fresh_trial(env, fsel, iref, record):
 if __name__ == "__main__":
     try:
         main()
+        print(f"cpu_s = {circuit.processor_seconds():.1f}")
     except (circuit.BenchError, blocks.BlockError, NgspiceError, ValueError, ArithmeticError) as error:
         print(f"calibrated failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -353,6 +353,7 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         main()
+        print(f"cpu_s = {circuit.processor_seconds():.1f}")
     except (BenchError, ValueError, OSError) as error:
         print(f"logic_tb failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -70,6 +70,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
+        print(f"cpu_s = {circuit.processor_seconds():.1f}")
     except (circuit.BenchError, blocks.BlockError, NgspiceError, ValueError, RuntimeError) as error:
         print(f"model failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -107,6 +107,7 @@ save v(xligaf.vth) v(xligaf.deca) v(xligaf.decb) @m.xligaf.xosc.xmen.msky130_fd_
 + v(xligaf.xosc.t3a) v(xligaf.xosc.t3b) v(xligaf.xosc.t3c)
 option trtol=1 chgtol=1e-16
 tran 0.1u $&tstop 0 $&maxstep
+rusage time
 set wr_singlescale
 set wr_vecnames
 wrdata osc_oscillator.txt v(osc_run) v(osc_out) v(dvdd) v(xligaf.rampa) v(xligaf.rampb) v(xligaf.xosc.bot) v(xligaf.vth)

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Self-checks of a deck's oscillator transient, on the table that the deck wrote."""
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -21,6 +22,13 @@ def main(table):
     print(f"slope_ratio = {verdict.slope_ratio:.3f}")
     print(f"node_low_v = {verdict.lowest_v:.3f}")
     print(f"node_high_v = {verdict.highest_v:.3f}")
+
+    # ngspice's own count of the analyses' processor time, from "rusage time"
+    log = (Path(folder) / "run.log").read_text(errors="replace")
+    times = re.findall(r"^Total analysis time \(seconds\) = (\S+)$", log, re.M)
+    if len(times) != 1:
+        raise circuit.BenchError(f"run.log holds {len(times)} analysis times, one expected")
+    print(f"cpu_s = {float(times[0]):.1f}")
 
 
 if __name__ == "__main__":

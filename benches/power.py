@@ -40,6 +40,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
+        print(f"cpu_s = {circuit.processor_seconds():.1f}")
     except (circuit.BenchError, blocks.BlockError, NgspiceError, ValueError) as error:
         print(f"power failed: {error}", file=sys.stderr)
         sys.exit(1)

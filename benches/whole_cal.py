@@ -107,6 +107,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
+        print(f"cpu_s = {circuit.processor_seconds():.1f}")
     except (circuit.BenchError, NgspiceError, ValueError, OSError) as error:
         print(f"whole_cal failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -129,6 +129,7 @@ save v(xligaf.rampa) v(xligaf.rampb) v(xligaf.xosc.bot) v(xligaf.vth) v(xligaf.x
 * both switch drivers, and a NAND's stack node read -0.32 V.
 option trtol=1 chgtol=1e-16
 tran 1u 21m 0 4u
+rusage time
 set wr_singlescale
 set wr_vecnames
 wrdata whole_step_oscillator.txt v(osc_run) v(osc_out) v(dvdd) v(xligaf.rampa) v(xligaf.rampb) v(xligaf.xosc.bot) v(xligaf.vth)

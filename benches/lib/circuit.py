@@ -1,5 +1,6 @@
 """Bench circuit around the ligaf top level, shared by the command benches."""
 import os
+import resource
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -106,3 +107,9 @@ def write(env, name, text):
     path = Path(env["dir"]) / name
     path.write_text(text)
     return path
+
+
+def processor_seconds():
+    """User and system time of this process and of every simulator it has waited for."""
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
