@@ -126,9 +126,11 @@ save v(xligaf.rampa) v(xligaf.rampb) v(xligaf.xosc.bot) v(xligaf.vth) v(xligaf.x
 * The latch and sequencer nodes swing 1 to 4 fC, below the default chgtol of
 * 10 fC, so the step control is given a charge tolerance they reach. At the
 * default, one 77 ns step held a flip with no decision, the delay line and
-* both switch drivers, and a NAND's stack node read -0.32 V.
+* both switch drivers, and a NAND's stack node read -0.32 V. With the charge
+* tolerance at ff, a 3 ns step after one of 1.7 us still flipped the latch
+* with no decision at a 4 us cap, and not at 2 us, the search's own cap.
 option trtol=1 chgtol=1e-16
-tran 1u 21m 0 4u
+tran 1u 21m 0 2u
 rusage time
 set wr_singlescale
 set wr_vecnames

@@ -60,6 +60,15 @@ with three settings (2026-12-25):
      - 25.7 s
 
 At 1e-16 each decision leads its flip by a few nanoseconds and the periods
-stand within 0.012% of the run at 1e-17. The early flips had moved each
-period by about 0.03%. The checks now also fail a flip with no decision from
-the ramping bank's comparator.
+stand within 0.012% of the run at 1e-17. The early flips had moved the
+periods by up to 0.03%. The checks now also fail a flip with no decision
+from the ramping bank's comparator.
+
+whole_step at ff still failed at chgtol 1e-16 (``signoff sim
+signoff/ligaf.toml whole_step --corner ff``, 2026-12-25): at 15704.74 us a
+3.3 ns step that followed one of 1.67 us flipped the latch with decb low and
+bank B at 77.7 mV, 157 mV short of the threshold. The same run with itl4 at
+100 failed identically. With the transient's largest step at 2 us, the cap
+that the search's and the model's transients already use, it passed with ten
+flips judged, the largest 4.7 mV from the threshold. whole_step's cap went
+back from 4 to 2 us (doc/notes/whole_step_time.rst).
