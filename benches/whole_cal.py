@@ -46,7 +46,7 @@ def search_deck(env):
     control = ["save v(dvdd) v(cal_done) v(cal_err) v(osc_run) " + " ".join(f"v({bit})" for bit in bits + trials),
                "save " + " ".join(checked),
                f"option trtol={calibrate.TRUNCATION_TOLERANCE} chgtol={calibrate.CHARGE_TOLERANCE:g}",
-               f"tran 1u {STOP_S:g} 0 2u",
+               f"tran 1u {STOP_S:g} 0 {calibrate.LONGEST_STEP_S:g}",
                "let trial_code = " + " + ".join(f"{2 ** k}*(v({bit}) gt v(dvdd)/2)" for k, bit in enumerate(trials)),
                "let filter_code = " + " + ".join(f"{2 ** k}*(v({bit}) gt v(dvdd)/2)" for k, bit in enumerate(bits)),
                "let done_level = v(cal_done) gt v(dvdd)/2",

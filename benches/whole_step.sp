@@ -124,13 +124,11 @@ save v(xligaf.rampa) v(xligaf.rampb) v(xligaf.xosc.bot) v(xligaf.vth) v(xligaf.x
 + v(xligaf.xosc.sbs) v(xligaf.xosc.steera) v(xligaf.xosc.steerb) v(xligaf.xosc.t1a) v(xligaf.xosc.t1b)
 + v(xligaf.xosc.t1c) v(xligaf.xosc.t3a) v(xligaf.xosc.t3b) v(xligaf.xosc.t3c)
 * The latch and sequencer nodes swing 1 to 4 fC, below the default chgtol of
-* 10 fC, so the step control is given a charge tolerance they reach. At the
-* default, one 77 ns step held a flip with no decision, the delay line and
-* both switch drivers, and a NAND's stack node read -0.32 V. With the charge
-* tolerance at ff, a 3 ns step after one of 1.7 us still flipped the latch
-* with no decision at a 4 us cap, and not at 2 us, the search's own cap.
+* 10 fC, so the step control is given a charge tolerance they reach. Larger
+* steps than the search's 1 us cap let the latch flip with no decision (here
+* at 4 us at ff, and at 2 us in the search's own transient).
 option trtol=1 chgtol=1e-16
-tran 1u 21m 0 2u
+tran 1u 21m 0 1u
 rusage time
 set wr_singlescale
 set wr_vecnames

@@ -304,7 +304,7 @@ def oscillator_events(simulator, trial, straight_ramp):
     simulator.alter("en", 1)
     simulator.alter("run", 1)
     simulator.reset()
-    step = straight_ramp / EVENT_STEPS
+    step = min(straight_ramp / EVENT_STEPS, calibrate.LONGEST_STEP_S)
     stop = calibrate.RELEASE_S + 3.3 * straight_ramp
     wave, _ = simulator.oscillator_transient(step, stop, FLIP, SUPPLY, DECISION)
     t, output, decision = wave["time"], wave[FLIP], wave[DECISION]

@@ -19,7 +19,9 @@ TRUNCATION_TOLERANCE = 1  # ngspice trtol for the oscillator's transients
 # chgtol of 10 fC, so the step control never saw them and accepted a latch
 # that flipped 100 to 150 ns before its decision in one step.
 CHARGE_TOLERANCE = 1e-16
-LONGEST_STEP_S = 2e-6    # cap on the step at STEPS_PER_PERIOD, scaled for finer runs
+# At a 2 us cap a 4 ns step after a full one flipped the latch with no
+# decision at ff (sample 2, trial 64); at 1 us it did not.
+LONGEST_STEP_S = 1e-6    # cap on the step at STEPS_PER_PERIOD, scaled for finer runs
 
 
 def osc_run_source():

@@ -177,9 +177,10 @@ def judge(wave, c_osc, nodes=()):
                 distance = across[bank][ramp_end] - threshold[ramp_end]
                 worst_flip = max(worst_flip, abs(distance))
                 if abs(distance) > FLIP_WINDOW_V:
+                    side = "below" if distance < 0 else "above"
                     raise OscillatorCheckError(
                         f"osc_out flips at {1e6 * t[end]:.2f} us with bank {bank} at {1e3 * across[bank][ramp_end]:.1f} mV, "
-                        f"{1e3 * -distance:+.1f} mV from the threshold of {1e3 * threshold[ramp_end]:.1f} mV")
+                        f"{1e3 * abs(distance):.1f} mV {side} the threshold of {1e3 * threshold[ramp_end]:.1f} mV")
                 # the decision holds until the bank's reset closes, after the flip
                 if max(decisions[bank][ramp_end], decisions[bank][end]) < half:
                     raise OscillatorCheckError(

@@ -70,5 +70,15 @@ signoff/ligaf.toml whole_step --corner ff``, 2026-12-25): at 15704.74 us a
 bank B at 77.7 mV, 157 mV short of the threshold. The same run with itl4 at
 100 failed identically. With the transient's largest step at 2 us, the cap
 that the search's and the model's transients already use, it passed with ten
-flips judged, the largest 4.7 mV from the threshold. whole_step's cap went
-back from 4 to 2 us (doc/notes/whole_step_time.rst).
+flips judged, the largest 4.7 mV from the threshold.
+
+The first samples of the ff records then failed the same way in the search's
+own transient, whose cap was 2 us: in sample 2, trial 64, a 4.1 ns step after
+a 2 us one flipped the latch with decb low and bank B 21.2 mV below the
+threshold. That trial, run alone in a pipe simulator (2026-12-25), failed at
+2 us and passed at a 1 us cap (37.5 and 47.2 s of wall time with the machine
+shared) and at reltol 1e-4 with the 2 us cap (70.1 s). The 1 us and reltol
+runs put the flips within 0.05 us of each other in a 930 us period. Every
+oscillator transient now has its step capped at 1 us (LONGEST_STEP_S in
+benches/lib/calibrate.py, the model's block run, whole_step and whole_cal);
+osc keeps its 0.2 us.

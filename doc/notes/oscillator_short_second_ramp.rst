@@ -61,5 +61,5 @@ Fix
   ramp rising at less than half of I_osc / C_osc, or a node of ligaf_osc
   beyond 0.3 V outside the rails, each judged while osc_run is high. On the
   old netlist the check fails ff sample 22's trial 64 with the filter at code
-  96 ("osc_out flips at 1943.22 us with bank A at 15.6 mV, +219.3 mV from the
+  96 ("osc_out flips at 1943.22 us with bank A at 15.6 mV, 219.3 mV below the
   threshold of 234.9 mV").

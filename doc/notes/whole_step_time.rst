@@ -24,6 +24,7 @@ The 2 us run was made on a copy of the tree with the old step. The three
 runs took 13.1 CPU-minutes at 4 us against 14.4 at 2 us, both with six runs
 sharing the machine, so the saving is about 9%.
 
-The cap went back to 2 us when the oscillator's self-checks came in. At
-4 us and chgtol 1e-16, whole_step at ff flipped the latch with no decision
-(doc/notes/oscillator_charge_tolerance.rst), and at 2 us it did not.
+The cap went to 1 us when the oscillator's self-checks came in. At 4 us and
+chgtol 1e-16, whole_step at ff flipped the latch with no decision, and a
+2 us cap did the same in the search's transient
+(doc/notes/oscillator_charge_tolerance.rst).
