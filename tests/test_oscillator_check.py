@@ -97,9 +97,9 @@ def test_a_short_ramp_fails():
 
 def test_the_flip_window_is_ten_millivolts():
     check.judge(oscillator(short=(1, THRESHOLD - 9e-3)), C_OSC, NODES)
-    with pytest.raises(check.OscillatorCheckError, match="from the threshold"):
+    with pytest.raises(check.OscillatorCheckError, match="12.0 mV below the threshold"):
         check.judge(oscillator(short=(1, THRESHOLD - 12e-3)), C_OSC, NODES)
-    with pytest.raises(check.OscillatorCheckError, match="from the threshold"):
+    with pytest.raises(check.OscillatorCheckError, match="mV above the threshold"):
         check.judge(oscillator(overshoot=12e-3), C_OSC, NODES)
 
 
