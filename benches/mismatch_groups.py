@@ -80,8 +80,6 @@ def main():
     code = search.read_constants().typical_code[search.setting_of(fsel)]
     with calibrate.open_simulator(env, fsel, "mismatch_groups") as simulator:
         found = calibrate.oscillator_periods(simulator, fsel, code)
-        if found is None:
-            raise circuit.BenchError(f"code {code}: the oscillator does not run")
         freq, gain = calibrate.filter_response(simulator, code, fsel)
         fc, ripple = calibrate.cutoff_and_ripple(freq, gain)
     print(f"fc_hz = {fc:.4f}")

@@ -19,8 +19,6 @@ def main():
     with calibrate.open_simulator(env, fsel, "period_step") as simulator:
         for steps in (calibrate.STEPS_PER_PERIOD, 4 * calibrate.STEPS_PER_PERIOD):
             found = calibrate.oscillator_periods(simulator, fsel, trial, steps=steps)
-            if found is None:
-                raise circuit.BenchError(f"trial {trial}: the oscillator does not run")
             periods[steps] = found
             print(f"{steps} steps a period: steady {found[0] * 1e6:.3f} us, first {found[1] * 1e6:.3f} us")
 

@@ -39,10 +39,7 @@ def main():
             edges = constants.edges[search.setting_of(fsel)]
             arrival = []
             for code in (low, high):
-                periods = calibrate.oscillator_periods(simulator, fsel, code)
-                if periods is None:
-                    raise circuit.BenchError(f"{fsel} Hz: the oscillator does not run at code {code}")
-                steady, first = periods
+                steady, first = calibrate.oscillator_periods(simulator, fsel, code)
                 arrival.append(first + (edges - 1) * steady)
             weight = target_code - low
             mth_edge = (1 - weight) * arrival[0] + weight * arrival[1]
