@@ -82,3 +82,8 @@ runs put the flips within 0.05 us of each other in a 930 us period. Every
 oscillator transient now has its step capped at 1 us (LONGEST_STEP_S in
 benches/lib/calibrate.py, the model's block run, whole_step and whole_cal);
 osc keeps its 0.2 us.
+
+period_step at tt with these settings (``signoff sim benches/records.toml
+period_step --corner tt``, 2026-12-25) puts the steady period at the search's
+step within 0.0015% (50 Hz), 0.0106% (150 Hz) and 0.0192% (300 Hz) of a
+step four times finer, against its 0.2% limit.
