@@ -317,9 +317,14 @@ What was not run
   the oscillator off.
 * The full search on transistors runs at tt alone (whole_cal) and in the
   30-sample records; at ss and ff one step is shown on transistors and logic
-  (whole_step), and the model's search stands for the rest. In the records
-  the two-bank oscillator's second ramp ended early in five samples, which
-  the model's search does not see (doc/notes/oscillator_short_second_ramp.rst).
+  (whole_step), and the model's search stands for the rest. The short second
+  ramps of the earlier records were the simulator's wrong solution of the
+  oscillator's latch (doc/notes/oscillator_short_second_ramp.rst). The
+  records with the oscillator's self-checks, at ff, 150 Hz and ss, 50 Hz,
+  put the transistor search within one code of the model's in every sample.
+* The datasheet's own runs predate the oscillator's wire loads, its charge
+  tolerance and 1 us step cap, and were not run again. The README's table
+  comes from the CI run with them.
 * The model's THD leaves out the tail nodes and the loads, and reads 2.3
   times lower than the transistors at 15 mV (0.13 against 0.30% at tt). Its
   noise holds the devices' shot noise alone and reads 23% below .noise at tt

@@ -1,13 +1,183 @@
 Records outside CI
 ==================
 
-These runs are too long for CI. Each was made on the circuit of this tree
-(two ramps in alternation, 13.4 um2 DAC units with the driven gate line,
-section mirrors at 3 x 3 units, gmin 1e-15), with the Q=2.94 section
-extracted from its layout and every other block from its schematic.
+These runs are too long for CI. The Q=2.94 section is extracted from its
+layout and every other block is simulated from its schematic.
 
-Calibrated cutoff, 30 mismatch samples
---------------------------------------
+Records with the oscillator's self-checks
+-----------------------------------------
+
+Each sample is one ngspice run at iref 1 nA. It measures the model's blocks
+and runs the model's search, reads the transistor filter at that code, runs
+the search on the transistor oscillator of the same draw and reads the filter
+at that code too. It then runs the transistor search's second trial again in
+a simulator that has run nothing before it. Every oscillator transient checks
+itself (benches/lib/oscillator_check.py) and a failed check fails the sample.
+
+The circuit is that of the two-ramp release with estimated wire loads on the
+oscillator's logic, the level shifters' stack nodes and the comparators'
+unloaded nodes. The oscillator transients run at trtol 1, chgtol 1e-16 and a
+1 us step cap, and the search holds the filter's copies at the typical code.
+
+Commands, run on 2026-12-25 at commit 12c2ba4 of this tree (no later commit
+changes what they run)::
+
+    signoff sim benches/records.toml calibrated_both -j 2 --samples 30 --corner ff --at fsel=150 --out build/records_ff
+    signoff sim benches/records.toml calibrated_both -j 4 --samples 30 --corner ss --at fsel=50 --out build/records_50
+    python3 tools/records_table.py build/records_ff build/records_50
+
+These are the corners where the search on the transistor oscillator had
+failed: ff samples 22 and 29 at 150 Hz, and ss sample 29 at 50 Hz, where the
+oscillator had stopped. tt, ss and fs at 150 Hz were not run again.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, setting
+     - Figure
+     - Samples
+     - Mean
+     - Sigma
+     - Lowest
+     - Highest
+     - Mean +- 3 sigma
+   * - ff, 150 Hz
+     - cutoff, model's search
+     - 30
+     - +0.73%
+     - 0.92%
+     - -1.51%
+     - +2.79%
+     - -2.03 to +3.49%
+   * - ff, 150 Hz
+     - cutoff, transistor search
+     - 30
+     - +0.65%
+     - 0.84%
+     - -1.51%
+     - +2.66%
+     - -1.86 to +3.16%
+   * - ff, 150 Hz
+     - flip's distance from the threshold, transistor search
+     - 30
+     - +5.18 mV
+     - 1.19 mV
+     - +3.30 mV
+     - +7.63 mV
+     - +1.61 to +8.74 mV
+   * - ff, 150 Hz
+     - model's cutoff against the filter's
+     - 30
+     - +0.09%
+     - 0.04%
+     - -0.02%
+     - +0.19%
+     - -0.04 to +0.22%
+   * - ff, 150 Hz
+     - ripple
+     - 30
+     - +0.65 dB
+     - 0.03 dB
+     - +0.60 dB
+     - +0.77 dB
+     - +0.54 to +0.75 dB
+   * - ff, 150 Hz
+     - second trial, fresh simulator against after the model's runs
+     - 30
+     - +0.00%
+     - 0.00%
+     - +0.00%
+     - +0.00%
+     - +0.00 to +0.00%
+   * - ff, 150 Hz
+     - transistor search's code from the model's
+     - 30
+     - +0.07 codes
+     - 0.25 codes
+     - +0.00 codes
+     - +1.00 codes
+     - -0.69 to +0.83 codes
+   * - ss, 50 Hz
+     - cutoff, model's search
+     - 30
+     - -1.33%
+     - 1.16%
+     - -3.47%
+     - +1.20%
+     - -4.82 to +2.16%
+   * - ss, 50 Hz
+     - cutoff, transistor search
+     - 30
+     - -1.36%
+     - 1.14%
+     - -3.47%
+     - +1.20%
+     - -4.79 to +2.06%
+   * - ss, 50 Hz
+     - flip's distance from the threshold, transistor search
+     - 30
+     - +1.79 mV
+     - 0.96 mV
+     - +0.33 mV
+     - +4.22 mV
+     - -1.10 to +4.69 mV
+   * - ss, 50 Hz
+     - model's cutoff against the filter's
+     - 30
+     - +0.07%
+     - 0.09%
+     - -0.05%
+     - +0.22%
+     - -0.19 to +0.33%
+   * - ss, 50 Hz
+     - ripple
+     - 30
+     - +0.65 dB
+     - 0.06 dB
+     - +0.54 dB
+     - +0.78 dB
+     - +0.46 to +0.84 dB
+   * - ss, 50 Hz
+     - second trial, fresh simulator against after the model's runs
+     - 30
+     - +0.00%
+     - 0.00%
+     - +0.00%
+     - +0.00%
+     - +0.00 to +0.00%
+   * - ss, 50 Hz
+     - transistor search's code from the model's
+     - 30
+     - +0.03 codes
+     - 0.18 codes
+     - +0.00 codes
+     - +1.00 codes
+     - -0.51 to +0.58 codes
+
+What the records show:
+
+* No sample failed a check, and no run was voided.
+* The transistor search ends on the model's code, or one code from it, in
+  every sample (0 to 1 codes). ff samples 22 and 29 end on 96 and 100, the
+  model's codes, with trial 64 at 934.89 and 975.31 us (it was 498.47 and
+  543.09 us). ss sample 29 at 50 Hz ends on 116, the model's code.
+* The second trial in a fresh simulator gives the same periods to the
+  printed digits (0.0000%) in all 60 samples, against a limit of 0.05%.
+* The largest distance of a flip from the threshold in the transistor
+  search's trials is 7.63 mV (ff) and 4.22 mV (ss, 50 Hz), within 10 mV.
+* The cutoff after the model's search is unchanged from the earlier records
+  at ff (+0.73% mean, 0.92% sigma) and close at ss, 50 Hz (-1.33% mean,
+  1.16% sigma, against -1.38% and 1.15%). It reaches -4.82% at 3 sigma there,
+  so the +-4% target at 3 sigma is still missed at ss (on the open list).
+* A sample took 272 processor seconds on average at ff, 150 Hz and 395 to
+  454 s at ss, 50 Hz.
+
+Records of the two-ramp release
+-------------------------------
+
+These came before the wire loads and the self-checks, on the circuit of
+the two-ramp release (two ramps in alternation, 13.4 um2 DAC units with the
+driven gate line, section mirrors at 3 x 3 units, gmin 1e-15).
 
 Command: ``make records``, that is ``signoff sim benches/records.toml
 calibrated_both --samples 30 --at fsel=150`` at tt, ss, ff and fs and the same
@@ -212,8 +382,9 @@ Against the targets of this release:
 * The model's cutoff against the transistor filter's stays within -0.10 and
   +0.22% in every sample (first release: up to +3.28%).
 
-The search on the transistor oscillator is not met. In five samples bank B's
-ramp ended early in some trials and the search ended 3 to 37 codes low, and
-in ss sample 29 at 50 Hz the oscillator stopped
-(doc/notes/oscillator_short_second_ramp.rst). The rows records_fc_transistor_search
-and the open list carry it.
+The search on the transistor oscillator failed in these records. In five
+samples bank B's ramp ended early in some trials and the search ended 3 to
+37 codes low, and in ss sample 29 at 50 Hz the oscillator stopped. That was
+the simulator's wrong solution of the latch
+(doc/notes/oscillator_short_second_ramp.rst), and the records above show it
+gone at ff, 150 Hz and ss, 50 Hz.

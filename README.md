@@ -73,13 +73,21 @@ threshold, the delay and the time outside the ramp of the oscillator, and
 each section's gm, drain and junction conductances and capacitances at its
 bias. calibrated, noise, thd and power take the code from the model's
 search; the search on the transistor oscillator stays in whole_step,
-whole_cal and the 30-sample records. In those records (`make records`,
-doc/records.rst) the model's cutoff stays within -0.10 and +0.22% of the
-transistor filter's in every sample, and the cutoff after the model's search
-spreads by 0.7 to 1.2% sigma. The search on the transistor oscillator ends 3
-to 37 codes low in five samples, where one bank's ramp ends early, and in one
-more the oscillator stopped; that is on the open list
-(doc/notes/oscillator_short_second_ramp.rst).
+whole_cal and the 30-sample records. In the records with the oscillator's
+self-checks (the records bench at ff, 150 Hz and ss, 50 Hz, 2026-12-25,
+doc/records.rst) no sample failed a check, the transistor search ends on
+the model's code or one code from it in all 60 samples, and the model's
+cutoff stays within -0.05 and +0.22% of the transistor filter's.
+
+Every oscillator transient checks that it is physical before a period is
+taken from it (benches/lib/oscillator_check.py): at each flip the ramping
+bank lies within 10 mV of the threshold and its comparator has decided, no
+ramp rises at less than half of I_osc / C_osc, and every node of ligaf_osc
+stays within 0.3 V of the rails, all judged while osc_run is high. The
+oscillator transients run at chgtol 1e-16 and a 1 us step cap, because at
+the defaults the latch flipped with no decision
+(doc/notes/oscillator_short_second_ramp.rst,
+doc/notes/oscillator_charge_tolerance.rst).
 
 Before calibration, at each setting's typical code, the cutoff lies 10.6 to
 11.4% low at ss and 8.1 to 8.4% high at ff (model runs of
