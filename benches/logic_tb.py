@@ -14,6 +14,7 @@ from typing import List, NamedTuple, Optional, Tuple
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from benches.lib import circuit  # noqa: E402
 from benches.lib.scenarios import check as check_oscillator, grid  # noqa: E402
 from model import search  # noqa: E402
 
