@@ -15,11 +15,20 @@ sys.path.insert(0, str(ROOT))
 
 from benches.lib import calibrate, circuit, measure, oscillator_check  # noqa: E402
 from benches.lib.ngspice import NgspiceError, run_batch  # noqa: E402
+from model import search  # noqa: E402
 
 IREF = "0.75n"
-STOP_S = 80e-3
+CAL_EN_S = 1e-3        # tcal of whole_step.sp
 LOGIC = ROOT / "build" / "ligaf_cal.vvp"
 WAVE = "whole_cal_oscillator.txt"
+
+
+def stop_s():
+    """cal_en, then the longest search (the wait and every race held to its window), and 1 ms to spare."""
+    constants = search.read_constants()
+    race = constants.settle_cycles + max(constants.target_cycles) + constants.sync_stages + 2
+    cycles = 4 + constants.wait_cycles + search.BITS * race
+    return CAL_EN_S + cycles * search.CLOCK_S + 1e-3
 
 
 def search_deck(env):
@@ -46,7 +55,7 @@ def search_deck(env):
     control = ["save v(dvdd) v(cal_done) v(cal_err) v(osc_run) " + " ".join(f"v({bit})" for bit in bits + trials),
                "save " + " ".join(checked),
                f"option trtol={calibrate.TRUNCATION_TOLERANCE} chgtol={calibrate.CHARGE_TOLERANCE:g}",
-               f"tran 1u {STOP_S:g} 0 {calibrate.LONGEST_STEP_S:g}",
+               f"tran 1u {stop_s():g} 0 {calibrate.LONGEST_STEP_S:g}",
                "let trial_code = " + " + ".join(f"{2 ** k}*(v({bit}) gt v(dvdd)/2)" for k, bit in enumerate(trials)),
                "let filter_code = " + " + ".join(f"{2 ** k}*(v({bit}) gt v(dvdd)/2)" for k, bit in enumerate(bits)),
                "let done_level = v(cal_done) gt v(dvdd)/2",

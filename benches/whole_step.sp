@@ -127,8 +127,9 @@ save v(xligaf.rampa) v(xligaf.rampb) v(xligaf.xosc.bot) v(xligaf.vth) v(xligaf.x
 * 10 fC, so the step control is given a charge tolerance they reach. Larger
 * steps than the search's 1 us cap let the latch flip with no decision (here
 * at 4 us at ff, and at 2 us in the search's own transient).
+* The decision is read at about 19.0 ms.
 option trtol=1 chgtol=1e-16
-tran 1u 21m 0 1u
+tran 1u 19.5m 0 1u
 rusage time
 set wr_singlescale
 set wr_vecnames

@@ -25,7 +25,7 @@ THRESHOLD = "v(xligaf.vth)-v(xligaf.xosc.bot)"
 DECISION = "v(xligaf.firea)"   # bank A's comparator, which ends the first ramp
 FLIP = "v(osc_out)"            # toggles once a ramp
 SUPPLY = "v(dvdd)"
-EVENT_STEPS = 1000   # maximum step of the event transient, a fraction of the period
+EVENT_STEPS = calibrate.STEPS_PER_PERIOD   # the search's resolution, which period_step holds within 0.02%
 
 
 class BlockError(RuntimeError):
