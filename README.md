@@ -116,7 +116,7 @@ Longer runs stay outside CI. Their results are kept in `doc/`:
 
 | Command | What it does |
 |---|---|
-| `make records` | 30 mismatch samples at tt, ss, ff and fs, 150 Hz, and at one corner at 50 Hz, each searched by the model and on the transistor oscillator (doc/records.rst) |
+| `make records` | 30 mismatch samples at tt, ss, ff and fs, 150 Hz, and at one corner at 50 Hz, each searched by the model and on the transistor oscillator, with the search's second trial run again in a fresh simulator (doc/records.rst, table by `tools/records_table.py`) |
 | `make datasheet` | the datasheet's own runs, its curves and its generated tables (doc/datasheet.rst) |
 | `make flow` | the stock OpenROAD flow of ligaf_cal on sky130hd into build/flow |
 | `make crossings` | each block's shortest bench at the corner crossings of `benches/records.toml` (doc/crossings.rst) |
@@ -164,12 +164,12 @@ uses it; `make datasheet` runs it with the datasheet's other runs.
 |---|---|
 | `xschem/` | xschem schematics, drawn as circuits; each is its own source, except ligaf_dac, which `tools/mkdac.py` writes |
 | `layout/` | `ligaf_s1.tcl`, the Magic script that draws the Q=2.94 section, and `build.sh` |
-| `tools/` | `mkdac.py` (draws the DAC's schematic), `plot_layout.py` (layout picture), `datasheet.py` (the datasheet's runs, curves and generated tables) |
+| `tools/` | `mkdac.py` (draws the DAC's schematic), `plot_layout.py` (layout picture), `datasheet.py` (the datasheet's runs, curves and generated tables), `records_table.py` (the records' table), `ci_time.py` (processor time by bench of a signoff run) |
 | `spice/` | Hand-written SPICE levels: `ligaf_filter`, `ligaf` |
 | `rtl/` | `ligaf_cal` and its d_cosim wrapper |
 | `model/` | The model of errors and noise: sections, DAC and oscillator, the race search, noise, distortion and the error terms |
 | `flow/` | The stock OpenROAD flow of ligaf_cal on sky130hd (`run.sh`, its configuration and constraints) |
-| `benches/` | ngspice decks, the command benches, `lib/` (ngspice pipe, bench circuit, block measurements for the model, transistor search), and `records.toml` for the runs kept outside CI |
+| `benches/` | ngspice decks, the command benches, `oscillator_post.py` (the decks' oscillator self-checks), `lib/` (ngspice pipe, bench circuit, block measurements for the model, transistor search, the oscillator's self-checks), and `records.toml` for the runs kept outside CI |
 | `signoff/` | Sign-off configurations (`ligaf.toml`, `ligaf_s1.toml`), the locked limits, the open list |
 | `tests/` | pytest, the logic's Icarus bench, the planted faults (`tests/faults/`) |
 | `doc/` | Design review table, records, corner crossings, cutoff budget, design notes, pictures |
