@@ -33,11 +33,11 @@ powered down and the filter keeps the code.
 
 ## Results
 
-Each figure below comes from the clean-clone CI run of 2026-12-25 (`.ci/run`,
-that is `signoff run signoff/ligaf.toml`), at the corners of the locked
+Each figure below comes from the clean-clone CI run of 2026-12-25 at commit
+2144b4c (`.ci/run`, that is `signoff run signoff/ligaf.toml`), at the corners of the locked
 limits (tt 1.0 V 27 C; ss 0.9 V 0 C; ff 1.1 V 70 C), with the Q=2.94
 section ligaf_s1 extracted from its layout with capacitance and every other
-block from its schematic. All 19 rows of that configuration pass.
+block from its schematic. All 21 rows of that configuration pass.
 `doc/datasheet.rst` has the full table with each figure's source, the
 spread before calibration, the model's error terms, power and area by block,
 and the curves.
@@ -53,14 +53,16 @@ and the curves.
 | power, 150 Hz, 1.0 V, 27 C | 25 nW | 11.4 | 12.5 | 10.5 | power |
 | cal_time, 50 Hz | 100 ms | 69.9 | 71.1 | 70.2 | model |
 | model_fc, model's cutoff against the transistors' | ±3% | +0.04 to +0.07% | -0.06 to +0.03% | -0.03 to +0.17% | calibrated |
-| whole_tt, whole circuit and logic from power-up, iref 0.75 nA | ±8% | -0.63% (code 137, 69.5 ms) | | | whole_cal |
+| whole_tt, whole circuit and logic from power-up, iref 0.75 nA | ±8% | -0.63% (code 137, 69.6 ms) | | | whole_cal |
+| fc_cal_typical, the C_osc fault's row (150 Hz, three irefs) | ±8% | -0.84 to -0.54% | | | calibrated |
 | whole_step, first search step decided as the oscillator says | 1 | 1 | 1 | 1 | whole_step |
 | cmfb_pm, both CM loops, every setting | 45 deg | 59.4 | 63.2 | 55.5 | cmfb |
 | osc_start, first period in steady periods | 2 | 1.005 | 1.000 | 1.011 | osc |
-| osc_ramp_start, each ramp's start against its bank's reset level | 0.2 mV | 0.067 | 0.045 | 0.093 | osc |
+| osc_ramp_start, each ramp's start against its bank's reset level | 0.2 mV | 0.066 | 0.045 | 0.118 | osc |
+| osc_flip_level, a flip's ramping bank against the threshold, 63 runs | 10 mV | 6.51 | 5.81 | 7.91 | the model's oscillator run in calibrated |
 | osc_order, the banks' switching order at both flips | 1 | 1 | 1 | 1 | osc |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | | | logic_tb (Icarus, period tables from the model's oscillator equations) |
-| flow_setup, flow_hold, flow_route | 0 ns, 0 ns, 0 | 15260 ns, 0.095 ns, 0 | | | flow (ORFS sky130hd, slow and fast Liberty, 5% derate) |
+| flow_setup, flow_hold, flow_route | 0 ns, 0 ns, 0 | 15256 ns, 0.095 ns, 0 | | | flow (ORFS sky130hd, slow and fast Liberty, 5% derate) |
 
 The stretch row on the cutoff (±4%) is missed by one mismatch sample (ss,
 300 Hz, -4.24%); the noise stretch row (120 uVrms) is met. The 30-sample
@@ -131,29 +133,30 @@ signed off. `SIGNOFF OPEN` means that everything that failed is listed in
 `signoff/pending`, which holds every figure not yet met and every part not yet
 built, with its reason. CI (`.ci/run`) installs the Python packages, runs
 `make test` and prints that list. On a clean clone with 8 cores and an empty
-HOME it took 45.6 minutes on 2026-12-25 and ended SIGNOFF PASS for both
-`signoff/ligaf.toml` (19 of 19 rows, three planted faults caught) and
-`signoff/ligaf_s1.toml` (DRC, LVS, its own rows and the layout fault). During
-its first 20 minutes the datasheet's whole_cal and model runs shared the
-machine. The rows took 1762 s and the faults' reruns 916 s, so CI is over its
-30-minute aim; that is on the open list. Time by bench, summed over each
-bench's single-threaded runs (from each run's start and end in its folder),
-so about its CPU-minutes with the contention of eight runs at once:
+HOME (`time bash .ci/run`, 2026-12-25, commit 2144b4c) it took 31.8 minutes
+and 121.9 processor minutes (user and system), and ended SIGNOFF PASS for
+both `signoff/ligaf.toml` (21 of 21 rows, three planted faults caught) and
+`signoff/ligaf_s1.toml` (DRC, LVS, its own rows and the layout fault). The
+rows took 1735 s and the faults' reruns 127 s. Both are over the aims of
+30 minutes and 120 processor minutes, which is on the open list
+(doc/notes/ci_processor_time.rst). whole_cal alone ran from 480 s to the
+end of the rows. Processor time by bench, from the `cpu_s` that each run
+prints (`python3 tools/ci_time.py build/signoff/ligaf build/signoff/ligaf_s1`;
+the decks' figure is ngspice's analysis time; cmfb and s1_section print
+none, and their AC runs take seconds):
 
-| Bench | Runs | Minutes |
+| Bench | Runs | Processor minutes |
 |---|---|---|
-| calibrated | 63 | 86.3 |
-| whole_step | 3 | 20.4 |
-| osc | 3 | 19.1 |
-| whole_cal | 1 | 17.5 |
-| logic_tb | 1 | 13.5 |
+| calibrated | 63 | 56.8 |
+| whole_cal | 1 | 20.7 |
+| whole_step | 3 | 14.6 |
+| osc | 3 | 11.8 |
 | model | 6 | 5.1 |
-| flow | 1 | 1.8 |
-| thd, power, cmfb, noise | 12 | 7.6 |
-
-calibrated, osc and logic_tb tripled against the first release (26.0, 7.0
-and 4.5 minutes): the oscillator's transients now run at trtol 1 with a
-capped step, and the oscillator has two banks.
+| flow | 1 | 2.4 |
+| thd, power, noise | 9 | 4.9 |
+| logic_tb | 1 | 0.1 |
+| faults: calibrated at tt and 150 Hz, logic_tb | 2 | 2.2 |
+| all with a figure | 90 | 118.5 |
 
 The ecg bench is not run by `signoff run`, since no row of the specification
 uses it; `make datasheet` runs it with the datasheet's other runs.
