@@ -265,7 +265,9 @@ the plan for oscillator transients that check themselves and a lighter CI.
      - The wire loads were tried first at the old tolerances. They mended ff
        samples 22 and 29 but not the latch flipping before its decision, so
        chgtol went to 1e-16 (not reltol), at about 1.4 times the oscillator
-       transient's time. whole_cal's time-out follows its measured time.
+       transient's time, and the step cap to 1 us. whole_cal's time-out
+       follows its measured time, and CI's 31.8 minutes and 122 processor
+       minutes stay on the open list.
      - the README's time and CPU table from a clean-clone CI run
    * - G4
      - The model's transient never showed a short ramp in 63 CI runs, the

@@ -46,8 +46,9 @@ Fix
 - Every internal node of the oscillator's logic carries an estimated wire
   load (2 fF on each gate net, 1 fF on each stack node, 5 fF on osc_out), as
   do the level shifter's stack nodes and the comparator's two unloaded nodes.
-  With these alone, at the old tolerances, ff samples 22 and 29 calibrate to
-  codes 96 and 100, the model's codes (trial 64 steady 934.88 and 975.30 us).
+  With these on the oscillator alone (added to the run's netlist for the
+  test), at the old tolerances, ff samples 22 and 29 calibrate to codes 96
+  and 100, the model's codes (trial 64 steady 934.88 and 975.30 us).
 - That was not enough. With the wire loads in, the osc bench at tt still
   showed every flip 111 to 148 ns before its comparator's decision, and
   whole_step at tt a flip with no decision and a NAND stack node at -0.32 V
@@ -63,3 +64,9 @@ Fix
   old netlist the check fails ff sample 22's trial 64 with the filter at code
   96 ("osc_out flips at 1943.22 us with bank A at 15.6 mV, 219.3 mV below the
   threshold of 234.9 mV").
+
+The records with these fixes (doc/records.rst, 2026-12-25) ran 30 samples
+at ff, 150 Hz and 30 at ss, 50 Hz with no check failed. The transistor search
+ends on the model's code or one from it in every sample, ff samples 22 and
+29 on 96 and 100, and ss sample 29 at 50 Hz on 116. The search's second
+trial gives the same periods in a fresh simulator in all 60 samples.
