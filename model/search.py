@@ -83,14 +83,14 @@ def window_s(fsel: int, constants: Optional[Constants] = None) -> float:
     return constants.target_cycles[setting_of(fsel)] * CLOCK_S
 
 
-def boundary_s(fsel: int, lead_s: float = 0.0, constants: Optional[Constants] = None) -> float:
+def boundary_s(fsel: int, first_extra_s: float = 0.0, constants: Optional[Constants] = None) -> float:
     """Steady period at which a trial's M-th edge lands on target cycle N.
 
-    The first period is the steady one plus lead_s. A shorter period loses the race.
+    The first period is the steady one plus first_extra_s. A shorter period loses the race.
     """
     constants = constants or read_constants()
     setting = setting_of(fsel)
-    return (constants.target_cycles[setting] * CLOCK_S - lead_s) / constants.edges[setting]
+    return (constants.target_cycles[setting] * CLOCK_S - first_extra_s) / constants.edges[setting]
 
 
 # RACE

@@ -74,7 +74,7 @@ def test_nominal_oscillator_on_the_race_boundary(fsel):
     nominal = scenarios.nominal(fsel, CONSTANTS)
     steady, first = nominal.periods(code)
     assert first + (edges - 1) * steady == pytest.approx(target * search.CLOCK_S, rel=1e-12)
-    assert first - steady == pytest.approx(scenarios.TYPICAL[fsel].lead_s, rel=1e-9)
+    assert first - steady == pytest.approx(scenarios.TYPICAL[fsel].first_extra_s, rel=1e-9)
 
     # one code up races ahead of the clock, one code down does not
     for trial, lost in ((code + 1, True), (code - 1, False)):

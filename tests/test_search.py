@@ -176,10 +176,10 @@ def run_rtl(race_bench, period, fsel, name):
 
 
 # PERIOD LAWS
-def inverse_law(fsel, boundary_code, lead_s=0.0):
+def inverse_law(fsel, boundary_code, first_extra_s=0.0):
     """Steady period K / trial, with the race boundary between two codes."""
-    k = search.boundary_s(fsel, lead_s) * boundary_code
-    return lambda trial: (k / trial, k / trial + lead_s)
+    k = search.boundary_s(fsel, first_extra_s) * boundary_code
+    return lambda trial: (k / trial, k / trial + first_extra_s)
 
 
 def flipped_law(fsel, boundary_code):
@@ -188,7 +188,7 @@ def flipped_law(fsel, boundary_code):
 
 
 LAWS = {
-    "inverse at 150 Hz": (150, inverse_law(150, 117.5, lead_s=1.234e-6)),
+    "inverse at 150 Hz": (150, inverse_law(150, 117.5, first_extra_s=1.234e-6)),
     "first period 1.5 T at 50 Hz": (50, lambda trial: (2.9e-3 * 100 / trial, 1.5 * 2.9e-3 * 100 / trial)),
     "uneven steps at 300 Hz": (300, lambda trial: (3.1e-4 * 90.3 / trial * (1 + 0.04 * math.sin(1.7 * trial)),
                                                    3.1e-4 * 90.3 / trial + 3.3e-6)),
@@ -219,7 +219,7 @@ def test_search_matches_rtl(race_bench, name):
 @pytest.mark.parametrize("fsel", [0, 1, 2, 3])
 @pytest.mark.parametrize("code", [32, 62, 100, 178, 255])
 def test_boundary_between_codes_gives_lower_code(fsel, code):
-    result = search.search(inverse_law(fsel, code + 0.5, lead_s=4e-6), fsel)
+    result = search.search(inverse_law(fsel, code + 0.5, first_extra_s=4e-6), fsel)
     assert result == (code, False, result.steps, result.time_s)
     assert len(result.steps) == 8
     assert [step.kept for step in result.steps] == [bool(code >> bit & 1) for bit in range(7, -1, -1)]

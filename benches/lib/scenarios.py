@@ -11,11 +11,11 @@ class Typical(NamedTuple):
     c_osc: float       # F
     delay_s: float
     reset_s: float
-    lead_s: float      # first period less the steady one
+    first_extra_s: float  # first period less the steady one
 
 
 # From signoff sim signoff/ligaf.toml model --corner tt --at fsel=N, one run a
-# setting. The lead is the first flip's time after the release less the steady
+# setting. first_extra_s is the first flip's time after the release less the steady
 # period, read from that run's last oscillator transient (simulator_vectors.txt).
 TYPICAL = {
     50: Typical(0.2046, 10.1281e-12, 3.464e-6, 28.172e-6, 16.12e-6),
@@ -77,14 +77,14 @@ def nominal(fsel: int, constants: search.Constants, typical: Optional[Typical] =
     """The typed-in oscillator with a binary DAC whose typical code puts the M-th edge on target cycle N."""
     typical = typical or TYPICAL[fsel]
     code = constants.typical_code[search.setting_of(fsel)]
-    steady = search.boundary_s(fsel, typical.lead_s, constants)
+    steady = search.boundary_s(fsel, typical.first_extra_s, constants)
     ramp = steady - typical.delay_s - typical.reset_s
     if not ramp > 0:
         raise ValueError(f"{fsel} Hz: no ramp left in a steady period of {steady:.3e} s")
     lsb = typical.c_osc * typical.threshold / ramp / code
     dac = Dac(0.0, tuple(lsb * 2**k for k in range(BITS)))
     return check(Oscillator(dac, typical.c_osc, typical.threshold, typical.delay_s, typical.reset_s,
-                            typical.reset_s + typical.lead_s))
+                            typical.reset_s + typical.first_extra_s))
 
 
 def spread(base: Oscillator, change: Spread) -> Oscillator:

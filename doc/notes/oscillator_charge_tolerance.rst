@@ -9,8 +9,9 @@ drivers, deca was low before and after it, and the stack node sbs of the
 steerb NAND read -0.323 V. Setting trtol to 1 for that transient changed
 nothing, to the last digit.
 
-The osc bench at tt, whose steps are 0.2 us or finer, showed the same thing
-in every flip: the latch flipped inside one step of about 12 ns, 111 to
+The osc bench at tt (``signoff sim signoff/ligaf.toml osc --corner tt``,
+2026-12-25), whose steps are 0.2 us or finer, showed the same thing in every
+flip: the latch flipped inside one step of about 12 ns, 111 to
 148 ns before deca or decb rose. Nothing in the circuit can flip the latch
 without a decision.
 
@@ -72,8 +73,9 @@ bank B at 77.7 mV, 157 mV short of the threshold. The same run with itl4 at
 that the search's and the model's transients already use, it passed with ten
 flips judged, the largest 4.7 mV from the threshold.
 
-The first samples of the ff records then failed the same way in the search's
-own transient, whose cap was 2 us: in sample 2, trial 64, a 4.1 ns step after
+The first samples of the ff records (``signoff sim benches/records.toml
+calibrated_both --samples 30 --corner ff --at fsel=150``) then failed the same
+way in the search's own transient, whose cap was 2 us: in sample 2, trial 64, a 4.1 ns step after
 a 2 us one flipped the latch with decb low and bank B 21.2 mV below the
 threshold. That trial, run alone in a pipe simulator (2026-12-25), failed at
 2 us and passed at a 1 us cap (37.5 and 47.2 s of wall time with the machine

@@ -15,6 +15,8 @@ Cause
 The short ramp was the simulator's, not the circuit's. It is a wrong Newton
 solution of the oscillator's latch that the step control accepted.
 
+The records run ``signoff sim benches/records.toml calibrated_both --samples
+30 --corner ff --at fsel=150`` gave these failures. To study one sample,
 ff sample 22 was run alone with the run folder's header and netlist, seed 22
 and signoff's start-up file (``SPICE_USERINIT_DIR`` set to the run's
 ``spice`` folder, 2026-12-25). It reproduced the records exactly: model's
