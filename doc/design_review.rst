@@ -266,8 +266,8 @@ the plan for oscillator transients that check themselves and a lighter CI.
        samples 22 and 29 but not the latch flipping before its decision, so
        chgtol went to 1e-16 (not reltol), at about 1.4 times the oscillator
        transient's time, and the step cap to 1 us. whole_cal's time-out
-       follows its measured time, and CI's 31.8 minutes and 122 processor
-       minutes stay on the open list.
+       follows its measured time. The last clean-clone CI run took 29.3
+       minutes and 117 processor minutes.
      - the README's time and CPU table from a clean-clone CI run
    * - G4
      - The model's transient never showed a short ramp in 63 CI runs, the

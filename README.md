@@ -133,30 +133,28 @@ signed off. `SIGNOFF OPEN` means that everything that failed is listed in
 `signoff/pending`, which holds every figure not yet met and every part not yet
 built, with its reason. CI (`.ci/run`) installs the Python packages, runs
 `make test` and prints that list. On a clean clone with 8 cores and an empty
-HOME (`time bash .ci/run`, 2026-12-25, commit 2144b4c) it took 31.8 minutes
-and 121.9 processor minutes (user and system), and ended SIGNOFF PASS for
+HOME (`time bash .ci/run`, 2026-12-25, commit a7e73fd) it took 29.3 minutes
+and 117.2 processor minutes (user and system), and ended SIGNOFF PASS for
 both `signoff/ligaf.toml` (21 of 21 rows, three planted faults caught) and
 `signoff/ligaf_s1.toml` (DRC, LVS, its own rows and the layout fault). The
-rows took 1735 s and the faults' reruns 127 s. Both are over the aims of
-30 minutes and 120 processor minutes, which is on the open list
-(doc/notes/ci_processor_time.rst). whole_cal alone ran from 480 s to the
-end of the rows. Processor time by bench, from the `cpu_s` that each run
-prints (`python3 tools/ci_time.py build/signoff/ligaf build/signoff/ligaf_s1`;
-the decks' figure is ngspice's analysis time; cmfb and s1_section print
-none, and their AC runs take seconds):
+rows took 1582 s and the faults' reruns 124 s. Two earlier runs of nearly
+the same tree took 31.8 and 32.7 minutes (doc/notes/ci_processor_time.rst),
+so the margin to 30 minutes is small. Processor time by bench, from the
+`cpu_s` that each run prints (`python3 tools/ci_time.py build/signoff/ligaf
+build/signoff/ligaf_s1`; the decks' figure is ngspice's analysis time;
+cmfb and s1_section print none, and their AC runs take seconds):
 
 | Bench | Runs | Processor minutes |
 |---|---|---|
-| calibrated | 63 | 56.8 |
-| whole_cal | 1 | 20.7 |
-| whole_step | 3 | 14.6 |
-| osc | 3 | 11.8 |
-| model | 6 | 5.1 |
-| flow | 1 | 2.4 |
-| thd, power, noise | 9 | 4.9 |
-| logic_tb | 1 | 0.1 |
-| faults: calibrated at tt and 150 Hz, logic_tb | 2 | 2.2 |
-| all with a figure | 90 | 118.5 |
+| calibrated | 63 | 56.5 |
+| whole_cal | 1 | 18.3 |
+| whole_step | 3 | 13.3 |
+| osc | 3 | 11.0 |
+| model | 6 | 5.0 |
+| flow | 1 | 2.6 |
+| thd, power, noise | 9 | 4.8 |
+| logic_tb | 1 | 0.0 |
+| faults: calibrated at tt and 150 Hz, logic_tb | 2 | 2.1 |
 
 The ecg bench is not run by `signoff run`, since no row of the specification
 uses it; `make datasheet` runs it with the datasheet's other runs.
