@@ -2,9 +2,9 @@ LIGAF datasheet
 ===============
 
 LIGAF is a fourth-order 0.5 dB Chebyshev low-pass filter for the ECG channel
-of an always-on sensor chip on SKY130. It draws about 11.4 nW at 1.0 V and
-sets its own cutoff at every power-up, with no production trim, to 50, 150 or
-300 Hz.
+of an always-on sensor chip on SKY130. Its analog part draws about 11.4 nW
+at 1.0 V. LIGAF sets its own cutoff at every power-up, with no production
+trim, to 50, 150 or 300 Hz.
 
 The design
 ----------
@@ -187,6 +187,7 @@ from its schematic with estimated wire loads; "model" is the Python model
 with its parameters measured on that circuit at the same corner. "CI" is
 the clean-clone run of ``signoff run signoff/ligaf.toml`` of 2026-12-25 (in
 ``.ci/run``), in which every row is met; the bench follows the colon.
+Cutoff and ripple are small-signal figures from .ac.
 
 .. include:: electrical.rst
 
@@ -246,6 +247,8 @@ From each block's devices on avdd at the typical code of the 150 Hz setting,
 oscillator off (model runs of ``tools/datasheet.py``). The power row's own
 figure, which adds the 1 nA reference drawn from avdd and the logic lines on
 dvdd, is in the table of electrical characteristics.
+ligaf_cal on dvdd is not counted. It has no clock gate, so its flip-flops
+draw power whenever clk runs, also after cal_done.
 
 .. include:: power_by_block.rst
 
@@ -271,6 +274,11 @@ Application notes
   compares the input with the section's output, so an input common mode away
   from vcm moves the pairs' balance; with a fixed 0.45 V input the ripple
   reached 1.9 dB at ss and 2.5 dB at ff (doc/notes/input_common_mode.rst).
+* The cutoff holds for small signals. Near the cutoff the Q = 2.94
+  section's resonance compresses larger inputs, so a tone of 10 or 15 mV
+  peak at the setting's frequency comes out well below the small-signal
+  response, although its THD stays under 1% because the harmonics fall in
+  the stopband.
 * The output drives a gate. A resistive load of 100 Mohm adds 10 nS against
   10 to 60 nS of follower conductance and flattens Q2, which the calibration
   cannot see. Every figure here is at 1 pF a side.

@@ -10,7 +10,8 @@ circuit, read as netlists and waveforms, and E1, E2, E4 and E5 from a review
 of the plan for corners, layout, model and logic. F1 to F5 are from a review
 of the plan for the next release (two ramps in alternation, driven DAC gate
 lines, the ripple centred, every leaf drawn). G1 to G4 are from a review of
-the plan for oscillator transients that check themselves and a lighter CI.
+the plan for oscillator transients that check themselves and a lighter CI. H1
+is from a reading of the datasheet against the transistor circuit.
 
 .. list-table::
    :header-rows: 1
@@ -279,3 +280,9 @@ the plan for oscillator transients that check themselves and a lighter CI.
        fires". The fix is closed on the failing cases themselves.
      - the records at ff, 150 Hz and ss, 50 Hz (doc/records.rst),
        test_a_stalled_latch_fails
+   * - H1
+     - The datasheet gave the analog part's power as the IP's, the cutoff with
+       no input level, and the model's 1% THD input as the circuit's.
+     - medium
+     - Each figure says what it covers and where it comes from.
+     - the datasheet and the README

@@ -58,7 +58,7 @@
      - ext
      - CI: thd
    * - Dynamic range, 1% THD over the noise
-     - 150 Hz
+     - 150 Hz, the model, whose THD reads 2.3 times below the transistors'
      - 58.3
      - 58.6
      - 60.3
@@ -66,15 +66,26 @@
      - model
      - CI: model
    * - Input for 1% THD at fsel / 3
-     - 150 Hz
+     - 150 Hz, the model, whose THD reads 2.3 times below the transistors'
      - 45
      - 52
      - 70
      - mV peak
      - model
      - CI: model
+   * - Input for 1% THD at fsel / 3, the transistors' THD at 15 mV scaled as
+       the square of the input
+     - 150 Hz
+     - 25.7
+     - 27.4
+     - 31.3
+     - mV peak
+     - ext
+     - CI: thd
    * - Power, oscillator off
-     - 150 Hz, 1.0 V, 27 C
+     - 150 Hz, 1.0 V, 27 C. ligaf_cal on dvdd is not counted. It has no clock
+       gate, so its flip-flops draw power whenever clk runs, also after
+       cal_done.
      - 10.54
      - 11.43
      - 12.50

@@ -49,8 +49,8 @@ and the curves.
 | ripple | 0.2 to 1.2 dB | 0.58 to 0.68 dB | 0.62 to 0.80 dB | 0.60 to 0.73 dB | calibrated |
 | noise, 1 Hz to 10 kHz, 150 Hz | 160 uVrms | 55.9 | 50.2 | 63.7 | noise |
 | thd, 15 mV peak at 50 Hz | 1% | 0.30% | 0.34% | 0.23% | thd |
-| dr, 1% THD over the noise | 36 dB | 58.4 | 58.3 | 60.1 | model |
-| power, 150 Hz, 1.0 V, 27 C | 25 nW | 11.4 | 12.5 | 10.5 | power |
+| dr, 1% THD over the noise | 36 dB | 58.4 | 58.3 | 60.1 | model; about 51 dB from the transistors' THD and noise |
+| power, 150 Hz, 1.0 V, 27 C. ligaf_cal on dvdd is not counted. It has no clock gate, so its flip-flops draw power whenever clk runs, also after cal_done | 25 nW | 11.4 | 12.5 | 10.5 | power |
 | cal_time, 50 Hz | 100 ms | 69.9 | 71.1 | 70.2 | model |
 | model_fc, model's cutoff against the transistors' | ±3% | +0.04 to +0.07% | -0.06 to +0.03% | -0.03 to +0.17% | calibrated |
 | whole_tt, whole circuit and logic from power-up, iref 0.75 nA | ±8% | -0.63% (code 137, 69.6 ms) | | | whole_cal |
