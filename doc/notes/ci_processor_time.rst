@@ -7,7 +7,7 @@ minutes, so the aim is at most 120 processor minutes and 30 minutes on 8
 cores.
 
 Each run below is ``time bash .ci/run`` on a clean clone with an empty HOME
-(2026-12-25). The first is the tree before this work.
+(2026-12-25 unless stated). The first is the tree before this work.
 
 .. list-table::
    :header-rows: 1
@@ -35,6 +35,10 @@ Each run below is ``time bash .ci/run`` on a clean clone with an empty HOME
    * - the same circuit and benches, renames only (commit a7e73fd)
      - 29.3 min
      - 117 min
+   * - the same circuit and benches, documents only (commit 7070997,
+       2026-12-26)
+     - 42.0 min
+     - 163 min
 
 In the third run the benches' own processor time (``tools/ci_time.py``) was
 calibrated 64.8 minutes over 63 runs, whole_cal 20.5, whole_step 15.6 over
@@ -59,7 +63,15 @@ Fix
 Listing whole_cal first in the configuration did not move it: signoff still
 started it at 480 s, after the calibrated runs, and it ran alone to the end
 of the rows. The last two runs differ by 11 processor minutes with the same
-benches, so the machine's own variation is of that size too. The last run,
-with nothing changed that it simulates, came within both aims (29.3 and
+benches, so the machine's own variation is of that size too. The run of
+a7e73fd, with nothing changed that it simulates, came within both aims (29.3 and
 117 minutes). The margin is small, and whole_cal's place in signoff's order
 still sets the wall time.
+
+The run of 7070997 simulates what a7e73fd's did, yet every bench took
+about 1.4 times the processor time of the README's table (calibrated 77.7
+against 56.5 minutes, whole_cal 26.8 against 18.3, whole_step 20.0 against
+13.3, osc 15.3 against 11.0, by ``tools/ci_time.py``), with nothing else
+loading the machine. The host's speed varies by more than the margin, so
+CI misses both aims on a slow host. It stays open
+as ci_time in the open list.
